@@ -1,0 +1,39 @@
+# JULEQ build and checks
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := qarray capbank gm_in gm_out bias
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CORNER ?= tt
+
+.PHONY: all netlist test typical signoff bench clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines, which stand-alone runs need
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+		-o $(CURDIR)/build/netlist -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the whole filter at one corner: trim, passband and the two-tone function check
+typical: netlist
+	$(PYTHON) -m juleq.bench passband --corner $(CORNER)
+	$(PYTHON) -m juleq.bench function --corner $(CORNER)
+
+bench: netlist
+	$(PYTHON) -m juleq.bench $(BENCH) --corner $(CORNER)
+
+signoff: netlist
+	signoff run signoff/juleq.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""JULEQ measurement and trim code."""

@@ -1,0 +1,252 @@
+"""Filter benches"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from . import circuit, measure, ngspice, trim
+
+TUNING_QCODE = 0
+CHANNEL = (825e6, 875e6)
+BLOCKER_OFFSET = 100e6
+NOISE_BAND = 1e6
+DWELL = 200e-9
+WINDOW = 40e-9
+STEP = 25e-12
+POINTS = 6
+
+
+def say(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    """Print one figure for the sign-off command. A figure that is not a finite number is an error."""
+    if value is None or not math.isfinite(value):
+        raise measure.MeasureError(f"{name} could not be measured")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# Trim
+
+def trimmed(setup, filt, decay_check="short"):
+    """Codes for 850 MHz and 18 MHz: frequency at the tuning code, Q, frequency again at that Q, then a kick."""
+    first = trim.trim(filt.respond, tuning_qcode=TUNING_QCODE, log=say)
+    decays = {}
+
+    def confirm(fcode, qcode):
+        centre = filt_centre(filt, fcode, qcode)
+        decays[(fcode, qcode)] = circuit.decay(setup, fcode, qcode, centre, f"kick_q{qcode}", decay_check == "long")
+        say(f"kick at fcode {fcode} qcode {qcode}: envelope falls {decays[(fcode, qcode)]:.1f} dB")
+        return decays[(fcode, qcode)] > (10.0 if decay_check == "long" else 3.0)
+
+    final = trim.trim(filt.respond, confirm=confirm, tuning_qcode=first.qcode, log=say)
+    say(f"trim: fcode {final.fcode} qcode {final.qcode} centre {final.centre / 1e6:.2f} MHz "
+        f"bandwidth {final.bandwidth / 1e6:.2f} MHz ripple {final.ripple:.2f} dB coupling {final.coupling:.2f}")
+    return final, decays.get((final.fcode, final.qcode))
+
+
+def filt_centre(filt, fcode, qcode):
+    response = filt.respond(fcode, qcode)
+    return measure.centre(response.freq, np.abs(response.out))
+
+
+def report_trim(result):
+    figure("fcode", result.fcode)
+    figure("qcode", result.qcode)
+    figure("centre_mhz", result.centre / 1e6)
+
+
+# Tone transients
+
+def tones(setup, fcode, qcode, parts, name, stop, window=WINDOW, ramp=0.0):
+    """Run one transient with the given sine sources, each (frequency, amplitude), and fit every tone at the output."""
+    first, *others = [f"dc 0 sin(0 {amplitude:g} {frequency:g})" for frequency, amplitude in parts]
+    stimulus = circuit.Stimulus(signal=first, extra=tuple(others), ramp=ramp)
+    text = circuit.fixture(setup, fcode, qcode, stimulus, transient=True)
+    body = text + "\n" + "\n".join([
+        ".save v(op) v(on)", f".tran {STEP:g} {stop:g} 0 {STEP:g}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(op)-v(on)", ".endc"])
+    ngspice.run(setup, name, body)
+    _, data = ngspice.read_table(setup.folder / f"{name}.txt", 2)
+    return measure.tones_amplitudes(data[:, 0], data[:, 1], [frequency for frequency, _ in parts], stop - window, stop)
+
+
+def compression_sweep(setup, fcode, qcode, centre, first_amplitude, name, passes=2):
+    """Output against input at the centre, 3 dB steps, until the 1 dB point is bracketed."""
+    inputs, outputs = [], []
+    amplitude = first_amplitude
+    for sweep in range(passes):
+        for step in range(POINTS):
+            out = tones(setup, fcode, qcode, [(centre, amplitude)], f"{name}_{sweep}_{step}", DWELL)[0]
+            say(f"{name}: input {amplitude * 1e3:.2f} mV peak gives output {out * 1e3:.2f} mV peak")
+            inputs.append(amplitude)
+            outputs.append(out)
+            gain = measure.db(np.array(outputs) / np.array(inputs))
+            if gain[-1] < gain[0] - 1.0:
+                return measure.compression_point(inputs, outputs)
+            amplitude *= 10 ** (3 / 20)
+    return measure.compression_point(inputs, outputs)
+
+
+# Benches
+
+def tune(setup):
+    filt = circuit.Filter(setup, sweep=(650e6, 1050e6, 801))
+    pairs = [(fcode, TUNING_QCODE) for fcode in range(64)]
+    for start in range(0, 64, 16):
+        filt.prefetch(pairs[start:start + 16])
+    centres = []
+    for fcode in range(64):
+        response = filt.respond(fcode, TUNING_QCODE)
+        centres.append(measure.centre(response.freq, np.abs(response.out)))
+        say(f"tune: fcode {fcode} centre {centres[-1] / 1e6:.2f} MHz")
+    centres = np.array(centres)
+    inside = [abs(centres[code + 1] - centres[code]) for code in range(63)
+              if CHANNEL[0] <= centres[code] <= CHANNEL[1] or CHANNEL[0] <= centres[code + 1] <= CHANNEL[1]]
+    if not inside:
+        raise measure.MeasureError("no frequency code has its centre between 825 and 875 MHz")
+    figure("f_low_mhz", centres.min() / 1e6)
+    figure("f_high_mhz", centres.max() / 1e6)
+    figure("step_mhz", max(inside) / 1e6)
+    figure("reversals", int(np.sum(np.diff(centres) > 0)))
+
+
+def passband(setup):
+    filt = circuit.Filter(setup)
+    result, decay = trimmed(setup, filt, "long")
+    report_trim(result)
+    figure("bw_mhz", result.bandwidth / 1e6)
+    figure("ripple_db", result.ripple)
+    figure("decay_db", decay)
+    figure("coupling", result.coupling)
+
+
+def noise_rms(setup, fcode, qcode, centre):
+    """Output noise in 1 MHz about the centre, from .noise with the source's own 100 ohm."""
+    low, high = centre - NOISE_BAND / 2, centre + NOISE_BAND / 2
+    body = circuit.fixture(setup, fcode, qcode) + "\n" + "\n".join([
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"noise v(op,on) vsig lin 41 {low - 0.05e6:g} {high + 0.05e6:g}",
+        "setplot noise1", "wrdata noise.txt onoise_spectrum", ".endc"])
+    ngspice.run(setup, "noise", body)
+    _, data = ngspice.read_table(setup.folder / "noise.txt", 2)
+    return measure.integrated_noise(data[:, 0], data[:, 1], low, high)
+
+
+def dr(setup):
+    filt = circuit.Filter(setup)
+    result, _ = trimmed(setup, filt)
+    report_trim(result)
+    noise = noise_rms(setup, result.fcode, result.qcode, result.centre)
+    say(f"dr: output noise {noise * 1e6:.2f} uV rms in 1 MHz")
+    _, output = compression_sweep(setup, result.fcode, result.qcode, result.centre, 4e-3, "dr")
+    figure("noise_uv", noise * 1e6)
+    figure("out_1db_mv", output * 1e3)
+    figure("dr_db", measure.db(output / math.sqrt(2) / noise))
+
+
+def blocker(setup):
+    filt = circuit.Filter(setup)
+    result, _ = trimmed(setup, filt)
+    report_trim(result)
+    centre = result.centre
+    input_1db, _ = compression_sweep(setup, result.fcode, result.qcode, centre, 4e-3, "inband")
+    wanted = input_1db / 10
+
+    # step the blocker until the wanted tone falls 1 dB
+    levels, outputs = [], []
+    level = input_1db * 10 ** (6 / 20)
+    for step in range(2 * POINTS):
+        out = tones(setup, result.fcode, result.qcode, [(centre, wanted), (centre + BLOCKER_OFFSET, level)],
+                    f"blocker_{step}", DWELL)[0]
+        say(f"blocker: {level * 1e3:.1f} mV peak blocker leaves the wanted tone at {out * 1e3:.3f} mV peak")
+        levels.append(level)
+        outputs.append(out)
+        if measure.db(out / outputs[0]) < -1.0:
+            break
+        level *= 10 ** (3 / 20)
+    desense = measure.desense_point(levels, outputs)
+    figure("inband_1db_mv", input_1db * 1e3)
+    figure("blocker_1db_mv", desense * 1e3)
+    figure("margin_db", measure.db(desense / input_1db))
+
+
+def psr(setup):
+    filt = circuit.Filter(setup)
+    result, _ = trimmed(setup, filt)
+    report_trim(result)
+    signal = filt.respond(result.fcode, result.qcode)
+    gain = abs(measure.value_at(signal.freq, signal.out, result.centre))
+
+    # supply as the only AC source
+    body = circuit.fixture(setup, result.fcode, result.qcode, circuit.Stimulus(signal="dc 0", supply="ac 1")) + "\n" + \
+        "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
+                   f"ac lin 1 {result.centre:g} {result.centre:g}",
+                   "let outr=real(v(op)-v(on))", "let outi=imag(v(op)-v(on))", "wrdata psr.txt outr outi", ".endc"])
+    ngspice.run(setup, "psr", body)
+    _, data = ngspice.read_table(setup.folder / "psr.txt", 3)
+    supply = abs(complex(data[0, 1], data[0, 2]))
+    figure("signal_gain_db", measure.db(gain))
+    figure("supply_gain_db", measure.db(supply))
+    figure("psrr_db", measure.db(gain / supply))
+
+
+def power(setup):
+    filt = circuit.Filter(setup)
+    result, _ = trimmed(setup, filt)
+    report_trim(result)
+    stop = 100e-9
+    body = circuit.fixture(setup, result.fcode, result.qcode, transient=True) + "\n" + "\n".join([
+        ".save i(vdd)", f".tran 50p {stop:g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata power.txt i(vdd)", ".endc"])
+    ngspice.run(setup, "power", body)
+    _, data = ngspice.read_table(setup.folder / "power.txt", 2)
+    time, current = data[:, 0], -data[:, 1]
+    window = time >= stop / 2
+    average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    if not average > 0:
+        raise measure.MeasureError(f"supply current {average} A is not positive")
+    figure("idd_ma", average * 1e3)
+    figure("p_mw", average * setup.vdd * 1e3)
+
+
+def function(setup):
+    filt = circuit.Filter(setup)
+    result, _ = trimmed(setup, filt)
+    report_trim(result)
+    centre = result.centre
+    stop = 400e-9
+    amplitudes = tones(setup, result.fcode, result.qcode, [(centre, 5e-3), (centre + BLOCKER_OFFSET, 5e-3)],
+                       "function", stop, ramp=100e-9)
+    say(f"function: centre tone {amplitudes[0] * 1e3:.3f} mV, tone 100 MHz above {amplitudes[1] * 1e3:.4f} mV")
+    figure("selectivity_db", measure.db(amplitudes[0] / amplitudes[1]))
+
+
+BENCHES = {"tune": tune, "passband": passband, "dr": dr, "blocker": blocker, "psr": psr, "power": power,
+           "function": function}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run one filter bench.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--corner", help="run outside the sign-off command at this corner")
+    parser.add_argument("--folder", default="build/run", help="run folder outside the sign-off command")
+    args = parser.parse_args(argv)
+    if args.corner:
+        setup = ngspice.from_corner(args.corner, f"{args.folder}/{args.bench}_{args.corner}")
+    else:
+        setup = ngspice.from_signoff()
+    say(f"{args.bench}: corner {setup.corner}, {setup.vdd} V, {setup.temp} C, seed {setup.seed}")
+    try:
+        BENCHES[args.bench](setup)
+    except (measure.MeasureError, ngspice.SimulationError) as error:
+        say(f"{args.bench}: failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

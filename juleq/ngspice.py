@@ -1,0 +1,138 @@
+"""ngspice runs"""
+
+import dataclasses
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "juleq.limits.toml"
+UPPER_LEVELS = [ROOT / "spice" / "juleq.spice", ROOT / "benches" / "mixer_load.spice"]
+LEAVES = ["qarray", "capbank", "gm_in", "gm_out", "bias"]
+OPTIONS = "method=gear reltol=1e-4"
+
+ERROR = re.compile(
+    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
+    r"unable to open|undefined parameter|too (few|many) parameters|could not find|singular matrix|"
+    r"unknown (subckt|model)", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run failed, so none of its figures can be used."""
+
+
+@dataclasses.dataclass
+class Setup:
+    folder: Path
+    header: str
+    netlist: Path
+    corner: str
+    vdd: float
+    temp: float
+    seed: int = 0
+
+
+def from_signoff():
+    """The run that the sign-off command set up for this corner and sample."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not started by the sign-off command: {', '.join(missing)} unset")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return Setup(folder=Path(os.environ["SIGNOFF_DIR"]), header=header, netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                 corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                 temp=float(os.environ["SIGNOFF_TEMP"]), seed=int(os.environ.get("SIGNOFF_SEED") or 0))
+
+
+def corners():
+    """The specification's corners, by name."""
+    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def model_lines(corner, mismatch=False):
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    end = "_mismatch" if mismatch else ""
+    process = corner["process"]
+    sections = [("MOSlv", f"mos_{process}{end}"), ("MOShv", f"mos_{process}{end}"),
+                ("RES", f"res_{corner.get('res', 'typ')}{end}"), ("CAP", f"cap_{corner.get('cap', 'typ')}{end}"),
+                ("HBT", f"hbt_{corner.get('hbt', 'typ')}{end}"), ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}")]
+    return [f".lib {folder}/corner{file}.lib {section}" for file, section in sections]
+
+
+def from_corner(name, folder, seed=0):
+    """A stand-alone run at one of the specification's corners, outside the sign-off command."""
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"unknown corner {name}; the corners are {', '.join(table)}")
+    corner = table[name]
+    netlist = ROOT / "build" / "netlist" / "leaves.spice"
+    parts = [ROOT / "build" / "netlist" / f"{leaf}.spice" for leaf in LEAVES]
+    absent = [str(part) for part in parts if not part.exists()]
+    if absent:
+        raise SimulationError(f"leaf netlists missing ({', '.join(absent)}); run make netlist")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(part.read_text() for part in parts))
+    header = "\n".join(model_lines(corner, bool(seed)) + [f".option seed={seed or 1} {OPTIONS}", f".temp {corner['temp']}",
+                                                          f".param vdd={corner['vdd']}"]) + "\n"
+    return Setup(folder=folder, header=header, netlist=netlist, corner=name, vdd=float(corner["vdd"]),
+                 temp=float(corner["temp"]), seed=seed)
+
+
+def _spiceinit(folder):
+    """Write a start-up file beside the deck when the sign-off command has not given one."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return {}
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return {"SPICE_USERINIT_DIR": str(folder)}
+
+
+def run(setup, name, body):
+    """Run one deck in the setup's folder and return its log. Any error raises SimulationError."""
+    folder = setup.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    includes = [f'.include "{setup.netlist}"'] + [f'.include "{path}"' for path in UPPER_LEVELS]
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name} at {setup.corner}\n{setup.header}\n" + "\n".join(includes) + f"\n{body}\n.end\n")
+    environment = dict(os.environ) | _spiceinit(folder) | {"OPENBLAS_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {deck}: {_tail(log)}")
+    found = ERROR.search(log)
+    if found:
+        line = log[log.rfind("\n", 0, found.start()) + 1:log.find("\n", found.end())]
+        raise SimulationError(f"ngspice reported '{line.strip()}' in {deck}")
+    return log
+
+
+def _tail(log, lines=4):
+    return " | ".join(line.strip() for line in log.strip().split("\n")[-lines:])
+
+
+def read_table(path, columns=None):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames. Returns (names, array)."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"ngspice wrote no {path.name}")
+    lines = path.read_text().strip().split("\n")
+    if len(lines) < 2:
+        raise SimulationError(f"{path.name} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path.name} has an unreadable line: {error}") from None
+    if data.ndim != 2 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path.name} is ragged or holds nan")
+    if columns is not None and data.shape[1] != columns:
+        raise SimulationError(f"{path.name} has {data.shape[1]} columns, expected {columns}")
+    return names, data
