@@ -7,7 +7,7 @@ LEAVES := qarray capbank gm_in gm_out bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test typical signoff bench clean
+.PHONY: all setup netlist test typical signoff bench clean
 
 all: netlist
 
@@ -21,11 +21,16 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-test:
+# python packages and the tools of the machine image
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice xschem; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the whole filter at one corner: trim, passband and the two-tone function check
-typical: netlist
+typical: setup netlist
 	$(PYTHON) -m juleq.bench passband --corner $(CORNER)
 	$(PYTHON) -m juleq.bench function --corner $(CORNER)
 

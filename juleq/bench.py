@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -9,12 +10,15 @@ import numpy as np
 from . import circuit, measure, ngspice, trim
 
 TUNING_QCODE = 0
+# The MIM corner moves the bandwidth by about 10 %, so the slow corners need codes past 1 dB of ripple to stay
+# under 20 MHz. The specification allows 2 dB.
+MAX_RIPPLE_DB = 1.5
 CHANNEL = (825e6, 875e6)
 BLOCKER_OFFSET = 100e6
 NOISE_BAND = 1e6
 DWELL = 200e-9
 WINDOW = 40e-9
-STEP = 25e-12
+STEP = 40e-12
 POINTS = 6
 
 
@@ -31,9 +35,9 @@ def figure(name, value):
 
 # Trim
 
-def trimmed(setup, filt, decay_check="short"):
-    """Codes for 850 MHz and 18 MHz: frequency at the tuning code, Q, frequency again at that Q, then a kick."""
-    first = trim.trim(filt.respond, tuning_qcode=TUNING_QCODE, log=say)
+def trimmed(setup, filt, decay_check="short", target=850e6):
+    """Codes for the target centre and 18 MHz: frequency at the tuning code, Q, frequency again at that Q, then a kick."""
+    first = trim.trim(filt.respond, target=target, tuning_qcode=TUNING_QCODE, max_ripple_db=MAX_RIPPLE_DB, log=say)
     decays = {}
 
     def confirm(fcode, qcode):
@@ -42,7 +46,8 @@ def trimmed(setup, filt, decay_check="short"):
         say(f"kick at fcode {fcode} qcode {qcode}: envelope falls {decays[(fcode, qcode)]:.1f} dB")
         return decays[(fcode, qcode)] > (10.0 if decay_check == "long" else 3.0)
 
-    final = trim.trim(filt.respond, confirm=confirm, tuning_qcode=first.qcode, log=say)
+    final = trim.trim(filt.respond, confirm=confirm, target=target, tuning_qcode=first.qcode,
+                      max_ripple_db=MAX_RIPPLE_DB, log=say)
     say(f"trim: fcode {final.fcode} qcode {final.qcode} centre {final.centre / 1e6:.2f} MHz "
         f"bandwidth {final.bandwidth / 1e6:.2f} MHz ripple {final.ripple:.2f} dB coupling {final.coupling:.2f}")
     return final, decays.get((final.fcode, final.qcode))
@@ -61,34 +66,57 @@ def report_trim(result):
 
 # Tone transients
 
-def tones(setup, fcode, qcode, parts, name, stop, window=WINDOW, ramp=0.0):
-    """Run one transient with the given sine sources, each (frequency, amplitude), and fit every tone at the output."""
+def tones(setup, fcode, qcode, parts, name, stop, window=WINDOW, ramp=0.0, probes=(circuit.OUT,)):
+    """Run one transient with the given sine sources, each (frequency, amplitude), and fit every tone at each probe.
+
+    Returns the amplitudes as an array of probes by tones."""
     first, *others = [f"dc 0 sin(0 {amplitude:g} {frequency:g})" for frequency, amplitude in parts]
     stimulus = circuit.Stimulus(signal=first, extra=tuple(others), ramp=ramp)
-    text = circuit.fixture(setup, fcode, qcode, stimulus, transient=True)
-    body = text + "\n" + "\n".join([
-        ".save v(op) v(on)", f".tran {STEP:g} {stop:g} 0 {STEP:g}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(op)-v(on)", ".endc"])
+    nodes = sorted(set(re.findall(r"v\(([\w.]+)\)", " ".join(probes))))
+    body = circuit.fixture(setup, fcode, qcode, stimulus) + "\n" + "\n".join([
+        ".save " + " ".join(f"v({node})" for node in nodes), f".tran {STEP:g} {stop:g} 0 {STEP:g}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {' '.join(probes)}", ".endc"])
     ngspice.run(setup, name, body)
-    _, data = ngspice.read_table(setup.folder / f"{name}.txt", 2)
-    return measure.tones_amplitudes(data[:, 0], data[:, 1], [frequency for frequency, _ in parts], stop - window, stop)
+    _, data = ngspice.read_table(setup.folder / f"{name}.txt", len(probes) + 1)
+    frequencies = [frequency for frequency, _ in parts]
+    return np.array([measure.tones_amplitudes(data[:, 0], data[:, column], frequencies, stop - window, stop)
+                     for column in range(1, len(probes) + 1)])
 
 
 def compression_sweep(setup, fcode, qcode, centre, first_amplitude, name, passes=2):
-    """Output against input at the centre, 3 dB steps, until the 1 dB point is bracketed."""
-    inputs, outputs = [], []
-    amplitude = first_amplitude
-    for sweep in range(passes):
-        for step in range(POINTS):
-            out = tones(setup, fcode, qcode, [(centre, amplitude)], f"{name}_{sweep}_{step}", DWELL)[0]
-            say(f"{name}: input {amplitude * 1e3:.2f} mV peak gives output {out * 1e3:.2f} mV peak")
-            inputs.append(amplitude)
-            outputs.append(out)
-            gain = measure.db(np.array(outputs) / np.array(inputs))
-            if gain[-1] < gain[0] - 1.0:
-                return measure.compression_point(inputs, outputs)
-            amplitude *= 10 ** (3 / 20)
-    return measure.compression_point(inputs, outputs)
+    """Output against input at the centre, 4 dB steps, until the 1 dB point is bracketed.
+
+    Returns (input, output) at the 1 dB point and the gain drop of each tank at that input."""
+    probes = (circuit.OUT, circuit.TANK1, circuit.TANK2)
+    inputs, levels = [], []
+
+    def step(amplitude):
+        found = tones(setup, fcode, qcode, [(centre, amplitude)], f"{name}_{len(inputs)}", DWELL, probes=probes)[:, 0]
+        say(f"{name}: input {amplitude * 1e3:.2f} mV peak gives output {found[0] * 1e3:.2f} mV, "
+            f"tank 1 {found[1] * 1e3:.1f} mV, tank 2 {found[2] * 1e3:.1f} mV peak")
+        inputs.append(amplitude)
+        levels.append(found)
+        return measure.db(found[0] / amplitude)
+
+    small = step(first_amplitude)
+    for _ in range(passes * POINTS - 2):
+        if step(inputs[-1] * 10 ** (4 / 20)) < small - 1.0:
+            break
+
+    # refine once at the interpolated point, since gain falls faster than linearly in dB
+    estimate, _ = measure.compression_point(inputs, [level[0] for level in levels])
+    step(estimate)
+    order = np.argsort(inputs)
+    inputs = list(np.array(inputs)[order])
+    levels = np.array(levels)[order]
+    point = measure.compression_point(inputs, levels[:, 0])
+
+    # gain drop of each tank at the output's 1 dB point
+    drops = []
+    for column in (1, 2):
+        gain = measure.db(levels[:, column] / np.array(inputs)) - measure.db(levels[0, column] / inputs[0])
+        drops.append(float(np.interp(math.log(point[0]), np.log(inputs), gain)))
+    return point, drops
 
 
 # Benches
@@ -124,6 +152,16 @@ def passband(setup):
     figure("coupling", result.coupling)
 
 
+def edges(setup):
+    filt = circuit.Filter(setup)
+    for target in CHANNEL:
+        result, _ = trimmed(setup, filt, target=target)
+        label = f"{target / 1e6:.0f}"
+        figure(f"centre_{label}_mhz", result.centre / 1e6)
+        figure(f"bw_{label}_mhz", result.bandwidth / 1e6)
+        figure(f"ripple_{label}_db", result.ripple)
+
+
 def noise_rms(setup, fcode, qcode, centre):
     """Output noise in 1 MHz about the centre, from .noise with the source's own 100 ohm."""
     low, high = centre - NOISE_BAND / 2, centre + NOISE_BAND / 2
@@ -142,9 +180,11 @@ def dr(setup):
     report_trim(result)
     noise = noise_rms(setup, result.fcode, result.qcode, result.centre)
     say(f"dr: output noise {noise * 1e6:.2f} uV rms in 1 MHz")
-    _, output = compression_sweep(setup, result.fcode, result.qcode, result.centre, 4e-3, "dr")
+    (_, output), drops = compression_sweep(setup, result.fcode, result.qcode, result.centre, 8e-3, "dr")
     figure("noise_uv", noise * 1e6)
     figure("out_1db_mv", output * 1e3)
+    figure("tank1_drop_db", drops[0])
+    figure("tank2_drop_db", drops[1])
     figure("dr_db", measure.db(output / math.sqrt(2) / noise))
 
 
@@ -153,22 +193,28 @@ def blocker(setup):
     result, _ = trimmed(setup, filt)
     report_trim(result)
     centre = result.centre
-    input_1db, _ = compression_sweep(setup, result.fcode, result.qcode, centre, 4e-3, "inband")
+    (input_1db, _), _ = compression_sweep(setup, result.fcode, result.qcode, centre, 8e-3, "inband")
     wanted = input_1db / 10
 
-    # step the blocker until the wanted tone falls 1 dB
-    levels, outputs = [], []
-    level = input_1db * 10 ** (6 / 20)
-    for step in range(2 * POINTS):
+    # reference with a blocker at the in-band 1 dB point, then 6 dB steps from 12 dB above it
+    def wanted_out(level, step):
         out = tones(setup, result.fcode, result.qcode, [(centre, wanted), (centre + BLOCKER_OFFSET, level)],
-                    f"blocker_{step}", DWELL)[0]
+                    f"blocker_{step}", DWELL)[0, 0]
         say(f"blocker: {level * 1e3:.1f} mV peak blocker leaves the wanted tone at {out * 1e3:.3f} mV peak")
-        levels.append(level)
-        outputs.append(out)
-        if measure.db(out / outputs[0]) < -1.0:
+        return out
+
+    points = {input_1db: wanted_out(input_1db, 0)}
+    reference = points[input_1db]
+    for step in range(1, POINTS):
+        level = input_1db * 10 ** ((6 + 6 * step) / 20)
+        points[level] = wanted_out(level, step)
+        if measure.db(points[level] / reference) < -1.0:
+            # refine the bracket once, 3 dB below the first desensed level
+            middle = level * 10 ** (-3 / 20)
+            points[middle] = wanted_out(middle, POINTS)
             break
-        level *= 10 ** (3 / 20)
-    desense = measure.desense_point(levels, outputs)
+    levels = sorted(points)
+    desense = measure.desense_point(levels, [points[level] for level in levels])
     figure("inband_1db_mv", input_1db * 1e3)
     figure("blocker_1db_mv", desense * 1e3)
     figure("margin_db", measure.db(desense / input_1db))
@@ -199,7 +245,7 @@ def power(setup):
     result, _ = trimmed(setup, filt)
     report_trim(result)
     stop = 100e-9
-    body = circuit.fixture(setup, result.fcode, result.qcode, transient=True) + "\n" + "\n".join([
+    body = circuit.fixture(setup, result.fcode, result.qcode) + "\n" + "\n".join([
         ".save i(vdd)", f".tran 50p {stop:g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata power.txt i(vdd)", ".endc"])
     ngspice.run(setup, "power", body)
@@ -220,12 +266,12 @@ def function(setup):
     centre = result.centre
     stop = 400e-9
     amplitudes = tones(setup, result.fcode, result.qcode, [(centre, 5e-3), (centre + BLOCKER_OFFSET, 5e-3)],
-                       "function", stop, ramp=100e-9)
+                       "function", stop, ramp=100e-9)[0]
     say(f"function: centre tone {amplitudes[0] * 1e3:.3f} mV, tone 100 MHz above {amplitudes[1] * 1e3:.4f} mV")
     figure("selectivity_db", measure.db(amplitudes[0] / amplitudes[1]))
 
 
-BENCHES = {"tune": tune, "passband": passband, "dr": dr, "blocker": blocker, "psr": psr, "power": power,
+BENCHES = {"tune": tune, "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "psr": psr, "power": power,
            "function": function}
 
 

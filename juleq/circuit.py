@@ -9,7 +9,6 @@ from . import measure, ngspice, trim
 SOURCE_OHMS = 100.0
 REFERENCE_AMPS = 100e-6
 CODE_OHMS = 1e3
-EDGE = 100e-12
 OUT = "v(op)-v(on)"
 TANK1 = "v(xdut.t1p)-v(xdut.t1n)"
 TANK2 = "v(xdut.t2p)-v(xdut.t2n)"
@@ -31,7 +30,7 @@ class Stimulus:
     ramp: float = 0.0
 
 
-def fixture(setup, fcode, qcode, stimulus=Stimulus(), transient=False):
+def fixture(setup, fcode, qcode, stimulus=Stimulus()):
     """The bench around juleq: supply, reference, source, code drivers and the mixer load."""
     vdd = setup.vdd
     lines = ["* supply and reference"]
@@ -55,11 +54,9 @@ def fixture(setup, fcode, qcode, stimulus=Stimulus(), transient=False):
         for bit, level in enumerate(bits(code)):
             node = f"{prefix}{bit}"
             if stimulus.ramp:
-                value = f"pwl(0 0 {stimulus.ramp:g} {vdd * level})"
-            elif transient and level:
-                value = f"pwl(0 0 {EDGE:g} {vdd})"
+                value = f"pwl(0 0 {stimulus.ramp:g} {vdd * level:g})"
             else:
-                value = f"dc {vdd * level}"
+                value = f"dc {vdd * level:g}"
             lines += [f"v{node} d{node} 0 {value}", f"r{node} d{node} {node} {CODE_OHMS:g}"]
 
     lines += ["* filter and mixer input",
@@ -121,7 +118,7 @@ def kick(setup, fcode, qcode, name="kick", stop=300e-9, step=25e-12):
     """Ringing of the output after a 1 ns input pulse at 5 ns. Returns (time from the kick, output)."""
     start = 5e-9
     signal = f"dc 0 pulse(0 0.2 {start:g} 50p 50p 1n 1)"
-    body = fixture(setup, fcode, qcode, Stimulus(signal=signal), transient=True) + "\n" + "\n".join([
+    body = fixture(setup, fcode, qcode, Stimulus(signal=signal)) + "\n" + "\n".join([
         ".save v(op) v(on)", f".tran {step:g} {start + stop:g} 0 {step:g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(op)-v(on)", ".endc"])
     ngspice.run(setup, name, body)

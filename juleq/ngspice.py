@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "juleq.limits.toml"
 UPPER_LEVELS = [ROOT / "spice" / "juleq.spice", ROOT / "benches" / "mixer_load.spice"]
 LEAVES = ["qarray", "capbank", "gm_in", "gm_out", "bias"]
-OPTIONS = "method=gear reltol=1e-4"
+OPTIONS = "method=trap reltol=1e-4"
 
 ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"

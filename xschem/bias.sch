@@ -127,7 +127,7 @@ T {wide and long, saturated
 with 0.2 V across} 1440 408 0 0 0.2 0.2 {}
 T {vbin replica} 180 570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 580 0 0 {name=R1
-w=0.72u
+w=1u
 l=0.13u
 ng=1
 m=1

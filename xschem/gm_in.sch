@@ -29,9 +29,9 @@ C {lab_pin.sym} 480 130 0 1 {name=l2 sig_type=std_logic lab=vbias}
 T {about 5 kOhm gate bias
 far above the 100 ohm source} 420 158 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 80 0 0 {name=M1
-w=20u
+w=40u
 l=0.13u
-ng=4
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -43,12 +43,12 @@ N 840 110 840 130 {lab=sp}
 C {lab_pin.sym} 840 130 0 1 {name=l5 sig_type=std_logic lab=sp}
 N 840 80 900 80 {lab=vss}
 C {lab_pin.sym} 900 80 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {wide pair in moderate
-inversion for gm} 760 158 0 0 0.2 0.2 {}
+T {40 um pair, 50 uA/um
+so gm far exceeds Gm} 760 158 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 80 0 0 {name=T1
-w=112u
+w=160u
 l=0.5u
-ng=56
+ng=80
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -60,7 +60,7 @@ N 1180 110 1180 130 {lab=vss}
 C {lab_pin.sym} 1180 130 0 1 {name=l9 sig_type=std_logic lab=vss}
 N 1180 80 1240 80 {lab=vss}
 C {lab_pin.sym} 1240 80 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {1.4 mA tail, 56 units
+T {2.0 mA tail, 80 units
 low side stays saturated
 at 1 mA blocker peak} 1100 158 0 0 0.2 0.2 {}
 T {n side} 180 320 0 0 0.3 0.3 {}
@@ -80,9 +80,9 @@ C {lab_pin.sym} 480 380 0 1 {name=l12 sig_type=std_logic lab=vbias}
 T {about 5 kOhm gate bias
 far above the 100 ohm source} 420 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 330 0 0 {name=M2
-w=20u
+w=40u
 l=0.13u
-ng=4
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -94,12 +94,12 @@ N 840 360 840 380 {lab=sn}
 C {lab_pin.sym} 840 380 0 1 {name=l15 sig_type=std_logic lab=sn}
 N 840 330 900 330 {lab=vss}
 C {lab_pin.sym} 900 330 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {wide pair in moderate
-inversion for gm} 760 408 0 0 0.2 0.2 {}
+T {40 um pair, 50 uA/um
+so gm far exceeds Gm} 760 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 330 0 0 {name=T2
-w=112u
+w=160u
 l=0.5u
-ng=56
+ng=80
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -111,13 +111,13 @@ N 1180 360 1180 380 {lab=vss}
 C {lab_pin.sym} 1180 380 0 1 {name=l19 sig_type=std_logic lab=vss}
 N 1180 330 1240 330 {lab=vss}
 C {lab_pin.sym} 1240 330 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {1.4 mA tail, 56 units
+T {2.0 mA tail, 80 units
 low side stays saturated
 at 1 mA blocker peak} 1100 408 0 0 0.2 0.2 {}
 T {degeneration} 180 570 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 820 580 0 0 {name=RD
 w=2u
-l=1.6u
+l=2.7u
 b=0
 m=1
 body=vss

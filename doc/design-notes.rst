@@ -1,0 +1,93 @@
+Design notes
+============
+
+Each entry is a failure met while the filter was brought up, with its cause
+and the fix that was kept. Figures name the run that showed them.
+
+Tail gate left floating
+-----------------------
+
+The first bias cell had no path from the reference diode to the tail gate
+net, so every mirror tail sat at an undefined gate voltage (0.21 V at tt,
+schematic, first operating point). The tail gate is now taken from the
+reference diode through an rppd and MIM low-pass (about 21 kOhm and
+1.35 pF), which also keeps the reference's noise out of the tails.
+
+Gate-bias PMOS mirror in triode
+-------------------------------
+
+The PMOS copies that feed the gate-bias replicas were 4 um by 1 um. Their
+gate-source voltage left only 0.2 V across the copy that feeds the 1.0 V
+replica, so it ran in triode and ``vbin`` came out low. They are now 24 um
+by 1 um, which leaves about 0.5 V of source-gate voltage.
+
+Switched units loaded by their pull-ups
+---------------------------------------
+
+With 0.15 um by 0.5 um pull-ups, an off unit's bottom plate sat on a
+resistance close to the reactance of its own junction capacitance, which is
+the worst case for loss. At frequency code 0 the loaded tank showed
+0.76 mS more loss than the coil and feed alone (tt, schematic, tank with
+both transconductors). The pull-ups are now 0.15 um by 4 um, weak enough
+that an off plate floats, and the excess loss is about 0.1 mS.
+
+Q array short of conductance
+----------------------------
+
+The first array (29 uS per step at 25 uA a step) reached only a = 0.4 at
+its full code at tt, because the tank loss was 4.0 to 4.7 mS with the
+transconductors and the wiring in place, not the 3.7 mS of the budget. The
+array now carries 50 uA a step with about 58 uS a step and a base copy of
+32 steps. At that density the smallest pair is 0.27 um at minimum length, so
+no copy needs a channel longer than the main one and no device is below the
+kit's minimum width.
+
+Lower passband hump damped more than the upper
+----------------------------------------------
+
+The coil's loss conductance falls as the square of frequency. The two
+modes of the coupled pair lie about 13 MHz apart, so the lower mode saw
+about 0.12 mS more loss than the upper one, which is a large share of a net
+conductance of 0.3 mS. The response had a shoulder and a peak instead of two
+humps (tt, schematic, Q codes 27 to 35). A pair of rppd resistors of about
+8.3 kOhm now crosses between the tanks (tank 1 p to tank 2 n, and tank 1 n
+to tank 2 p). They carry current only in the in-phase mode, which is the
+upper one, so the two modes see equal damping. This replaces the magnetic
+coupling's neutralization trim of the published design.
+
+Supply ripple turned differential by the bank switches
+-----------------------------------------------------
+
+With two fingers, the kit's MOS model gives the switch unequal source and
+drain junction areas. Every bank switch bridges the p and n sides of the
+tank, so the two sides carried unequal capacitance, and supply ripple came
+out at the output 29 dB below the signal with no mismatch at all (psr,
+tt, schematic). The switches now have one finger each, and the same run gives
+207 dB.
+
+Gear integration damping the passband
+-------------------------------------
+
+With Gear integration at a 25 ps step, the transient gain at the centre was
+1 dB below the AC gain (2.54 against 2.86, tt, schematic, 4 mV input). A
+Q-enhanced tank turns a small numerical loss into a large change of net
+conductance. Trapezoidal integration at the same step gives 2.85, so every
+simulation runs with ``method=trap``.
+
+Slow settling after code edges
+------------------------------
+
+When the codes rose at the start of a transient, the tail gate's low-pass
+took over 200 ns to recover from the array's switching, and the output tone
+was still 1.8 dB high at 200 ns (tt, schematic). Benches that hold the codes
+static now start from an operating point with the codes applied. The
+function bench, which ramps the supply and the codes together, measures
+after 300 ns.
+
+Centre moves with the Q code
+----------------------------
+
+The array's capacitance changes as copies turn on, so the centre fell by
+about 5 MHz between Q code 0 and the trimmed code (tt, schematic). The trim
+now finds the frequency code again at the trimmed Q code and repeats the Q
+search there.

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn.
+Each row below is a case that broke the plan, worked through with the plan's
+own numbers, and the change that was made. A second reading of the plan gave
+the last two rows. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - An AC sweep cannot tell a net conductance of +G from -G. At ss_cold
+       the first probe of a bisection (Q code 32) already oscillates, AC
+       shows about 19 MHz, and the search climbs to code 63.
+     - high
+     - The trim steps upward from Q code 0 and accepts a code only while
+       the tank 1 phase, referred to code 0, stays within 90 degrees. It
+       stops at the first code past that and confirms its final code with a
+       kick transient.
+     - ``kick_decay`` at every corner; ``tests/test_trim.py`` runs the trim
+       on an analytic filter whose upper codes oscillate.
+   * - 2
+     - The coil fixes the node capacitance, so ``k = Cc / Cnode`` follows
+       the MIM corner by 10 %. Trimming Q for exactly 18 MHz gives a = 2.8
+       and 4 dB of ripple at cap_wcs, and a = 0.6 at cap_bcs.
+     - high
+     - Cc sets the bandwidth and the Q code sets the shape. Among stable
+       codes with at most 1 dB ripple and a of at least 1, the trim takes
+       the code nearest 18 MHz.
+     - ``bandwidth`` and ``ripple`` at ss_hot, ss_cold and ff_cold.
+   * - 3
+     - The bank missed 825 MHz at cap_bcs, because only about 0.5 pF per
+       node is not MIM and the whole range moves with the MIM corner.
+     - high
+     - The typical range was widened to about 782 to 920 MHz.
+     - ``reach_low`` at ff_cold, ``reach_high`` at ss_hot and ss_cold.
+   * - 4
+     - Near 875 MHz at cap_wcs the step allowance is 0.4 to 0.5 MHz, and a
+       per-bit parasitic that does not scale with weight adds (n - 1) times
+       itself at bit n.
+     - medium
+     - Every bit is built from LSB units, with switch and pull devices
+       scaled by weight (``m = 2^k``).
+     - ``code_step`` at ss_hot and ss_cold.
+   * - 5
+     - With 1.0 mA tails, gm_in must swing 95 % of its tail at the blocker
+       that desenses tank 1, and at ss_cold the low-side source falls below
+       the tail's saturation voltage.
+     - high
+     - Tails of 1.4 mA a side, gates near 1.0 V, Gm about 2.4 mS.
+     - ``blocker_margin`` at every corner.
+   * - 6
+     - gm_out enters triode at the output compression point at ss_cold with
+       its gates near 0.85 V.
+     - medium
+     - gm_out gates biased near 0.75 V by a replica, so that its drains
+       keep 0.25 V plus the swing.
+     - ``dynamic_range`` and ``blocker_margin`` at ss_cold.
+   * - 7
+     - The dynamic-range budget was worked at a resonator Q of 65, which no
+       trimmed corner runs at, with one resonator's noise.
+     - medium
+     - Each corner is budgeted at its own trimmed a and k. The bench
+       measures compression and noise at the trimmed codes.
+     - ``dynamic_range`` at every corner.
+   * - 8
+     - The transient benches' CPU time was underestimated by a factor of
+       about two.
+     - medium
+     - Transient benches set amplitude points and dwell by count (at most
+       six points a sweep, 200 ns each).
+     - CPU time of each bench run, recorded with every sign-off run.
+   * - 9
+     - The coupling capacitance is fixed, while ``k f0`` grows as the cube
+       of the centre frequency. Tuned to 875 MHz at cap_wcs the bandwidth
+       at 1 dB ripple is about 21.5 MHz, and at 825 MHz with cap_bcs about
+       15.3 MHz at a = 1. Every trim runs at 850 MHz, so the rows pass while
+       the band edges miss 18 MHz.
+     - medium
+     - Not built yet. Switched coupling segments on the upper frequency
+       bits, counted in those bits' weights, are the planned fix, with the
+       passband bench run near 825 and 875 MHz as well. The case is on the
+       pending list.
+     - Pending list, ``passband_band_edges``.
+   * - 10
+     - Capacitance-only extraction hides the series resistance of the tank
+       wiring. Each ohm between coil and capacitors adds about 0.7 mS of
+       loss, which the array's full code cannot cover at ss_hot.
+     - medium
+     - The tank feed is taken as TopMetal1, 0.25 ohm a side with the metal's
+       temperature coefficient, and stands in every bench between the coil
+       and the core. The array's full code was sized with it in place.
+     - Every bench, through the tank subcircuit.
