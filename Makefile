@@ -7,7 +7,7 @@ LEAVES := qarray capbank gm_in gm_out bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all setup netlist test typical signoff bench clean
+.PHONY: all setup netlist test typical signoff bench plots clean
 
 all: netlist
 
@@ -36,6 +36,11 @@ typical: setup netlist
 
 bench: netlist
 	$(PYTHON) -m juleq.bench $(BENCH) --corner $(CORNER)
+
+# doc/passband.png and doc/tuning.png, committed with this generator
+plots: setup netlist
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) -m juleq.plots --corner $(CORNER)
 
 signoff: netlist
 	signoff run signoff/juleq.toml

@@ -91,3 +91,37 @@ The array's capacitance changes as copies turn on, so the centre fell by
 about 5 MHz between Q code 0 and the trimmed code (tt, schematic). The trim
 now finds the frequency code again at the trimmed Q code and repeats the Q
 search there.
+
+Blocker margin short at the typical corner
+------------------------------------------
+
+With 1.4 mA tails and a 20 um pair, gm_in lost 0.33 dB of gain to a 320 mV
+blocker on its own (gm_in alone, tt, two-tone transient), which was a third
+of the 1 dB desense. The margin was 17.0 dB (blocker, tt, schematic). The
+pair is now 40 um with 2.0 mA tails and about 370 ohm of degeneration, which
+keeps Gm near its old value and cuts gm_in's share to 0.09 dB. The same
+bench then gave 19.1 dB, for 1.4 mW more supply power.
+
+Bandwidth window against the MIM corner
+---------------------------------------
+
+The coil pins the node capacitance, so the bandwidth follows the coupling
+MIM by its 10 % corner spread, and the 16 to 20 MHz window is only 11 % either
+side of 18 MHz. With the trim held to 1 dB of ripple, ff_cold reached 16.3 MHz
+and ss_hot only 20.05 MHz (passband, schematic). The trim now takes the code
+nearest 18 MHz at 1 dB of ripple, and only where that code, found again at
+its own Q code, lies more than 1.5 MHz from 18 MHz does it search again with
+1.75 dB allowed. The Q step is coarse at the cold corners (a moves from 1.64
+to 2.05 in one code at ss_cold), so the wider allowance is what brings
+ss_cold from 19.95 MHz to about 19.4 MHz. The typical corner keeps its 1 dB
+code and the lower coupling that favours blocker margin.
+
+Ringing after the supply ramp
+-----------------------------
+
+The function bench ramps the supply and the codes together over 100 ns. The
+ramp starts both tanks ringing near their limiting amplitude (125 mV at the
+output against an 11 mV tone), and the ringing took about 300 ns to die
+away, so a fit at 360 to 400 ns mixed it into the tones and gave 21.8 dB of
+selectivity (function, tt, schematic). The bench now fits the tones over
+600 to 700 ns.

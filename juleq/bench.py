@@ -10,9 +10,11 @@ import numpy as np
 from . import circuit, measure, ngspice, trim
 
 TUNING_QCODE = 0
-# The MIM corner moves the bandwidth by about 10 %, so the slow corners need codes past 1 dB of ripple to stay
-# under 20 MHz. The specification allows 2 dB.
-MAX_RIPPLE_DB = 1.5
+# The MIM corner moves the bandwidth by about 10 %, so a slow corner can need a code past 1 dB of ripple to stay
+# under 20 MHz. The trim allows up to 1.75 dB only where 1 dB leaves the bandwidth more than 1.5 MHz from 18 MHz.
+RIPPLE_LIMITS_DB = (1.0, 1.75)
+BANDWIDTH = 18e6
+BANDWIDTH_SLACK = 1.5e6
 CHANNEL = (825e6, 875e6)
 BLOCKER_OFFSET = 100e6
 NOISE_BAND = 1e6
@@ -37,7 +39,18 @@ def figure(name, value):
 
 def trimmed(setup, filt, decay_check="short", target=850e6):
     """Codes for the target centre and 18 MHz: frequency at the tuning code, Q, frequency again at that Q, then a kick."""
-    first = trim.trim(filt.respond, target=target, tuning_qcode=TUNING_QCODE, max_ripple_db=MAX_RIPPLE_DB, log=say)
+    for ripple in RIPPLE_LIMITS_DB:
+        try:
+            first = trim.trim(filt.respond, target=target, tuning_qcode=TUNING_QCODE, max_ripple_db=ripple, log=say)
+            again = trim.trim(filt.respond, target=target, tuning_qcode=first.qcode, max_ripple_db=ripple, log=say)
+        except trim.TrimError as error:
+            if ripple == RIPPLE_LIMITS_DB[-1]:
+                raise
+            say(f"trim: no code at {ripple} dB of ripple ({error})")
+            continue
+        if abs(again.bandwidth - BANDWIDTH) <= BANDWIDTH_SLACK:
+            break
+        say(f"trim: {again.bandwidth / 1e6:.2f} MHz at {ripple} dB of ripple")
     decays = {}
 
     def confirm(fcode, qcode):
@@ -47,7 +60,7 @@ def trimmed(setup, filt, decay_check="short", target=850e6):
         return decays[(fcode, qcode)] > (10.0 if decay_check == "long" else 3.0)
 
     final = trim.trim(filt.respond, confirm=confirm, target=target, tuning_qcode=first.qcode,
-                      max_ripple_db=MAX_RIPPLE_DB, log=say)
+                      max_ripple_db=ripple, log=say)
     say(f"trim: fcode {final.fcode} qcode {final.qcode} centre {final.centre / 1e6:.2f} MHz "
         f"bandwidth {final.bandwidth / 1e6:.2f} MHz ripple {final.ripple:.2f} dB coupling {final.coupling:.2f}")
     return final, decays.get((final.fcode, final.qcode))
@@ -264,9 +277,10 @@ def function(setup):
     result, _ = trimmed(setup, filt)
     report_trim(result)
     centre = result.centre
-    stop = 400e-9
+    # The supply ramp starts the tanks ringing near their limit, which takes some 300 ns to die away.
+    stop = 700e-9
     amplitudes = tones(setup, result.fcode, result.qcode, [(centre, 5e-3), (centre + BLOCKER_OFFSET, 5e-3)],
-                       "function", stop, ramp=100e-9)[0]
+                       "function", stop, window=100e-9, ramp=100e-9)[0]
     say(f"function: centre tone {amplitudes[0] * 1e3:.3f} mV, tone 100 MHz above {amplitudes[1] * 1e3:.4f} mV")
     figure("selectivity_db", measure.db(amplitudes[0] / amplitudes[1]))
 

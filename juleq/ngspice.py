@@ -69,12 +69,11 @@ def from_corner(name, folder, seed=0):
     if name not in table:
         raise SimulationError(f"unknown corner {name}; the corners are {', '.join(table)}")
     corner = table[name]
-    netlist = ROOT / "build" / "netlist" / "leaves.spice"
     parts = [ROOT / "build" / "netlist" / f"{leaf}.spice" for leaf in LEAVES]
     absent = [str(part) for part in parts if not part.exists()]
     if absent:
         raise SimulationError(f"leaf netlists missing ({', '.join(absent)}); run make netlist")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(part.read_text() for part in parts))
