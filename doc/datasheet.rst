@@ -87,7 +87,163 @@ check and the kick are both needed.
 Performance
 -----------
 
-RESULTS
+The figures below come from one ``signoff run signoff/juleq.toml`` on the
+schematic, with the bench named in each row. The trimmed codes (frequency
+code, Q code) were 27 and 29 at tt, 10 and 55 at ss_hot, 12 and 21 at ss_cold,
+and 48 and 12 at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - Lowest centre over the codes at Q code 0 (tune)
+     - at most 825
+     - 783.6
+     - 750.3
+     - 748.6
+     - 823.6
+     - MHz
+   * - Highest centre over the codes at Q code 0 (tune)
+     - at least 875
+     - 924.3
+     - 885.5
+     - 884.7
+     - 969.7
+     - MHz
+   * - Largest step between adjacent codes in 825 to 875 MHz (tune)
+     - at most 3
+     - 2.44
+     - 2.68
+     - 2.70
+     - 2.18
+     - MHz
+   * - Centre trimmed for 825 MHz (edges)
+     - at most 826.5
+     - 826.0
+     - 824.2
+     - 825.9
+     - 824.8
+     - MHz
+   * - Centre trimmed for 875 MHz (edges)
+     - at least 873.5
+     - 874.4
+     - 876.5
+     - 874.0
+     - 876.1
+     - MHz
+   * - 3 dB bandwidth at 850 MHz (passband)
+     - 16 to 20
+     - 18.44
+     - 19.28
+     - 19.50
+     - 16.34
+     - MHz
+   * - Passband ripple at 850 MHz (passband)
+     - at most 2
+     - 0.60
+     - 1.65
+     - 1.46
+     - 0.00
+     - dB
+   * - Fall of the ringing, 50-100 ns against 250-300 ns after a kick (passband)
+     - at least 10
+     - 48.5
+     - 46.2
+     - 43.2
+     - 58.7
+     - dB
+   * - Bandwidth trimmed for 825 MHz (edges)
+     - 16 to 20
+     - 17.41
+     - 18.16
+     - 18.20
+     - 14.86 (missed)
+     - MHz
+   * - Bandwidth trimmed for 875 MHz (edges)
+     - 16 to 20
+     - 19.75
+     - 21.57 (missed)
+     - 21.00 (missed)
+     - 18.04
+     - MHz
+   * - Output noise in 1 MHz at the centre (dr, .noise)
+     -
+     - 28.1
+     - 30.6
+     - 24.5
+     - 23.2
+     - uV rms
+   * - Output 1 dB compression, differential peak (dr, transient)
+     -
+     - 110.2
+     - 110.1
+     - 120.1
+     - 106.5
+     - mV
+   * - Dynamic range in 1 MHz (dr)
+     - at least 65 (70 stretch)
+     - 68.9
+     - 68.1
+     - 70.8
+     - 70.2
+     - dB
+   * - In-band input 1 dB compression, source EMF peak (blocker)
+     -
+     - 39.8
+     - 40.4
+     - 41.2
+     - 43.4
+     - mV
+   * - Blocker 100 MHz above that desenses by 1 dB, source EMF peak (blocker)
+     -
+     - 353
+     - 369
+     - 446
+     - 355
+     - mV
+   * - Blocker margin (blocker)
+     - at least 18
+     - 18.97
+     - 19.22
+     - 20.68
+     - 18.26
+     - dB
+   * - Centre tone over a tone 100 MHz above it, after a supply ramp (function)
+     - at least 30
+     - 42.4
+     - 43.5
+     - 42.4
+     - 41.6
+     - dB
+   * - Supply power at the trimmed codes (power)
+     - at most 14
+     - 11.60
+     -
+     -
+     -
+     - mW
+
+Over ten fixed-seed mismatch samples at tt, each trimmed on its own, the
+bandwidth lies between 18.21 and 18.65 MHz and the ripple is at most 0.90 dB
+(passband). The supply rejection, signal gain over the gain from ``vdd`` to
+the differential output at the centre, is at least 36.9 dB (psr). Without
+mismatch the circuit is symmetric and the same bench gives about 200 dB.
+
+The output tank's Q array sets the in-band compression. At the output 1 dB
+point, tank 2 has lost 0.80 to 0.90 dB of gain and tank 1 up to 0.24 dB (dr,
+every corner), which leaves about 0.1 dB to the output transconductor and
+the mixer load.
+
+The filter has no feedback amplifier and no self-biased block, because the
+bias cell mirrors the 100 uA that the bench supplies, so no loop stability
+or start-up run applies. The supply-ramp transient of the function bench
+shows the whole filter coming up and passing its tones at every corner.
 
 Plots
 -----

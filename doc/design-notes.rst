@@ -81,8 +81,8 @@ When the codes rose at the start of a transient, the tail gate's low-pass
 took over 200 ns to recover from the array's switching, and the output tone
 was still 1.8 dB high at 200 ns (tt, schematic). Benches that hold the codes
 static now start from an operating point with the codes applied. The
-function bench, which ramps the supply and the codes together, measures
-after 300 ns.
+function bench, which ramps the supply and the codes together, fits its
+tones from 600 to 700 ns.
 
 Centre moves with the Q code
 ----------------------------
@@ -125,3 +125,13 @@ output against an 11 mV tone), and the ringing took about 300 ns to die
 away, so a fit at 360 to 400 ns mixed it into the tones and gave 21.8 dB of
 selectivity (function, tt, schematic). The bench now fits the tones over
 600 to 700 ns.
+
+Top of the range lost at the trimmed Q code
+-------------------------------------------
+
+The tuning sweep runs at Q code 0, where ss_hot reached 879 MHz. At its
+trimmed Q code the array adds capacitance, and the highest centre the trim
+could find was 870 MHz (edges, ss_hot, schematic). The fixed MIM was cut to
+50.3 um square and the bank unit raised to 6.2 um square, which gives
+876.5 MHz at ss_hot and 824.8 MHz at ff_cold at their trimmed codes. The
+edges bench now holds both ends at the trimmed codes as rows of their own.
