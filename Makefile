@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := qarray capbank gm_in gm_out bias
+LEAVES := qarray capbank coupler gm_in gm_out bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 

@@ -18,10 +18,14 @@ Operation
 
 Each tank is a differential node pair around a centre-tapped coil whose tap
 is tied to ``vdd``, so both tank nodes sit at ``vdd``. The input
-transconductor drives tank 1 as a current. Tank 2 is coupled to tank 1 by one
-MIM capacitor on each side, and a pair of rppd resistors crosses between the
-tanks to load the upper (in-phase) mode, which the coil's falling loss would
-otherwise leave less damped than the lower one. The output transconductor
+transconductor drives tank 1 as a current. Tank 2 is coupled to tank 1 on
+each side by a fixed MIM capacitor and by segments that the upper three
+frequency bits switch in. The segments add coupling in proportion to the
+capacitance of their bank bits, so the coupling stays near 1.5 % of the node
+capacitance at every code and every MIM corner, and the bandwidth holds over
+the tuning range. A pair of rppd resistors crosses between the tanks to load
+the upper (in-phase) mode, which the coil's falling loss would otherwise leave
+less damped than the lower one. The output transconductor
 senses tank 2 through MIM coupling capacitors and drives the switching quad of
 the following mixer as a current.
 

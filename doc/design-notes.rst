@@ -135,3 +135,52 @@ could find was 870 MHz (edges, ss_hot, schematic). The fixed MIM was cut to
 50.3 um square and the bank unit raised to 6.2 um square, which gives
 876.5 MHz at ss_hot and 824.8 MHz at ff_cold at their trimmed codes. The
 edges bench now holds both ends at the trimmed codes as rows of their own.
+
+Bandwidth lost at the band edges
+--------------------------------
+
+With one fixed coupling capacitor a side, ``k f0`` grows as the cube of the
+centre, and the MIM corner moves ``k`` by 10 % as well. Trimmed for 825 and
+875 MHz, the bandwidth ran from 14.9 MHz (825 MHz, ff_cold) to 21.6 MHz
+(875 MHz, ss_hot), while every row at 850 MHz passed (edges, schematic). The
+coupling now sits in a leaf of its own: a fixed MIM of about 138 fF a side
+and segments on frequency bits 3 to 5 (two 13.7 fF units in series with a
+switch, 1, 2 and 4 units) that add coupling in proportion to the bank
+capacitance of those bits. ``k`` then stays near 1.5 % at every code, and
+because the code that reaches a frequency follows the MIM corner, ``k`` no
+longer follows the corner either. The first cut of the segments gave
+15.9 MHz at 825 MHz and ff_cold, short of 16 MHz, because the lowest
+coupling-to-loss product that the trim accepts sets the narrowest
+bandwidth there. The fixed and switched coupling were both raised by about
+5 %, which gave 16.7 MHz (edges, ff_cold).
+
+No load-trim capacitor
+----------------------
+
+With the coupling reduced to 1 um MIMs, tank 1 (loaded by gm_in's drains)
+and tank 2 (loaded by gm_out's coupling capacitors) both peaked at
+857.65 MHz on a 50 kHz grid (tt, schematic), so no capacitor is needed to
+equalise their loads.
+
+Coupling segments counted in the bank weights
+---------------------------------------------
+
+Each coupling segment also moves the centre, by about 1.2 % of its bit's
+weight, so with equal bank units the step from code 7 to 8 grew to 2.92 MHz
+at ss_cold against 2.7 MHz for its neighbours (tune, schematic). The bank
+units of bits 3 to 5 are now 6.21 um square against 6.25 um for bits 0 to 2,
+which counts the segments in those bits' weights, and the largest step is
+2.75 MHz (tune, ss_cold).
+
+Blocker margin at ff_cold
+-------------------------
+
+With the coupling segments in place, ff_cold trims at the lowest
+coupling-to-loss product the trim accepts, and its blocker margin was
+18.09 dB (blocker, ff_cold, schematic). In band the output tank's array
+compresses first, so the in-band 1 dB point and the blocker's desense
+both follow the tanks. gm_out was given a share of the in-band compression
+on purpose: its tail went from 1.0 to 0.7 mA and its degeneration from about
+95 to about 25 ohm. Tried one at a time, the smaller tail gave 18.29 dB and
+the lighter degeneration 18.45 dB at ff_cold, each for about 0.3 dB of
+dynamic range at ss_hot (67.7 and 67.6 dB against 67.96 dB).

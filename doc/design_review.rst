@@ -84,11 +84,13 @@ the last two rows. No limit of the specification was eased.
        15.3 MHz at a = 1. Every trim runs at 850 MHz, so the rows pass while
        the band edges miss 18 MHz.
      - medium
-     - Not built yet. Switched coupling segments on the upper frequency
-       bits, counted in those bits' weights, are the planned fix, with the
-       passband bench run near 825 and 875 MHz as well. The case is on the
-       pending list.
-     - Pending list, ``passband_band_edges``.
+     - Coupling segments switched by the upper three frequency bits
+       add coupling in proportion to the capacitance that their bank bits
+       add, so that ``k = Cc / Cnode`` stays near 1.5 % at every code. The
+       same proportion makes ``k`` independent of the MIM corner, because
+       the code that reaches a frequency follows the corner.
+     - Own rows ``bandwidth_825``, ``bandwidth_875``, ``reach_825_trimmed``
+       and ``reach_875_trimmed`` of the edges bench at every corner.
    * - 10
      - Capacitance-only extraction hides the series resistance of the tank
        wiring. Each ohm between coil and capacitors adds about 0.7 mS of

@@ -15,6 +15,7 @@ TUNING_QCODE = 0
 RIPPLE_LIMITS_DB = (1.0, 1.75)
 BANDWIDTH = 18e6
 BANDWIDTH_SLACK = 1.5e6
+RETUNES = 3
 CHANNEL = (825e6, 875e6)
 BLOCKER_OFFSET = 100e6
 NOISE_BAND = 1e6
@@ -42,15 +43,15 @@ def trimmed(setup, filt, decay_check="short", target=850e6):
     for ripple in RIPPLE_LIMITS_DB:
         try:
             first = trim.trim(filt.respond, target=target, tuning_qcode=TUNING_QCODE, max_ripple_db=ripple, log=say)
-            again = trim.trim(filt.respond, target=target, tuning_qcode=first.qcode, max_ripple_db=ripple, log=say)
+            first = settle(filt, first, target, ripple)
         except trim.TrimError as error:
             if ripple == RIPPLE_LIMITS_DB[-1]:
                 raise
             say(f"trim: no code at {ripple} dB of ripple ({error})")
             continue
-        if abs(again.bandwidth - BANDWIDTH) <= BANDWIDTH_SLACK:
+        if abs(first.bandwidth - BANDWIDTH) <= BANDWIDTH_SLACK:
             break
-        say(f"trim: {again.bandwidth / 1e6:.2f} MHz at {ripple} dB of ripple")
+        say(f"trim: {first.bandwidth / 1e6:.2f} MHz at {ripple} dB of ripple")
     decays = {}
 
     def confirm(fcode, qcode):
@@ -64,6 +65,17 @@ def trimmed(setup, filt, decay_check="short", target=850e6):
     say(f"trim: fcode {final.fcode} qcode {final.qcode} centre {final.centre / 1e6:.2f} MHz "
         f"bandwidth {final.bandwidth / 1e6:.2f} MHz ripple {final.ripple:.2f} dB coupling {final.coupling:.2f}")
     return final, decays.get((final.fcode, final.qcode))
+
+
+def settle(filt, result, target, ripple):
+    """Find the frequency code again at the last Q code, and the Q code at that frequency code, until neither moves."""
+    for _ in range(RETUNES):
+        again = trim.trim(filt.respond, target=target, tuning_qcode=result.qcode, max_ripple_db=ripple, log=say)
+        if (again.fcode, again.qcode) == (result.fcode, result.qcode):
+            return again
+        result = again
+    say(f"trim: codes still moving after {RETUNES} passes, kept fcode {result.fcode} qcode {result.qcode}")
+    return result
 
 
 def filt_centre(filt, fcode, qcode):

@@ -8,11 +8,16 @@ xbias ibias vtail vbin vbout vdd vss bias
 xin in_p in_n t1p t1n vbin vtail vss gm_in
 xt1 t1p t1n vtail qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 vdd vss tank
 xt2 t2p t2n vtail qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 vdd vss tank
-* coupling, one device a side
-xccp t1p t2p cap_cmim w=10.05u l=10.05u m=1
-xccn t1n t2n cap_cmim w=10.05u l=10.05u m=1
-* cross damping: loads the upper (in-phase) mode only
-xrx1 t1p t2n vss rppd w=0.5u l=16u b=0 m=1
-xrx2 t1n t2p vss rppd w=0.5u l=16u b=0 m=1
+* coupling that follows the frequency code
+xcpl t1p t1n t2p t2n fcode3 fcode4 fcode5 vdd vss coupler
 xout t2p t2n out_p out_n vbout vtail vss gm_out
+* estimated wire loads of the ports and of the coupler's feeds
+cwip in_p vss 15f
+cwin in_n vss 15f
+cwop out_p vss 20f
+cwon out_n vss 20f
+cwc1p t1p vss 10f
+cwc1n t1n vss 10f
+cwc2p t2p vss 10f
+cwc2n t2n vss 10f
 .ends juleq

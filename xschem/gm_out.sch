@@ -60,8 +60,8 @@ C {lab_pin.sym} 1240 80 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {drives the mixer
 switching quad} 1100 158 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 80 0 0 {name=RS1
-w=2u
-l=0.6u
+w=4u
+l=0.3u
 b=0
 m=1
 body=vss
@@ -72,8 +72,9 @@ N 1500 50 1500 30 {lab=sp}
 C {lab_pin.sym} 1500 30 0 1 {name=l9 sig_type=std_logic lab=sp}
 N 1500 110 1500 130 {lab=st}
 C {lab_pin.sym} 1500 130 0 1 {name=l10 sig_type=std_logic lab=st}
-T {degeneration for the output
-compression point} 1440 158 0 0 0.2 0.2 {}
+T {light degeneration, about 25 ohm:
+gm_out takes a share of the
+in-band compression} 1440 158 0 0 0.2 0.2 {}
 T {n side} 180 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 480 330 0 0 {name=CB
 w=18u
@@ -122,8 +123,8 @@ C {lab_pin.sym} 1240 330 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {drives the mixer
 switching quad} 1100 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 330 0 0 {name=RS2
-w=2u
-l=0.6u
+w=4u
+l=0.3u
 b=0
 m=1
 body=vss
@@ -134,13 +135,14 @@ N 1500 300 1500 280 {lab=sn}
 C {lab_pin.sym} 1500 280 0 1 {name=l19 sig_type=std_logic lab=sn}
 N 1500 360 1500 380 {lab=st}
 C {lab_pin.sym} 1500 380 0 1 {name=l20 sig_type=std_logic lab=st}
-T {degeneration for the output
-compression point} 1440 408 0 0 0.2 0.2 {}
+T {light degeneration, about 25 ohm:
+gm_out takes a share of the
+in-band compression} 1440 408 0 0 0.2 0.2 {}
 T {tail} 180 570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 580 0 0 {name=T
-w=80u
+w=56u
 l=0.5u
-ng=40
+ng=28
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -152,4 +154,6 @@ N 1520 610 1520 630 {lab=vss}
 C {lab_pin.sym} 1520 630 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 1520 580 1580 580 {lab=vss}
 C {lab_pin.sym} 1580 580 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {1.0 mA tail, 40 units} 1440 658 0 0 0.2 0.2 {}
+T {0.7 mA tail, 28 units} 1440 658 0 0 0.2 0.2 {}
+T {gm_out is left to compress a little in band on purpose. Its share lowers the
+in-band 1 dB point but not the blocker's desense, which sets the blocker margin.} 1440 -60 0 0 0.25 0.25 {}

@@ -4,7 +4,8 @@ JULEQ is an 850 MHz two-pole Q-enhanced LC bandpass filter for the preselect
 and first-IF position of a sub-GHz receiver. It is built in IHP SG13G2 with
 sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -20 to 85 C). Two
 differential tanks, each around an off-core centre-tapped coil with a Q of 8,
-are coupled by a pair of MIM capacitors. A digitally weighted array of
+are coupled by MIM capacitors whose value follows the frequency code, so that
+the bandwidth holds over the tuning range. A digitally weighted array of
 cross-coupled NMOS pairs cancels most of each tank's loss, so the pair gives
 an 18 MHz 3 dB bandwidth from coils that alone would give about 100 MHz. The
 design ports the coupled-resonator filter of Kuhn, Yanduru and Wyszynski
@@ -16,8 +17,8 @@ IEEE Transactions on Microwave Theory and Techniques, 1998, Sections V and VI).
               |        |            |
             bias ------+------------+--- tail gate, input and output gate bias
               |        |            |
- in_p/in_n -> gm_in -> tank 1 ==Cc== tank 2 -> gm_out -> out_p/out_n -> mixer input
-                       coil + core        coil + core
+ in_p/in_n -> gm_in -> tank 1 == coupler == tank 2 -> gm_out -> out_p/out_n -> mixer input
+                       coil + core   (fcode3-5)  coil + core
                        (core = qarray + capbank)
 ```
 
@@ -90,7 +91,7 @@ eight cores.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: `qarray`, `capbank`, `gm_in`, `gm_out`, `bias` |
+| `xschem/` | leaf cells: `qarray`, `capbank`, `coupler`, `gm_in`, `gm_out`, `bias` |
 | `spice/` | levels above the leaves: `coil`, `tank_core`, `tank`, `juleq` |
 | `benches/` | the mixer-input load that every bench drives |
 | `juleq/` | trim, measurements, ngspice runner and benches (`python3 -m juleq.bench NAME`) |
