@@ -93,8 +93,8 @@ Performance
 
 The figures below come from one ``signoff run signoff/juleq.toml`` on the
 schematic, with the bench named in each row. The trimmed codes (frequency
-code, Q code) were 27 and 29 at tt, 10 and 55 at ss_hot, 12 and 21 at ss_cold,
-and 48 and 12 at ff_cold.
+code, Q code) were 27 and 29 at tt, 10 and 54 at ss_hot, 12 and 20 at ss_cold,
+and 47 and 12 at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -108,141 +108,143 @@ and 48 and 12 at ff_cold.
      - Unit
    * - Lowest centre over the codes at Q code 0 (tune)
      - at most 825
-     - 783.6
-     - 750.3
-     - 748.6
-     - 823.6
+     - 782.2
+     - 749.0
+     - 747.3
+     - 821.9
      - MHz
    * - Highest centre over the codes at Q code 0 (tune)
      - at least 875
-     - 924.3
+     - 924.9
+     - 886.2
      - 885.5
-     - 884.7
-     - 969.7
+     - 970.1
      - MHz
    * - Largest step between adjacent codes in 825 to 875 MHz (tune)
      - at most 3
-     - 2.44
-     - 2.68
-     - 2.70
-     - 2.18
+     - 2.48
+     - 2.71
+     - 2.75
+     - 2.22
      - MHz
    * - Centre trimmed for 825 MHz (edges)
      - at most 826.5
-     - 826.0
-     - 824.2
-     - 825.9
-     - 824.8
+     - 825.1
+     - 824.0
+     - 825.7
+     - 825.1
      - MHz
    * - Centre trimmed for 875 MHz (edges)
      - at least 873.5
-     - 874.4
-     - 876.5
+     - 874.1
      - 874.0
-     - 876.1
+     - 874.5
+     - 874.9
      - MHz
    * - 3 dB bandwidth at 850 MHz (passband)
      - 16 to 20
-     - 18.44
-     - 19.28
-     - 19.50
-     - 16.34
+     - 18.30
+     - 18.91
+     - 18.71
+     - 16.95
      - MHz
    * - Passband ripple at 850 MHz (passband)
      - at most 2
-     - 0.60
-     - 1.65
-     - 1.46
+     - 0.55
+     - 0.57
+     - 0.52
      - 0.00
      - dB
    * - Fall of the ringing, 50-100 ns against 250-300 ns after a kick (passband)
      - at least 10
-     - 48.5
-     - 46.2
-     - 43.2
-     - 58.7
+     - 50.9
+     - 54.1
+     - 52.4
+     - 57.6
      - dB
    * - Bandwidth trimmed for 825 MHz (edges)
      - 16 to 20
-     - 17.41
-     - 18.16
-     - 18.20
-     - 14.86 (missed)
+     - 17.81
+     - 17.86
+     - 17.94
+     - 16.68
      - MHz
    * - Bandwidth trimmed for 875 MHz (edges)
      - 16 to 20
-     - 19.75
-     - 21.57 (missed)
-     - 21.00 (missed)
-     - 18.04
+     - 19.01
+     - 19.20
+     - 19.02
+     - 18.27
      - MHz
    * - Output noise in 1 MHz at the centre (dr, .noise)
      -
-     - 28.1
-     - 30.6
-     - 24.5
-     - 23.2
+     - 29.3
+     - 32.5
+     - 25.7
+     - 23.5
      - uV rms
    * - Output 1 dB compression, differential peak (dr, transient)
      -
-     - 110.2
-     - 110.1
-     - 120.1
-     - 106.5
+     - 106.3
+     - 106.3
+     - 112.4
+     - 104.4
      - mV
    * - Dynamic range in 1 MHz (dr)
      - at least 65 (70 stretch)
-     - 68.9
-     - 68.1
-     - 70.8
-     - 70.2
+     - 68.2
+     - 67.3
+     - 69.8
+     - 69.9
      - dB
    * - In-band input 1 dB compression, source EMF peak (blocker)
      -
-     - 39.8
-     - 40.4
+     - 38.0
      - 41.2
-     - 43.4
+     - 40.8
+     - 41.8
      - mV
    * - Blocker 100 MHz above that desenses by 1 dB, source EMF peak (blocker)
      -
      - 353
-     - 369
-     - 446
-     - 355
+     - 348
+     - 404
+     - 365
      - mV
    * - Blocker margin (blocker)
      - at least 18
-     - 18.97
-     - 19.22
-     - 20.68
-     - 18.26
+     - 19.35
+     - 18.54
+     - 19.92
+     - 18.83
      - dB
    * - Centre tone over a tone 100 MHz above it, after a supply ramp (function)
      - at least 30
-     - 42.4
-     - 43.5
-     - 42.4
+     - 42.0
+     - 42.0
      - 41.6
+     - 40.9
      - dB
    * - Supply power at the trimmed codes (power)
      - at most 14
-     - 11.60
+     - 11.35
      -
      -
      -
      - mW
 
 Over ten fixed-seed mismatch samples at tt, each trimmed on its own, the
-bandwidth lies between 18.21 and 18.65 MHz and the ripple is at most 0.90 dB
+bandwidth lies between 17.95 and 18.44 MHz and the ripple is at most 0.99 dB
 (passband). The supply rejection, signal gain over the gain from ``vdd`` to
-the differential output at the centre, is at least 36.9 dB (psr). Without
-mismatch the circuit is symmetric and the same bench gives about 200 dB.
+the differential output at the centre, is at least 37.8 dB (psr). Without
+mismatch the circuit is symmetric, and the same bench gives 207 dB (psr, tt,
+no mismatch, run outside the sign-off command).
 
 The output tank's Q array sets the in-band compression. At the output 1 dB
-point, tank 2 has lost 0.80 to 0.90 dB of gain and tank 1 up to 0.24 dB (dr,
-every corner), which leaves about 0.1 dB to the output transconductor and
-the mixer load.
+point, tank 2 has lost 0.69 to 0.76 dB of gain and tank 1 up to 0.24 dB (dr,
+every corner), which leaves the rest to the output transconductor and the mixer
+load. gm_out takes that share on purpose, because it lowers the in-band
+1 dB point without moving the blocker's desense.
 
 The filter has no feedback amplifier and no self-biased block, because the
 bias cell mirrors the 100 uA that the bench supplies, so no loop stability

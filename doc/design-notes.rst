@@ -184,3 +184,14 @@ on purpose: its tail went from 1.0 to 0.7 mA and its degeneration from about
 95 to about 25 ohm. Tried one at a time, the smaller tail gave 18.29 dB and
 the lighter degeneration 18.45 dB at ff_cold, each for about 0.3 dB of
 dynamic range at ss_hot (67.7 and 67.6 dB against 67.96 dB).
+
+Trimmed centre more than half a step from its target
+----------------------------------------------------
+
+Near 825 MHz at ss_hot the array's capacitance moves the centre by about
+10 MHz between Q code 0 and the trimmed code, and one pass of finding the
+frequency code again left the centre at 826.5 MHz, 1.5 MHz from its target
+(edges, ss_hot, schematic). The trim now repeats the frequency and Q
+searches until neither code moves, at most three times, and the same run
+gives 824.0 MHz. The Q code there is 60 of 63, which is the thinnest range
+margin of the array at any corner.

@@ -32,29 +32,30 @@ heading. No figure comes from an extracted layout or from the model yet.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|---|
-| lowest centre over the frequency codes (tune) | at most 825 | 783.6 | 750.3 | 748.6 | 823.6 | MHz |
-| highest centre over the frequency codes (tune) | at least 875 | 924.3 | 885.5 | 884.7 | 969.7 | MHz |
-| largest step between adjacent codes in 825 to 875 MHz (tune) | at most 3 | 2.44 | 2.68 | 2.70 | 2.18 | MHz |
-| 3 dB bandwidth at the trimmed codes (passband) | 16 to 20 | 18.44 | 19.28 | 19.50 | 16.34 | MHz |
-| passband ripple (passband) | at most 2 | 0.60 | 1.65 | 1.46 | 0.00 | dB |
-| fall of the ringing after a kick (passband) | at least 10 | 48.5 | 46.2 | 43.2 | 58.7 | dB |
-| dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.9 | 68.1 | 70.8 | 70.2 | dB |
-| blocker margin at 100 MHz offset (blocker) | at least 18 | 18.97 | 19.22 | 20.68 | 18.26 | dB |
-| supply power at the trimmed codes (power) | at most 14 | 11.60 | | | | mW |
-| selectivity after a supply ramp (function) | at least 30 | 42.4 | 43.5 | 42.4 | 41.6 | dB |
-| bandwidth near 825 MHz (edges, own row) | 16 to 20 | 17.41 | 18.16 | 18.20 | **14.86** | MHz |
-| bandwidth near 875 MHz (edges, own row) | 16 to 20 | 19.75 | **21.57** | **21.00** | 18.04 | MHz |
+| lowest centre over the frequency codes (tune) | at most 825 | 782.2 | 749.0 | 747.3 | 821.9 | MHz |
+| highest centre over the frequency codes (tune) | at least 875 | 924.9 | 886.2 | 885.5 | 970.1 | MHz |
+| largest step between adjacent codes in 825 to 875 MHz (tune) | at most 3 | 2.48 | 2.71 | 2.75 | 2.22 | MHz |
+| 3 dB bandwidth at the trimmed codes (passband) | 16 to 20 | 18.30 | 18.91 | 18.71 | 16.95 | MHz |
+| passband ripple (passband) | at most 2 | 0.55 | 0.57 | 0.52 | 0.00 | dB |
+| fall of the ringing after a kick (passband) | at least 10 | 50.9 | 54.1 | 52.4 | 57.6 | dB |
+| dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.2 | 67.3 | 69.8 | 69.9 | dB |
+| blocker margin at 100 MHz offset (blocker) | at least 18 | 19.35 | 18.54 | 19.92 | 18.83 | dB |
+| supply power at the trimmed codes (power) | at most 14 | 11.35 |  |  |  | mW |
+| selectivity after a supply ramp (function) | at least 30 | 42.0 | 42.0 | 41.6 | 40.9 | dB |
+| bandwidth trimmed for 825 MHz (edges, own row) | 16 to 20 | 17.81 | 17.86 | 17.94 | 16.68 | MHz |
+| bandwidth trimmed for 875 MHz (edges, own row) | 16 to 20 | 19.01 | 19.20 | 19.02 | 18.27 | MHz |
+| centre trimmed for 825 MHz (edges, own row) | at most 826.5 | 825.1 | 824.0 | 825.7 | 825.1 | MHz |
+| centre trimmed for 875 MHz (edges, own row) | at least 873.5 | 874.1 | 874.0 | 874.5 | 874.9 | MHz |
 
 Over ten fixed-seed mismatch samples at tt, each trimmed, the bandwidth lies
-between 18.21 and 18.65 MHz (passband), the ripple is at most 0.90 dB
-(passband), and the supply rejection is at least 36.9 dB against a limit of
+between 17.95 and 18.44 MHz (passband), the ripple is at most 0.99 dB
+(passband), and the supply rejection is at least 37.8 dB against a limit of
 30 dB (psr). The model's agreement with the transistors has no figure, because
-the Verilog-A model is not built yet. The two band-edge rows in bold are
-missed and stand in `signoff/pending` with their cause.
+the Verilog-A model is not built yet.
 
 In band, the output tank's Q array compresses first. At the output 1 dB
-point tank 2 has lost 0.80 to 0.90 dB of gain, tank 1 up to 0.24 dB, and
-the output transconductor with the mixer load about 0.1 dB (dr, every
+point tank 2 has lost 0.69 to 0.76 dB of gain, tank 1 up to 0.24 dB,
+and the output transconductor with the mixer load takes the rest (dr, every
 corner).
 
 ## What you need
@@ -84,7 +85,7 @@ make test
 ```
 
 `make bench BENCH=blocker CORNER=ss_cold` runs one bench at one corner, and
-`make signoff` runs the whole sign-off, which takes about half an hour on
+`make signoff` runs the whole sign-off, which takes about 15 minutes on
 eight cores.
 
 ## Layout of the repository
