@@ -8,6 +8,17 @@ import numpy as np
 from . import bench, circuit, measure, ngspice
 
 
+def finish(figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    bench.say(f"plots: wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's passband and tuning plots.")
     parser.add_argument("--corner", default="tt")
@@ -29,14 +40,8 @@ def main(argv=None):
     for qcode in (result.qcode - 4, result.qcode - 2, result.qcode):
         response = filt.respond(result.fcode, qcode)
         axes.plot(response.freq / 1e6, measure.db(response.out), label=f"qcode {qcode}")
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_title(f"Passband at fcode {result.fcode} ({note})", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(f"{args.out}/passband.png")
-    bench.say(f"plots: wrote {args.out}/passband.png")
+    finish(figure, axes, "frequency (MHz)", "gain (dB)", f"Passband at fcode {result.fcode} ({note})",
+           f"{args.out}/passband.png")
 
     # centre against frequency code at the tuning Q code
     tuning = circuit.Filter(setup, sweep=(650e6, 1050e6, 801))
@@ -47,14 +52,8 @@ def main(argv=None):
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
     axes.plot(range(64), centres / 1e6, ".-")
     axes.axhspan(825, 875, color="green", alpha=0.1, label="825 to 875 MHz")
-    axes.set_xlabel("fcode")
-    axes.set_ylabel("centre (MHz)")
-    axes.set_title(f"Tuning at qcode {bench.TUNING_QCODE} ({note})", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(f"{args.out}/tuning.png")
-    bench.say(f"plots: wrote {args.out}/tuning.png")
+    finish(figure, axes, "fcode", "centre (MHz)", f"Tuning at qcode {bench.TUNING_QCODE} ({note})",
+           f"{args.out}/tuning.png")
     return 0
 
 
