@@ -80,8 +80,9 @@ procedure:
    bandwidth is nearest 18 MHz is taken. Where that bandwidth lies more than
    1.5 MHz from 18 MHz, the search is repeated with 1.75 dB of ripple
    allowed.
-4. The frequency code is found again at that Q code, and step 3 is repeated,
-   because the array's capacitance moves the centre by about 5 MHz.
+4. The frequency code is found again at that Q code, and step 3 is
+   repeated, until neither code moves (at most three passes), because the
+   array's capacitance moves the centre by 5 to 10 MHz.
 5. A kick transient must show the ringing dying away, or the Q code is
    stepped down by one.
 
