@@ -13,6 +13,15 @@ schematic, first operating point). The tail gate is now taken from the
 reference diode through an rppd and MIM low-pass (about 21 kOhm and
 1.35 pF), which also keeps the reference's noise out of the tails.
 
+Bench source without a return
+-----------------------------
+
+The first bench fixture returned the source's minus side to ground instead
+of to its own 50 ohm, so the differential source drove no current and the
+gain read -98 dB (tt, schematic, Q codes 27 to 31). The 50 ohm resistor now
+runs from the source's minus node, and a unit test checks both halves of the
+100 ohm source.
+
 Gate-bias PMOS mirror in triode
 -------------------------------
 
