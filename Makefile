@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := qarray capbank coupler gm_in gm_out bias
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tank_core.spice
 CORNER ?= tt
 
 .PHONY: all setup netlist test typical signoff bench plots clean
@@ -20,6 +20,10 @@ build/netlist/%.spice: xschem/%.sch
 		-o $(CURDIR)/build/netlist -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# the drawn core's schematic: both leaves under the hand-written level above them
+build/netlist/tank_core.spice: build/netlist/qarray.spice build/netlist/capbank.spice spice/tank_core.spice
+	cat $^ > $@
 
 # python packages and the tools of the machine image
 setup:

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "juleq.limits.toml"
 UPPER_LEVELS = [ROOT / "spice" / "juleq.spice", ROOT / "benches" / "mixer_load.spice"]
-LEAVES = ["qarray", "capbank", "coupler", "gm_in", "gm_out", "bias"]
+LEAVES = ["tank_core", "coupler", "gm_in", "gm_out", "bias"]
 OPTIONS = "method=trap reltol=1e-4"
 
 ERROR = re.compile(

@@ -1,6 +1,5 @@
 * JULEQ top level
 .include coil.spice
-.include tank_core.spice
 .include tank.spice
 .subckt juleq in_p in_n out_p out_n ibias fcode0 fcode1 fcode2 fcode3 fcode4 fcode5
 + qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 vdd vss

@@ -15,9 +15,9 @@ C {ipin.sym} 80 180 0 0 {name=p7 lab=f4}
 C {ipin.sym} 80 210 0 0 {name=p8 lab=f5}
 C {iopin.sym} 80 240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} 80 270 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 80 0 0 {name=CF
-w=50.2u
-l=50.2u
+C {sg13g2_pr/cap_cmim.sym} 480 80 0 0 {name=CF1
+w=35.5u
+l=35.5u
 m=1
 model=cap_cmim
 spiceprefix=X
@@ -26,8 +26,21 @@ N 480 50 480 30 {lab=tp}
 C {lab_pin.sym} 480 30 0 1 {name=l1 sig_type=std_logic lab=tp}
 N 480 110 480 130 {lab=tn}
 C {lab_pin.sym} 480 130 0 1 {name=l2 sig_type=std_logic lab=tn}
-T {fixed MIM across the tank
+T {fixed MIM, half on each side
 sets the top of the range} 420 158 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 820 80 0 0 {name=CF2
+w=35.5u
+l=35.5u
+m=1
+model=cap_cmim
+spiceprefix=X
+}
+N 820 50 820 30 {lab=tn}
+C {lab_pin.sym} 820 30 0 1 {name=l1a sig_type=std_logic lab=tn}
+N 820 110 820 130 {lab=tp}
+C {lab_pin.sym} 820 130 0 1 {name=l2a sig_type=std_logic lab=tp}
+T {anti-parallel half, so each node
+carries one bottom plate} 760 158 0 0 0.2 0.2 {}
 T {bit 0, 1 units} 180 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 480 330 0 0 {name=CA0
 w=6.25u

@@ -18,9 +18,9 @@ C {iopin.sym} 80 270 0 0 {name=p10 lab=vdd}
 C {iopin.sym} 80 300 0 0 {name=p11 lab=vss}
 T {bit 0, 1 LSB} 180 70 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 80 0 0 {name=M0a
-w=0.27u
-l=0.13u
-ng=1
+w=0.3u
+l=0.145u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -32,13 +32,13 @@ N 500 110 500 130 {lab=csc0}
 C {lab_pin.sym} 500 130 0 1 {name=l3 sig_type=std_logic lab=csc0}
 N 500 80 560 80 {lab=vss}
 C {lab_pin.sym} 560 80 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {cross pair, 0.27 um per LSB
-about 58 uS per LSB at 50 uA
-source near 0.4 V at tt} 420 158 0 0 0.2 0.2 {}
+T {two 0.15 um fingers, L 0.145 um
+keeps W/L of 0.27 / 0.13 at the
+kit's minimum width, about 58 uS} 420 158 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 80 0 0 {name=M0b
-w=0.27u
-l=0.13u
-ng=1
+w=0.3u
+l=0.145u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -107,7 +107,7 @@ T {bit 1, 2 LSB} 180 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 330 0 0 {name=M1a
 w=0.54u
 l=0.13u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -125,7 +125,7 @@ source near 0.4 V at tt} 420 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 330 0 0 {name=M1b
 w=0.54u
 l=0.13u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -194,7 +194,7 @@ T {bit 2, 4 LSB} 180 570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 580 0 0 {name=M2a
 w=1.08u
 l=0.13u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -212,7 +212,7 @@ source near 0.4 V at tt} 420 658 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 580 0 0 {name=M2b
 w=1.08u
 l=0.13u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
