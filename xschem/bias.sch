@@ -13,7 +13,7 @@ C {iopin.sym} 80 120 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 80 150 0 0 {name=p6 lab=vss}
 T {tail reference} 180 70 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 80 0 0 {name=D
-w=8u
+w=6.4u
 l=0.5u
 ng=2
 m=1
@@ -28,7 +28,7 @@ C {lab_pin.sym} 500 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 N 500 80 560 80 {lab=vss}
 C {lab_pin.sym} 560 80 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {diode for the 100 uA
-bench reference, 4 units} 420 158 0 0 0.2 0.2 {}
+bench reference, 3.2 units} 420 158 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 820 80 0 0 {name=RF
 w=0.5u
 l=40u
@@ -57,10 +57,10 @@ C {lab_pin.sym} 1160 30 0 1 {name=l7 sig_type=std_logic lab=vtail}
 N 1160 110 1160 130 {lab=vss}
 C {lab_pin.sym} 1160 130 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {about 1.35 pF filter} 1100 158 0 0 0.2 0.2 {}
-T {Every tail in the filter copies a 2 um / 0.5 um unit at 25 uA.} 420 -10 0 0 0.25 0.25 {}
+T {Every tail in the filter copies a 2 um / 0.5 um unit at 31 uA.} 420 -10 0 0 0.25 0.25 {}
 T {replica supply} 180 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 330 0 0 {name=N1
-w=4u
+w=3.2u
 l=0.5u
 ng=2
 m=1
@@ -74,7 +74,7 @@ N 500 360 500 380 {lab=vss}
 C {lab_pin.sym} 500 380 0 1 {name=l11 sig_type=std_logic lab=vss}
 N 500 330 560 330 {lab=vss}
 C {lab_pin.sym} 560 330 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {50 uA sink, 2 units} 420 408 0 0 0.2 0.2 {}
+T {50 uA sink, 1.6 units} 420 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 330 0 0 {name=P0
 w=24u
 l=1u

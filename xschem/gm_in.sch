@@ -46,9 +46,9 @@ C {lab_pin.sym} 900 80 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {40 um pair, 50 uA/um
 so gm far exceeds Gm} 760 158 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 80 0 0 {name=T1
-w=160u
+w=128u
 l=0.5u
-ng=80
+ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -60,7 +60,7 @@ N 1180 110 1180 130 {lab=vss}
 C {lab_pin.sym} 1180 130 0 1 {name=l9 sig_type=std_logic lab=vss}
 N 1180 80 1240 80 {lab=vss}
 C {lab_pin.sym} 1240 80 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {2.0 mA tail, 80 units
+T {2.0 mA tail, 64 units
 low side stays saturated
 at 1 mA blocker peak} 1100 158 0 0 0.2 0.2 {}
 T {n side} 180 320 0 0 0.3 0.3 {}
@@ -97,9 +97,9 @@ C {lab_pin.sym} 900 330 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {40 um pair, 50 uA/um
 so gm far exceeds Gm} 760 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 330 0 0 {name=T2
-w=160u
+w=128u
 l=0.5u
-ng=80
+ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -111,7 +111,7 @@ N 1180 360 1180 380 {lab=vss}
 C {lab_pin.sym} 1180 380 0 1 {name=l19 sig_type=std_logic lab=vss}
 N 1180 330 1240 330 {lab=vss}
 C {lab_pin.sym} 1240 330 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {2.0 mA tail, 80 units
+T {2.0 mA tail, 64 units
 low side stays saturated
 at 1 mA blocker peak} 1100 408 0 0 0.2 0.2 {}
 T {degeneration} 180 570 0 0 0.3 0.3 {}

@@ -34,7 +34,7 @@ N 500 80 560 80 {lab=vss}
 C {lab_pin.sym} 560 80 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {two 0.15 um fingers, L 0.145 um
 keeps W/L of 0.27 / 0.13 at the
-kit's minimum width, about 58 uS} 420 158 0 0 0.2 0.2 {}
+kit's minimum width, about 65 uS} 420 158 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 80 0 0 {name=M0b
 w=0.3u
 l=0.145u
@@ -84,7 +84,7 @@ N 1520 110 1520 130 {lab=vss}
 C {lab_pin.sym} 1520 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 N 1520 80 1580 80 {lab=vss}
 C {lab_pin.sym} 1580 80 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {tail, two 25 uA units per LSB
+T {tail, two 31 uA units per LSB
 long for supply rejection} 1440 158 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 80 0 0 {name=P0
 w=0.15u
@@ -120,7 +120,7 @@ C {lab_pin.sym} 500 380 0 1 {name=l23 sig_type=std_logic lab=csc1}
 N 500 330 560 330 {lab=vss}
 C {lab_pin.sym} 560 330 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {cross pair, 0.27 um per LSB
-about 58 uS per LSB at 50 uA
+about 65 uS per LSB at 62 uA
 source near 0.4 V at tt} 420 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 330 0 0 {name=M1b
 w=0.54u
@@ -171,7 +171,7 @@ N 1520 360 1520 380 {lab=vss}
 C {lab_pin.sym} 1520 380 0 1 {name=l35 sig_type=std_logic lab=vss}
 N 1520 330 1580 330 {lab=vss}
 C {lab_pin.sym} 1580 330 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {tail, two 25 uA units per LSB
+T {tail, two 31 uA units per LSB
 long for supply rejection} 1440 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 330 0 0 {name=P1
 w=0.15u
@@ -207,7 +207,7 @@ C {lab_pin.sym} 500 630 0 1 {name=l43 sig_type=std_logic lab=csc2}
 N 500 580 560 580 {lab=vss}
 C {lab_pin.sym} 560 580 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {cross pair, 0.27 um per LSB
-about 58 uS per LSB at 50 uA
+about 65 uS per LSB at 62 uA
 source near 0.4 V at tt} 420 658 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 580 0 0 {name=M2b
 w=1.08u
@@ -258,7 +258,7 @@ N 1520 610 1520 630 {lab=vss}
 C {lab_pin.sym} 1520 630 0 1 {name=l55 sig_type=std_logic lab=vss}
 N 1520 580 1580 580 {lab=vss}
 C {lab_pin.sym} 1580 580 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {tail, two 25 uA units per LSB
+T {tail, two 31 uA units per LSB
 long for supply rejection} 1440 658 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 580 0 0 {name=P2
 w=0.15u
@@ -294,7 +294,7 @@ C {lab_pin.sym} 500 880 0 1 {name=l63 sig_type=std_logic lab=csc3}
 N 500 830 560 830 {lab=vss}
 C {lab_pin.sym} 560 830 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {cross pair, 0.27 um per LSB
-about 58 uS per LSB at 50 uA
+about 65 uS per LSB at 62 uA
 source near 0.4 V at tt} 420 908 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 830 0 0 {name=M3b
 w=2.16u
@@ -345,7 +345,7 @@ N 1520 860 1520 880 {lab=vss}
 C {lab_pin.sym} 1520 880 0 1 {name=l75 sig_type=std_logic lab=vss}
 N 1520 830 1580 830 {lab=vss}
 C {lab_pin.sym} 1580 830 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {tail, two 25 uA units per LSB
+T {tail, two 31 uA units per LSB
 long for supply rejection} 1440 908 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 830 0 0 {name=P3
 w=0.15u
@@ -381,7 +381,7 @@ C {lab_pin.sym} 500 1130 0 1 {name=l83 sig_type=std_logic lab=csc4}
 N 500 1080 560 1080 {lab=vss}
 C {lab_pin.sym} 560 1080 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {cross pair, 0.27 um per LSB
-about 58 uS per LSB at 50 uA
+about 65 uS per LSB at 62 uA
 source near 0.4 V at tt} 420 1158 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 1080 0 0 {name=M4b
 w=4.32u
@@ -432,7 +432,7 @@ N 1520 1110 1520 1130 {lab=vss}
 C {lab_pin.sym} 1520 1130 0 1 {name=l95 sig_type=std_logic lab=vss}
 N 1520 1080 1580 1080 {lab=vss}
 C {lab_pin.sym} 1580 1080 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {tail, two 25 uA units per LSB
+T {tail, two 31 uA units per LSB
 long for supply rejection} 1440 1158 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1080 0 0 {name=P4
 w=0.15u
@@ -468,7 +468,7 @@ C {lab_pin.sym} 500 1380 0 1 {name=l103 sig_type=std_logic lab=csc5}
 N 500 1330 560 1330 {lab=vss}
 C {lab_pin.sym} 560 1330 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {cross pair, 0.27 um per LSB
-about 58 uS per LSB at 50 uA
+about 65 uS per LSB at 62 uA
 source near 0.4 V at tt} 420 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 1330 0 0 {name=M5b
 w=8.64u
@@ -519,7 +519,7 @@ N 1520 1360 1520 1380 {lab=vss}
 C {lab_pin.sym} 1520 1380 0 1 {name=l115 sig_type=std_logic lab=vss}
 N 1520 1330 1580 1330 {lab=vss}
 C {lab_pin.sym} 1580 1330 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {tail, two 25 uA units per LSB
+T {tail, two 31 uA units per LSB
 long for supply rejection} 1440 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1330 0 0 {name=P5
 w=0.15u
@@ -557,7 +557,7 @@ C {lab_pin.sym} 500 1630 0 1 {name=l123 sig_type=std_logic lab=csb}
 N 500 1580 560 1580 {lab=vss}
 C {lab_pin.sym} 560 1580 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {cross pair, 0.27 um per LSB
-about 58 uS per LSB at 50 uA
+about 65 uS per LSB at 62 uA
 source near 0.4 V at tt} 420 1658 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 1580 0 0 {name=MBb
 w=8.64u
@@ -608,7 +608,7 @@ N 1520 1610 1520 1630 {lab=vss}
 C {lab_pin.sym} 1520 1630 0 1 {name=l135 sig_type=std_logic lab=vss}
 N 1520 1580 1580 1580 {lab=vss}
 C {lab_pin.sym} 1580 1580 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {tail, two 25 uA units per LSB
+T {tail, two 31 uA units per LSB
 long for supply rejection} 1440 1658 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1580 0 0 {name=PB
 w=0.15u
