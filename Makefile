@@ -7,7 +7,7 @@ LEAVES := qarray capbank coupler gm_in gm_out bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tank_core.spice
 CORNER ?= tt
 
-.PHONY: all setup netlist test typical signoff bench plots clean
+.PHONY: all setup netlist test typical signoff bench plots crossings clean
 
 all: netlist
 
@@ -46,8 +46,37 @@ plots: setup netlist
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) -m juleq.plots --corner $(CORNER)
 
+# the drawn tank core, from the kit's Magic device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-plot extract
+
+layout: build/gds/tank_core.gds
+
+build/gds/tank_core.gds: layout/tank_core.tcl
+	@mkdir -p build/gds build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< build/layout $@
+
+# the netlist that every bench simulates, with the fingers of each device merged
+extract: build/pex/tank_core.spice
+
+build/pex/tank_core.spice: build/gds/tank_core.gds layout/extract.tcl
+	@mkdir -p build/pex/work
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl build/pex/work $< $@
+
+# doc/tank_core_layout.png, committed with its generator
+layout-plot: build/gds/tank_core.gds
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/tank_core_layout.png
+
 signoff: netlist
 	signoff run signoff/juleq.toml
+
+# block decks and filter benches at the corner crossings, outside CI, two runs at a time
+CROSSING_BENCHES := tank_core coupler gm_in gm_out bias tune passband edges dr blocker
+
+crossings: netlist
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings; \
+		status=$$?; $(PYTHON) crossings/table.py build/crossings || status=1; exit $$status
 
 clean:
 	rm -rf build

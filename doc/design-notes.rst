@@ -46,10 +46,20 @@ Q array short of conductance
 The first array (29 uS per step at 25 uA a step) reached only a = 0.4 at
 its full code at tt, because the tank loss was 4.0 to 4.7 mS with the
 transconductors and the wiring in place, not the 3.7 mS of the budget. The
-array now carries 50 uA a step with about 58 uS a step and a base copy of
-32 steps. At that density the smallest pair is 0.27 um at minimum length, so
-no copy needs a channel longer than the main one and no device is below the
-kit's minimum width.
+array then carried 50 uA a step with about 58 uS a step and a base copy of
+32 steps.
+
+LSB pair too narrow to draw
+---------------------------
+
+At that density the bit 0 pair came out 0.27 um wide at minimum length, one
+finger a device. It could not be drawn as interdigitated halves, because each
+finger would be 0.135 um, under the kit's 0.15 um minimum, and rounding the
+fingers up would have made the LSB 11 % strong. The bit 0 devices now have
+two 0.15 um fingers at a channel of 0.145 um, which keeps the W/L of the
+other copies within 0.4 %, so their overdrive and the binary weights still
+track over process and temperature. Bits 1 and 2 keep the minimum channel with
+two fingers each.
 
 Lower passband hump damped more than the upper
 ----------------------------------------------
