@@ -147,15 +147,12 @@ def compression_sweep(setup, fcode, qcode, centre, first_amplitude, name, passes
 # Benches
 
 def tune(setup):
-    filt = circuit.Filter(setup, sweep=(650e6, 1050e6, 801))
-    pairs = [(fcode, TUNING_QCODE) for fcode in range(64)]
-    for start in range(0, 64, 16):
-        filt.prefetch(pairs[start:start + 16])
     centres = []
-    for fcode in range(64):
-        response = filt.respond(fcode, TUNING_QCODE)
-        centres.append(measure.centre(response.freq, np.abs(response.out)))
-        say(f"tune: fcode {fcode} centre {centres[-1] / 1e6:.2f} MHz")
+    with circuit.Filter(setup, sweep=(650e6, 1050e6, 801), span=circuit.SPAN, log=say) as filt:
+        for fcode in range(64):
+            response = filt.respond(fcode, TUNING_QCODE)
+            centres.append(measure.centre(response.freq, np.abs(response.out)))
+            say(f"tune: fcode {fcode} centre {centres[-1] / 1e6:.2f} MHz")
     centres = np.array(centres)
     inside = [abs(centres[code + 1] - centres[code]) for code in range(63)
               if CHANNEL[0] <= centres[code] <= CHANNEL[1] or CHANNEL[0] <= centres[code + 1] <= CHANNEL[1]]
@@ -168,8 +165,8 @@ def tune(setup):
 
 
 def passband(setup):
-    filt = circuit.Filter(setup)
-    result, decay = trimmed(setup, filt, "long")
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        result, decay = trimmed(setup, filt, "long")
     report_trim(result)
     figure("bw_mhz", result.bandwidth / 1e6)
     figure("ripple_db", result.ripple)
@@ -178,13 +175,13 @@ def passband(setup):
 
 
 def edges(setup):
-    filt = circuit.Filter(setup)
-    for target in CHANNEL:
-        result, _ = trimmed(setup, filt, target=target)
-        label = f"{target / 1e6:.0f}"
-        figure(f"centre_{label}_mhz", result.centre / 1e6)
-        figure(f"bw_{label}_mhz", result.bandwidth / 1e6)
-        figure(f"ripple_{label}_db", result.ripple)
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        for target in CHANNEL:
+            result, _ = trimmed(setup, filt, target=target)
+            label = f"{target / 1e6:.0f}"
+            figure(f"centre_{label}_mhz", result.centre / 1e6)
+            figure(f"bw_{label}_mhz", result.bandwidth / 1e6)
+            figure(f"ripple_{label}_db", result.ripple)
 
 
 def noise_rms(setup, fcode, qcode, centre):
@@ -200,8 +197,8 @@ def noise_rms(setup, fcode, qcode, centre):
 
 
 def dr(setup):
-    filt = circuit.Filter(setup)
-    result, _ = trimmed(setup, filt)
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        result, _ = trimmed(setup, filt)
     report_trim(result)
     noise = noise_rms(setup, result.fcode, result.qcode, result.centre)
     say(f"dr: output noise {noise * 1e6:.2f} uV rms in 1 MHz")
@@ -214,8 +211,8 @@ def dr(setup):
 
 
 def blocker(setup):
-    filt = circuit.Filter(setup)
-    result, _ = trimmed(setup, filt)
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        result, _ = trimmed(setup, filt)
     report_trim(result)
     centre = result.centre
     (input_1db, _), _ = compression_sweep(setup, result.fcode, result.qcode, centre, 8e-3, "inband")
@@ -246,10 +243,10 @@ def blocker(setup):
 
 
 def psr(setup):
-    filt = circuit.Filter(setup)
-    result, _ = trimmed(setup, filt)
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        result, _ = trimmed(setup, filt)
+        signal = filt.respond(result.fcode, result.qcode)
     report_trim(result)
-    signal = filt.respond(result.fcode, result.qcode)
     gain = abs(measure.value_at(signal.freq, signal.out, result.centre))
 
     # supply as the only AC source
@@ -266,8 +263,8 @@ def psr(setup):
 
 
 def power(setup):
-    filt = circuit.Filter(setup)
-    result, _ = trimmed(setup, filt)
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        result, _ = trimmed(setup, filt)
     report_trim(result)
     stop = 100e-9
     body = circuit.fixture(setup, result.fcode, result.qcode) + "\n" + "\n".join([
@@ -285,8 +282,8 @@ def power(setup):
 
 
 def function(setup):
-    filt = circuit.Filter(setup)
-    result, _ = trimmed(setup, filt)
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        result, _ = trimmed(setup, filt)
     report_trim(result)
     centre = result.centre
     # The supply ramp starts the tanks ringing near their limit, which takes some 300 ns to die away.

@@ -1,6 +1,7 @@
 """Filter testbench"""
 
 import dataclasses
+import math
 
 import numpy as np
 
@@ -13,6 +14,14 @@ OUT = "v(op)-v(on)"
 TANK1 = "v(xdut.t1p)-v(xdut.t1n)"
 TANK2 = "v(xdut.t2p)-v(xdut.t2n)"
 SWEEP = (700e6, 1000e6, 601)
+
+# narrowed AC sweeps
+SPAN = 150e6
+GUARD_DB = 10.0
+
+# The kick steps at 50 ps, which halves its CPU against 25 ps. Trapezoidal steps slow the decay of an 850 MHz
+# ring by about (pi f h)^2, and the 300 ns decay moved by 0.3 to 0.7 dB at the four corners.
+KICK_STEP = 50e-12
 
 
 def bits(code):
@@ -76,45 +85,111 @@ def code_alters(fcode, qcode, vdd):
 
 
 class Filter:
-    """AC responses of the whole filter at one corner, cached by code pair."""
+    """AC responses of the whole filter at one corner, cached by code pair.
 
-    def __init__(self, setup, sweep=SWEEP, batch=8):
+    Every sweep runs in one ngspice session. With a span, once a centre is
+    known near a frequency code, the sweep keeps only the points of the full
+    grid within that span around it, and a sweep whose ends are not GUARD_DB
+    below its peak is run again over the full grid. The kept points are the
+    full grid's own, so every figure is the one that the full sweep gives.
+    """
+
+    def __init__(self, setup, sweep=SWEEP, span=None, log=None):
         self.setup = setup
         self.sweep = sweep
-        self.batch = batch
+        self.span = span
+        self.log = log or (lambda message: None)
         self.cache = {}
-        self.runs = 0
+        self.centres = {}
+        self.session = None
+        self.sweeps = 0
+        self.repeats = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def close(self):
+        if self.session is not None:
+            session, self.session = self.session, None
+            session.close()
+            self.log(f"ac: {self.sweeps} sweeps in one ngspice session, {self.repeats} of them repeated in full")
 
     def respond(self, fcode, qcode):
-        if (fcode, qcode) not in self.cache:
-            self.prefetch([(fcode, qcode + step) for step in range(self.batch) if qcode + step <= 63])
-        return self.cache[(fcode, qcode)]
+        pair = (fcode, qcode)
+        if pair not in self.cache:
+            window = self.window(fcode)
+            response = self.run(fcode, qcode, window)
+            if window != self.full() and not contained(response):
+                self.log(f"ac: fcode {fcode} qcode {qcode} is not {GUARD_DB:g} dB down at the ends of "
+                         f"{response.freq[0] / 1e6:.1f} to {response.freq[-1] / 1e6:.1f} MHz, sweeping in full")
+                self.repeats += 1
+                response = self.run(fcode, qcode, self.full())
+            self.cache[pair] = response
+            try:
+                self.centres[pair] = measure.centre(response.freq, np.abs(response.out))
+            except measure.MeasureError:
+                pass
+        return self.cache[pair]
 
     def prefetch(self, pairs):
-        pairs = [pair for pair in pairs if pair not in self.cache]
-        if not pairs:
-            return
-        self.runs += 1
-        name = f"ac{self.runs:03d}"
+        for fcode, qcode in pairs:
+            self.respond(fcode, qcode)
+
+    def full(self):
+        return 0, self.sweep[2] - 1
+
+    def window(self, fcode):
+        """Grid indices to sweep at fcode, from the centre measured at the nearest frequency code within 2."""
+        if self.span is None:
+            return self.full()
+        known = [(abs(code - fcode), -index, centre)
+                 for index, ((code, _), centre) in enumerate(self.centres.items()) if abs(code - fcode) <= 2]
+        if not known:
+            return self.full()
+        centre = min(known)[2]
         start, stop, points = self.sweep
-        control = [".control", "set wr_singlescale", "set wr_vecnames", "set units=radians"]
-        for index, (fcode, qcode) in enumerate(pairs):
-            control += code_alters(fcode, qcode, self.setup.vdd)
-            control += [f"ac lin {points} {start:g} {stop:g}",
-                        f"let outr=real({OUT})", f"let outi=imag({OUT})",
-                        f"let t1r=real({TANK1})", f"let t1i=imag({TANK1})",
-                        f"let t2r=real({TANK2})", f"let t2i=imag({TANK2})",
-                        f"wrdata {name}_{index}.txt outr outi t1r t1i t2r t2i", "destroy all"]
-        control += [".endc"]
-        body = fixture(self.setup, pairs[0][0], pairs[0][1]) + "\n" + "\n".join(control)
-        ngspice.run(self.setup, name, body)
-        for index, pair in enumerate(pairs):
-            _, data = ngspice.read_table(self.setup.folder / f"{name}_{index}.txt", 7)
-            self.cache[pair] = trim.Response(freq=data[:, 0], out=data[:, 1] + 1j * data[:, 2],
-                                             tank1=data[:, 3] + 1j * data[:, 4], tank2=data[:, 5] + 1j * data[:, 6])
+        step = (stop - start) / (points - 1)
+        low = max(0, math.floor((centre - self.span / 2 - start) / step))
+        high = min(points - 1, math.ceil((centre + self.span / 2 - start) / step))
+        return (low, high) if high - low >= 2 else self.full()
+
+    def run(self, fcode, qcode, window):
+        start, stop, points = self.sweep
+        step = (stop - start) / (points - 1)
+        low, high = window
+
+        # Start the session at the first pair
+        if self.session is None:
+            self.session = ngspice.Session(self.setup, "ac", fixture(self.setup, fcode, qcode))
+            self.session.command(["set wr_singlescale", "set wr_vecnames", "set units=radians"])
+
+        # Sweep the window of the grid
+        self.sweeps += 1
+        name = f"ac{self.sweeps:03d}.txt"
+        path = self.setup.folder / name
+        path.unlink(missing_ok=True)
+        self.session.command(code_alters(fcode, qcode, self.setup.vdd) + [
+            f"ac lin {high - low + 1} {start + low * step:.6f} {start + high * step:.6f}",
+            f"let outr=real({OUT})", f"let outi=imag({OUT})", f"let t1r=real({TANK1})", f"let t1i=imag({TANK1})",
+            f"let t2r=real({TANK2})", f"let t2i=imag({TANK2})", f"wrdata {name} outr outi t1r t1i t2r t2i",
+            "destroy all"])
+        _, data = ngspice.read_table(path, 7)
+        if len(data) != high - low + 1:
+            raise ngspice.SimulationError(f"{name} has {len(data)} points, expected {high - low + 1}")
+        return trim.Response(freq=data[:, 0], out=data[:, 1] + 1j * data[:, 2],
+                             tank1=data[:, 3] + 1j * data[:, 4], tank2=data[:, 5] + 1j * data[:, 6])
 
 
-def kick(setup, fcode, qcode, name="kick", stop=300e-9, step=25e-12):
+def contained(response):
+    """True when both ends of a sweep lie GUARD_DB or more below its largest sample."""
+    levels = measure.db(np.maximum(np.abs(response.out), 1e-30))
+    return bool(max(levels[0], levels[-1]) <= levels.max() - GUARD_DB)
+
+
+def kick(setup, fcode, qcode, name="kick", stop=300e-9, step=KICK_STEP):
     """Ringing of the output after a 1 ns input pulse at 5 ns. Returns (time from the kick, output)."""
     start = 5e-9
     signal = f"dc 0 pulse(0 0.2 {start:g} 50p 50p 1n 1)"

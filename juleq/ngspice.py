@@ -15,10 +15,12 @@ UPPER_LEVELS = [ROOT / "spice" / "juleq.spice", ROOT / "benches" / "mixer_load.s
 LEAVES = ["tank_core", "coupler", "gm_in", "gm_out", "bias"]
 OPTIONS = "method=trap reltol=1e-4"
 
+# A singular matrix alone is not listed, because ngspice recovers from it by gmin stepping (the extracted core's
+# merged tails show it at ss_cold). A recovery that fails still ends in one of the messages below.
 ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
-    r"unable to open|undefined parameter|too (few|many) parameters|could not find|singular matrix|"
-    r"unknown (subckt|model)", re.I | re.M)
+    r"unable to open|undefined parameter|too (few|many) parameters|could not find|"
+    r"unknown (subckt|model)|no such command", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -93,24 +95,115 @@ def _spiceinit(folder):
     return {"SPICE_USERINIT_DIR": str(folder)}
 
 
-def run(setup, name, body):
-    """Run one deck in the setup's folder and return its log. Any error raises SimulationError."""
+def _deck(setup, name, body):
     folder = setup.folder
     folder.mkdir(parents=True, exist_ok=True)
     includes = [f'.include "{setup.netlist}"'] + [f'.include "{path}"' for path in UPPER_LEVELS]
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {setup.corner}\n{setup.header}\n" + "\n".join(includes) + f"\n{body}\n.end\n")
-    environment = dict(os.environ) | _spiceinit(folder) | {"OPENBLAS_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited {done.returncode} on {deck}: {_tail(log)}")
+    return deck
+
+
+def _environment(folder):
+    return dict(os.environ) | _spiceinit(folder) | {"OPENBLAS_NUM_THREADS": "1"}
+
+
+def _check(log, where):
     found = ERROR.search(log)
     if found:
         line = log[log.rfind("\n", 0, found.start()) + 1:log.find("\n", found.end())]
-        raise SimulationError(f"ngspice reported '{line.strip()}' in {deck}")
+        raise SimulationError(f"ngspice reported '{line.strip()}' in {where}")
+
+
+def run(setup, name, body):
+    """Run one deck in the setup's folder and return its log. Any error raises SimulationError."""
+    deck = _deck(setup, name, body)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, env=_environment(setup.folder),
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (setup.folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {deck}: {_tail(log)}")
+    _check(log, deck)
     return log
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps a deck loaded, so the kit's models are read only once."""
+
+    def __init__(self, setup, name, body):
+        self.deck = _deck(setup, name, body)
+        self.log = setup.folder / f"{name}.log"
+        self.log.write_text("")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=setup.folder,
+                                        env=_environment(setup.folder), stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+        # Wait for the deck to load, and stop ngspice on any error in it
+        try:
+            self.command(["set noaskquit"])
+        except SimulationError:
+            if self.process is not None:
+                self.process.kill()
+                self.process.wait()
+                self.process = None
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def command(self, lines):
+        """Send control lines, wait until ngspice has done them, and return what it printed."""
+        if self.process is None:
+            raise SimulationError(f"ngspice session of {self.deck} is closed")
+        self.count += 1
+        marker = f"juleq_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self._stopped([])
+
+        # Read up to the marker
+        printed = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        else:
+            self._stopped(printed)
+        self._append(printed)
+        text = "".join(printed)
+        _check(text, self.deck)
+        return text
+
+    def _stopped(self, printed):
+        self._append(printed + [self.process.stdout.read()])
+        self.process.wait()
+        self.process = None
+        raise SimulationError(f"ngspice stopped early on {self.deck}: {_tail(self.log.read_text())}")
+
+    def _append(self, printed):
+        with self.log.open("a") as log:
+            log.write("".join(printed))
+
+    def close(self):
+        """Quit ngspice. A non-zero exit raises SimulationError."""
+        if self.process is None:
+            return
+        process, self.process = self.process, None
+        try:
+            rest, _ = process.communicate("quit\n")
+        except BrokenPipeError:
+            rest = process.stdout.read()
+            process.wait()
+        self._append([rest])
+        if process.returncode != 0:
+            raise SimulationError(f"ngspice exited {process.returncode} on {self.deck}: {_tail(rest)}")
 
 
 def _tail(log, lines=4):

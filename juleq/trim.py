@@ -20,6 +20,10 @@ from juleq.measure import (
 )
 
 
+# phase turn that ends the coarse Q steps, half way to an unstable code
+COARSE_PHASE = 45.0
+
+
 class TrimError(MeasureError):
     """Raised when no code meets the trim targets or a confirmation fails."""
 
@@ -73,6 +77,8 @@ class TrimResult:
     rows: list = field(default_factory=list)
     stop_reason: str = ""
     confirmations: int = 0
+    reference: tuple = ()
+    codes: tuple = ()
 
 
 def _stderr(message):
@@ -212,56 +218,117 @@ def _describe(row):
     return f"{text}, {row.note}" if row.note else text
 
 
+def choose(candidates, target_bw, window):
+    """The candidate with the largest coupling factor within window of target_bw, else the one nearest target_bw."""
+    window = as_number("bandwidth_window", window)
+    if window < 0:
+        raise TrimError("bandwidth_window must not be negative")
+    if not candidates:
+        raise TrimError("choose: no candidates")
+    inside = [row for row in candidates if abs(row.bandwidth - target_bw) <= window]
+    if inside:
+        return max(inside, key=lambda row: (row.coupling, -row.qcode))
+    return min(candidates, key=lambda row: (abs(row.bandwidth - target_bw), row.qcode))
+
+
+def _far(row, min_coupling, coarse_coupling):
+    """True when a row lies far enough below the candidates and the unstable codes to skip the codes under it."""
+    return (row.stable and row.bandwidth is not None and abs(row.phase_offset) < COARSE_PHASE
+            and row.coupling < coarse_coupling * min_coupling)
+
+
 def find_q_code(respond, fcode, target_bw=18e6, max_ripple_db=1.0, min_coupling=1.0,
-                codes=range(64), reference_qcode=0, max_evaluations=64, log=None):
-    """Q code whose bandwidth lies nearest target_bw among stable codes, as a TrimResult.
+                codes=range(64), reference_qcode=0, max_evaluations=64, log=None, coarse_step=4,
+                coarse_coupling=0.7, bandwidth_window=1.5e6):
+    """Q code for target_bw among stable codes, as a TrimResult.
+
+    Among the candidates whose bandwidth lies within bandwidth_window of
+    target_bw, the one with the largest coupling factor is taken, because the
+    bandwidth hardly depends on the Q code there while a larger coupling
+    factor lets tank 2 compress ahead of tank 1 in band, which is what gives
+    blocker margin. Where no candidate lies within the window, the one nearest
+    target_bw is taken.
 
     The search starts at reference_qcode, which is taken as stable, and steps
-    upward one code at a time. It stops at the first code whose tank-1 phase
-    at the reference centre has turned by 90 degrees or more. No code at or
-    above that one is ever returned, because an unstable code's AC magnitude
-    looks like that of a stable one.
+    upward. It stops at the first code whose tank-1 phase at the reference
+    centre has turned by 90 degrees or more. No code at or above that one is
+    ever returned, because an unstable code's AC magnitude looks like that of
+    a stable one.
+
+    The search steps coarse_step codes at a time while a code is stable, its
+    phase has turned by less than COARSE_PHASE and its coupling factor is
+    below coarse_coupling times min_coupling. From the last code that met
+    this it steps one code at a time. A skipped code lies below one whose
+    coupling factor shows a net conductance well above zero, and its own
+    coupling factor is lower still, so it can be neither unstable nor a
+    candidate. A coarse_step of 1 measures every code.
     """
     log = log or _stderr
     codes = _codes("codes", codes)
     target_bw = as_number("target_bw", target_bw)
     max_ripple_db = as_number("max_ripple_db", max_ripple_db)
     min_coupling = as_number("min_coupling", min_coupling)
+    coarse_coupling = as_number("coarse_coupling", coarse_coupling)
     limit = _limit("max_evaluations", max_evaluations)
+    stride = _limit("coarse_step", coarse_step)
     if reference_qcode not in codes:
         raise TrimError(f"reference qcode {reference_qcode} is not among the codes")
+    upward = [code for code in codes if code >= reference_qcode]
 
-    # Step upward from the reference
-    rows = []
+    # Measure the reference
+    response = _call(respond, fcode, upward[0])
+    reference = _reference(response)
+    log(f"find_q_code: reference qcode {upward[0]} at {reference[0] / 1e6:.3f} MHz phase {reference[1]:.1f} deg")
+    found = {}
+
+    def measure_row(index, response=None):
+        code = upward[index]
+        if code not in found:
+            if len(found) >= limit:
+                return None
+            if response is None:
+                response = _call(respond, fcode, code)
+            found[code] = _measure_row(response, code, *reference, max_ripple_db, min_coupling)
+            log(f"find_q_code: fcode {fcode} {_describe(found[code])}")
+        return found[code]
+
+    # Step coarsely while far below the candidates
+    measure_row(0, response)
+    index = 0
+    while stride > 1 and _far(found[upward[index]], min_coupling, coarse_coupling) and index + stride < len(upward):
+        row = measure_row(index + stride)
+        if row is None:
+            break
+        if not _far(row, min_coupling, coarse_coupling):
+            break
+        index += stride
+
+    # Step one code at a time to the first unstable code
     stop_reason = "end of codes"
-    reference_frequency = reference_phase = None
-    for code in [code for code in codes if code >= reference_qcode]:
-        if len(rows) >= limit:
+    while index < len(upward):
+        row = measure_row(index)
+        if row is None:
             stop_reason = f"evaluation limit {limit}"
             log(f"find_q_code: stopped after {limit} evaluations")
             break
-        response = _call(respond, fcode, code)
-        if reference_frequency is None:
-            reference_frequency, reference_phase = _reference(response)
-            log(f"find_q_code: reference qcode {code} at {reference_frequency / 1e6:.3f} MHz "
-                f"phase {reference_phase:.1f} deg")
-        row = _measure_row(response, code, reference_frequency, reference_phase, max_ripple_db, min_coupling)
-        rows.append(row)
-        log(f"find_q_code: fcode {fcode} {_describe(row)}")
         if not row.stable:
-            stop_reason = f"unstable at qcode {code}"
+            stop_reason = f"unstable at qcode {row.qcode}"
             break
+        index += 1
 
-    # Pick the nearest bandwidth
-    candidates = [row for row in rows if row.candidate]
+    # Pick the nearest bandwidth below where the stepping stopped
+    bound = upward[index] if index < len(upward) else upward[-1] + 1
+    rows = [found[code] for code in sorted(found) if code <= bound]
+    candidates = [row for row in rows if row.candidate and row.qcode < bound]
     if not candidates:
         seen = "; ".join(_describe(row) for row in rows)
         raise TrimError(f"find_q_code: no stable code meets the limits at fcode {fcode} ({stop_reason}): {seen}")
-    best = min(candidates, key=lambda row: (abs(row.bandwidth - target_bw), row.qcode))
-    log(f"find_q_code: chose qcode {best.qcode} bw {best.bandwidth / 1e6:.3f} MHz ({stop_reason})")
+    best = choose(candidates, target_bw, bandwidth_window)
+    log(f"find_q_code: chose qcode {best.qcode} bw {best.bandwidth / 1e6:.3f} MHz coupling {best.coupling:.3f} "
+        f"({stop_reason})")
     return TrimResult(fcode=fcode, qcode=best.qcode, bandwidth=best.bandwidth, ripple=best.ripple,
-                      centre=best.centre, coupling=best.coupling, evaluations=len(rows), rows=rows,
-                      stop_reason=stop_reason)
+                      centre=best.centre, coupling=best.coupling, evaluations=len(found), rows=rows,
+                      stop_reason=stop_reason, reference=reference, codes=tuple(upward))
 
 
 def trim(respond, confirm=None, target=850e6, target_bw=18e6, tuning_qcode=0, max_ripple_db=1.0,
@@ -281,7 +348,6 @@ def trim(respond, confirm=None, target=850e6, target_bw=18e6, tuning_qcode=0, ma
         return result
 
     # Confirm, stepping down on failure
-    searched = [row.qcode for row in result.rows]
     steps = 0
     while True:
         passed = confirm(fcode, result.qcode)
@@ -295,10 +361,7 @@ def trim(respond, confirm=None, target=850e6, target_bw=18e6, tuning_qcode=0, ma
         if steps == max_steps:
             raise TrimError(f"trim: fcode {fcode} still fails the kick check after {steps} steps down "
                             f"to qcode {result.qcode}")
-        index = searched.index(result.qcode)
-        if index == 0:
-            raise TrimError(f"trim: qcode {result.qcode} failed the kick check and no lower code was searched")
-        row = result.rows[index - 1]
+        row = _lower_row(respond, result, max_ripple_db, min_coupling, log)
         if row.bandwidth is None:
             raise TrimError(f"trim: stepped down to qcode {row.qcode}, which could not be measured ({row.note})")
         if not row.candidate:
@@ -306,3 +369,19 @@ def trim(respond, confirm=None, target=850e6, target_bw=18e6, tuning_qcode=0, ma
         result.qcode, result.bandwidth, result.ripple = row.qcode, row.bandwidth, row.ripple
         result.centre, result.coupling = row.centre, row.coupling
         steps += 1
+
+
+def _lower_row(respond, result, max_ripple_db, min_coupling, log):
+    """Row of the next lower searched code, measured now when the coarse steps passed over it."""
+    searched = {row.qcode: row for row in result.rows}
+    position = result.codes.index(result.qcode)
+    if position == 0:
+        raise TrimError(f"trim: qcode {result.qcode} failed the kick check and no lower code was searched")
+    code = result.codes[position - 1]
+    if code not in searched:
+        row = _measure_row(_call(respond, result.fcode, code), code, *result.reference, max_ripple_db, min_coupling)
+        log(f"trim: fcode {result.fcode} {_describe(row)}")
+        result.rows = sorted(result.rows + [row], key=lambda row: row.qcode)
+        result.evaluations += 1
+        return row
+    return searched[code]

@@ -3,9 +3,11 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from juleq import bench, circuit, measure, ngspice
+import analytic
+from juleq import bench, circuit, measure, ngspice, trim
 
 
 def setup_in(folder):
@@ -134,3 +136,110 @@ def test_good_ngspice_run_returns_its_log(tmp_path):
     ngspice.run(setup, "divider", body)
     _, data = ngspice.read_table(tmp_path / "op.txt")
     assert data[0, -1] == pytest.approx(1e-3, rel=1e-6)
+
+
+# ngspice session
+
+def divider_session(tmp_path):
+    setup = setup_in(tmp_path)
+    setup.netlist.write_text("* empty\n")
+    return ngspice.Session(setup, "divider", "r1 a 0 1k\nv1 a 0 dc 1")
+
+
+def test_session_keeps_the_deck_between_commands(tmp_path):
+    with divider_session(tmp_path) as session:
+        for volts, name in ((1, "first"), (2, "second")):
+            session.command(["set wr_singlescale", "set wr_vecnames", f"alter v1 dc={volts}", "op",
+                             "let current=-i(v1)", f"wrdata {name}.txt current", "destroy all"])
+    assert ngspice.read_table(tmp_path / "first.txt")[1][0, -1] == pytest.approx(1e-3, rel=1e-6)
+    assert ngspice.read_table(tmp_path / "second.txt")[1][0, -1] == pytest.approx(2e-3, rel=1e-6)
+    assert "alter v1 dc=2" in (tmp_path / "divider.log").read_text()
+
+
+def test_session_error_raises(tmp_path):
+    with divider_session(tmp_path) as session:
+        with pytest.raises(ngspice.SimulationError, match="no such vector"):
+            session.command(["op", "wrdata out.txt v(nosuchnode)"])
+        with pytest.raises(ngspice.SimulationError, match="stopped early"):
+            session.command(["quit"])
+        with pytest.raises(ngspice.SimulationError, match="closed"):
+            session.command(["op"])
+
+
+def test_session_refuses_a_broken_deck_and_a_closed_session(tmp_path):
+    setup = setup_in(tmp_path)
+    setup.netlist.write_text("* empty\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.Session(setup, "broken", "x1 a b nosuchcell")
+    session = divider_session(tmp_path)
+    session.close()
+    with pytest.raises(ngspice.SimulationError, match="closed"):
+        session.command(["op"])
+
+
+# Narrowed sweeps
+
+class AnalyticSweeps(circuit.Filter):
+    """Filter whose sweeps come from the analytic coupled tanks on the same grid."""
+
+    def __init__(self, tanks, span):
+        super().__init__(None, sweep=(700e6, 1000e6, 601), span=span)
+        self.tanks = tanks
+        self.windows = []
+
+    def run(self, fcode, qcode, window):
+        self.windows.append(window)
+        start, stop, points = self.sweep
+        freq = np.linspace(start, stop, points)[window[0]:window[1] + 1]
+        z11, z21 = self.tanks.impedances(freq, fcode, qcode)
+        return trim.Response(freq=freq, out=z21, tank1=z11, tank2=z21)
+
+
+def test_window_is_the_grid_around_the_nearest_known_centre():
+    filt = AnalyticSweeps(analytic.CoupledTanks(), span=150e6)
+    assert filt.window(12) == (0, 600)
+    filt.centres = {(10, 0): 800e6, (13, 5): 900.2e6}
+    assert filt.window(12) == (250, 551)
+    assert filt.window(11) == (50, 350)
+    assert filt.window(16) == (0, 600)
+    filt.centres = {(10, 0): 800e6, (14, 0): 900e6}
+    assert filt.window(12) == (250, 550)
+    filt.centres = {(14, 0): 900e6, (10, 0): 800e6}
+    assert filt.window(12) == (50, 350)
+    filt.centres = {(3, 0): 710e6}
+    assert filt.window(3) == (0, 170)
+    assert AnalyticSweeps(analytic.CoupledTanks(), span=None).window(12) == (0, 600)
+
+
+def figures_of(response):
+    magnitude = np.abs(response.out)
+    return (measure.bandwidth(response.freq, magnitude), measure.ripple_db(response.freq, magnitude),
+            measure.centre(response.freq, magnitude))
+
+
+def test_narrowed_sweep_gives_the_full_sweep_figures():
+    tanks = analytic.CoupledTanks()
+    narrow = AnalyticSweeps(tanks, span=150e6)
+    full = AnalyticSweeps(tanks, span=None)
+    assert narrow.respond(32, 0).freq.size == 601
+    for qcode in (20, 29):
+        assert narrow.respond(32, qcode).freq.size in (301, 302)
+        assert figures_of(narrow.respond(32, qcode)) == pytest.approx(figures_of(full.respond(32, qcode)), rel=1e-12)
+    assert narrow.repeats == 0
+
+
+def test_narrowed_sweep_that_cuts_the_skirts_is_run_again_in_full():
+    tanks = analytic.CoupledTanks(loss=5e-3)
+    filt = AnalyticSweeps(tanks, span=60e6)
+    filt.respond(32, 0)
+    filt.respond(32, 1)
+    assert filt.windows[1] != (0, 600) and filt.windows[2] == (0, 600)
+    assert filt.repeats == 1 and filt.respond(32, 1).freq.size == 601
+
+
+def test_contained_needs_both_ends_10_db_down():
+    freq = np.linspace(800e6, 900e6, 101)
+    for low, high, expected in ((0.3, 0.3, True), (0.3, 0.36, False), (0.36, 0.3, False)):
+        out = np.where(freq == 850e6, 1.0, 0.2)
+        out[0], out[-1] = low, high
+        assert circuit.contained(trim.Response(freq, out, out, out)) is expected

@@ -7,6 +7,7 @@ import pytest
 
 import analytic
 from juleq import measure
+from juleq import trim as trim_module
 from juleq.measure import MeasureError
 from juleq.trim import Response, TrimError, find_frequency_code, find_q_code, trim
 
@@ -83,7 +84,7 @@ def test_q_code_search_stops_at_first_unstable_code():
     model = analytic.CoupledTanks()
     first_unstable = next(code for code in range(64) if model.conductance(code) < 0)
     recorder = Recorder(model)
-    result = find_q_code(recorder, 32, log=Log())
+    result = find_q_code(recorder, 32, log=Log(), coarse_step=1)
     assert model.conductance(result.qcode) > 0
     assert max(qcode for _, qcode in recorder.calls) == first_unstable
     assert result.rows[-1].qcode == first_unstable and not result.rows[-1].stable
@@ -110,6 +111,55 @@ def test_unstable_code_that_looks_better_is_never_returned():
     assert result.qcode == 8
     assert abs(result.bandwidth - 18e6) > abs(figures[by_magnitude][0] - 18e6)
     assert max(qcode for _, qcode in recorder.calls) == 10
+
+
+def test_coarse_steps_back_off_to_single_codes():
+    model = analytic.CoupledTanks()
+    couplings = [magnitude_figures(model.respond(32, code))[2] for code in range(21)]
+    assert couplings[16] < 0.7 <= couplings[17] and couplings[20] >= 0.7
+    recorder = Recorder(model)
+    result = find_q_code(recorder, 32, log=Log())
+    assert [qcode for _, qcode in recorder.calls] == [0, 4, 8, 12, 16, 20, *range(17, 20), *range(21, 42)]
+    assert [row.qcode for row in result.rows] == [0, 4, 8, 12, 16, *range(17, 42)]
+    assert result.qcode == find_q_code(model.respond, 32, log=Log(), coarse_step=1).qcode
+    assert result.stop_reason == "unstable at qcode 41"
+
+
+@pytest.mark.parametrize("fcode", [0, 32, 63])
+@pytest.mark.parametrize("ripple", [1.0, 1.75])
+@pytest.mark.parametrize("options", [{}, {"coupling_capacitance": 0.0775e-12 * 1.2}, {"loss": 4.2e-3}, COARSE])
+def test_coarse_search_picks_what_every_code_picks(fcode, ripple, options):
+    model = analytic.CoupledTanks(**options)
+    every = find_q_code(model.respond, fcode, max_ripple_db=ripple, log=Log(), coarse_step=1)
+    recorder = Recorder(model)
+    coarse = find_q_code(recorder, fcode, max_ripple_db=ripple, log=Log())
+    assert (coarse.qcode, coarse.bandwidth, coarse.stop_reason) == (every.qcode, every.bandwidth, every.stop_reason)
+    assert len(recorder.calls) <= every.evaluations
+
+
+def test_coarse_step_onto_an_unstable_code_backs_off():
+    model = analytic.CoupledTanks(**COARSE)
+    recorder = Recorder(model)
+    result = find_q_code(recorder, 32, log=Log(), coarse_coupling=100.0)
+    assert [qcode for _, qcode in recorder.calls] == [0, 4, 8, 12, 9, 10]
+    assert [row.qcode for row in result.rows] == [0, 4, 8, 9, 10]
+    assert result.qcode == 8 and result.stop_reason == "unstable at qcode 10"
+
+
+def test_coarse_search_stops_coarse_at_a_turned_phase():
+    responses = {}
+    model = analytic.CoupledTanks()
+
+    # Rotate the tank-1 phase by 60 degrees from qcode 8 up, without touching the magnitudes
+    def respond(fcode, qcode):
+        response = model.respond(fcode, qcode)
+        if qcode >= 8:
+            response.tank1 = response.tank1 * np.exp(1j * np.radians(60))
+        responses[qcode] = response
+        return response
+
+    find_q_code(respond, 32, log=Log())
+    assert list(responses)[:5] == [0, 4, 8, 5, 6]
 
 
 def test_no_stable_candidate_raises():
@@ -163,6 +213,19 @@ def test_trim_steps_down_until_confirmed():
     assert result.ripple == pytest.approx(expected_ripple, abs=1e-9)
 
 
+def test_step_down_measures_a_code_that_the_coarse_steps_passed():
+    model = analytic.CoupledTanks(**COARSE)
+    recorder = Recorder(model)
+    result = find_q_code(recorder, 32, log=Log(), coarse_coupling=100.0)
+    assert result.qcode == 8 and 7 not in [row.qcode for row in result.rows]
+    row = trim_module._lower_row(recorder, result, 1.0, 1.0, Log())
+    assert row.qcode == 7 and recorder.calls[-1] == (32, 7)
+    expected_bandwidth, expected_ripple, _ = magnitude_figures(model.respond(32, 7))
+    assert row.bandwidth == pytest.approx(expected_bandwidth, rel=1e-9)
+    assert [row.qcode for row in result.rows] == [0, 4, 7, 8, 9, 10]
+    assert result.evaluations == len(recorder.calls) == 7
+
+
 def test_trim_gives_up_after_three_steps():
     model = analytic.CoupledTanks()
     asked = []
@@ -205,6 +268,10 @@ def test_response_checks_its_arrays():
     lambda model: find_q_code(model.respond, 32, codes=[0, 1.5], log=Log()),
     lambda model: find_q_code(model.respond, 32, target_bw=None, log=Log()),
     lambda model: find_q_code(model.respond, 32, max_evaluations=0, log=Log()),
+    lambda model: find_q_code(model.respond, 32, coarse_step=0, log=Log()),
+    lambda model: find_q_code(model.respond, 32, coarse_step=2.5, log=Log()),
+    lambda model: find_q_code(model.respond, 32, coarse_step="4", log=Log()),
+    lambda model: find_q_code(model.respond, 32, coarse_coupling=None, log=Log()),
 ])
 def test_garbled_trim_input_fails(call):
     with pytest.raises(MeasureError):
@@ -215,3 +282,49 @@ def test_unmeasurable_tuning_code_fails():
     model = analytic.CoupledTanks(start=845e6, stop=855e6, points=201)
     with pytest.raises(TrimError, match="fcode"):
         find_frequency_code(model.respond, 0, log=Log())
+
+
+# Choice among the candidates
+
+def row(qcode, bandwidth, coupling):
+    return trim_module.TrimRow(qcode=qcode, stable=True, phase_offset=0.0, bandwidth=bandwidth, ripple=0.5,
+                               centre=850e6, coupling=coupling, candidate=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_largest_coupling_inside_the_window(order):
+    rows = [row(20, 18.1e6, 1.2), row(21, 17.7e6, 1.6), row(22, 16.4e6, 2.0)][::order]
+    assert trim_module.choose(rows, 18e6, 1.5e6).qcode == 21
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_falls_back_to_the_nearest_bandwidth(order):
+    rows = [row(5, 16.2e6, 1.0), row(6, 15.9e6, 1.3)][::order]
+    assert trim_module.choose(rows, 18e6, 1.5e6).qcode == 5
+    assert trim_module.choose(rows, 18e6, 0.0).qcode == 5
+
+
+def test_choice_of_a_zero_window_is_the_nearest_bandwidth():
+    rows = [row(20, 18.1e6, 1.2), row(21, 17.7e6, 1.6)]
+    assert trim_module.choose(rows, 18e6, 0.0).qcode == 20
+
+
+@pytest.mark.parametrize("window", [-1.0, float("nan"), "wide", None])
+def test_choice_refuses_a_garbled_window(window):
+    with pytest.raises(MeasureError):
+        trim_module.choose([row(20, 18.1e6, 1.2)], 18e6, window)
+
+
+def test_choice_of_nothing_fails():
+    with pytest.raises(TrimError):
+        trim_module.choose([], 18e6, 1.5e6)
+
+
+def test_q_search_prefers_the_larger_coupling_near_the_target():
+    model = analytic.CoupledTanks()
+    every = find_q_code(model.respond, 32, log=Log(), coarse_step=1, bandwidth_window=0.0)
+    chosen = find_q_code(model.respond, 32, log=Log(), coarse_step=1)
+    inside = [entry for entry in chosen.rows if entry.candidate and abs(entry.bandwidth - 18e6) <= 1.5e6]
+    assert chosen.qcode == max(inside, key=lambda entry: entry.coupling).qcode
+    assert chosen.coupling > every.coupling and chosen.qcode != every.qcode
+    assert abs(chosen.bandwidth - 18e6) <= 1.5e6
