@@ -72,13 +72,19 @@ procedure:
 
 1. At Q code 0 the frequency code whose passband centre lies nearest 850 MHz
    is found by bisection.
-2. From Q code 0 the Q code is stepped upward. A code counts as stable only
-   while the phase of the tank 1 response, referred to that at Q code 0,
-   stays within 90 degrees. The search stops at the first code past that.
-3. Among the stable codes with a coupling-to-loss product (``|V2 / V1|`` at
-   the centre) of at least 1 and at most 1 dB of ripple, the code whose
-   bandwidth is nearest 18 MHz is taken. Where that bandwidth lies more than
-   1.5 MHz from 18 MHz, the search is repeated with 1.75 dB of ripple
+2. From Q code 0 the Q code is stepped upward, four codes at a time while
+   the coupling-to-loss product (``|V2 / V1|`` at the centre) stays below
+   0.7 and the phase has turned by less than 45 degrees, then one code at a
+   time. A code counts as stable only while the phase of the tank 1
+   response, referred to that at Q code 0, stays within 90 degrees. The
+   search stops at the first code past that.
+3. Among the stable codes with a coupling-to-loss product of at least 1 and
+   at most 1 dB of ripple, the code with the largest coupling-to-loss
+   product whose bandwidth lies within 1.5 MHz of 18 MHz is taken. Near
+   18 MHz the bandwidth hardly depends on the Q code, while a larger
+   product lets tank 2 compress ahead of tank 1 in band, which is what
+   gives blocker margin. Where no code lies within 1.5 MHz, the code nearest
+   18 MHz is taken and the search is repeated with 1.75 dB of ripple
    allowed.
 4. The frequency code is found again at that Q code, and step 3 is
    repeated, until neither code moves (at most three passes), because the

@@ -214,3 +214,73 @@ frequency code again left the centre at 826.5 MHz, 1.5 MHz from its target
 searches until neither code moves, at most three times, and the same run
 gives 824.0 MHz. The Q code there is 60 of 63, which is the thinnest range
 margin of the array at any corner.
+
+Extracted core six times slower than its schematic
+--------------------------------------------------
+
+Magic writes every gate region of a drawn device as a device of its own and
+does not merge them, even when they share all their nets. The first drawn
+core extracted as 318 MOS against 65 on the schematic, 190 of them tail
+fingers, and a kick transient of the whole filter cost 23.2 ms of CPU per
+time point against 5.4 ms on the schematic (tt, 6,224 points). The bank
+devices were redrawn as single gate regions where they fit, and the core is
+now extracted by the project's own Magic script with conservative merging of
+parallel fingers of equal size (``make extract``). That netlist has 67 MOS,
+matches the schematic in LVS and carries all of Magic's capacitance. The same
+transient costs 6.2 ms per point.
+
+Tuning range lost to the drawn bank
+-----------------------------------
+
+On the extracted core the whole range fell by 9 to 24 MHz, and the top at
+ss_hot and ss_cold came out at 867 MHz, under 875 MHz (tune, extracted). The
+off state of each bank bit carries capacitance from x to y (1.8 fF a unit,
+mostly from the switch strips) and from x and y to ground, and tp and tn
+carry about 85 fF each of feed and strap wiring. The tuning ratio fell from
+1.18 to 1.166. The unit MIMs were enlarged by about 4 % and the fixed halves
+cut from 35.5 to 34.8 um, which brings the slow tops to 881 MHz and the
+ff_cold bottom to 820.5 MHz.
+
+Code steps grown at the carries
+-------------------------------
+
+With equal unit MIMs in every bit, each bit loses about the same off-state
+capacitance whatever its weight, so the carry into bit n exceeds a regular
+step by about n times 4 % of an LSB. The carry from code 15 to 16 reached
+2.81 MHz and that from 31 to 32 2.79 MHz, against 2.4 to 2.7 MHz for their
+neighbours (tune, extracted, ss_cold and tt). The unit of bit 0 is now
+6.445 um and those of bits 1 to 5 are 2 to 4 % smaller in area, which gives
+largest steps of 2.69 MHz at ss_cold, 2.67 MHz at ss_hot, 2.43 MHz at tt and
+2.15 MHz at ff_cold (tune, extracted).
+
+Blocker margin at the fast, hot, low-supply crossing
+----------------------------------------------------
+
+With ff transistors, bcs passives, 1.08 V and 85 C the blocker margin was
+18.01 dB (blocker, schematic). A two-tone run at the desense point showed
+where it goes: the wanted tone at tank 1 fell by 1.1 dB with 97 mV of blocker
+on tank 1, while the degeneration current of gm_in did not move. In band the
+output tank compresses first, and it leads tank 1 by the coupling-to-loss
+product a, while the blocker on tank 1 is set by the tank capacitance alone.
+The margin therefore grows about as a squared over 1 plus a squared. The trim
+took the code nearest 18 MHz, where the bandwidth hardly depends on a, so a
+and the margin fell wherever the Q step happened to land (a = 1.37 here).
+Two fixes were tried alone. A 0.5 mA gm_out tail gave 18.48 dB for 0.38 dB
+of dynamic range at ss_hot. Array steps of 62 uA instead of 50 uA (more
+overdrive for the same conductance) gave 1 dB more dynamic range at ss_hot,
+but the coarser step landed the trim on a = 1.22 and the margin fell to
+17.33 dB. The trim now takes, among the codes within 1.5 MHz of 18 MHz,
+the one with the largest a, and the array keeps its 62 uA steps for dynamic
+range. The same crossing then gave 19.06 dB, ss_hot 19.04 dB and ff_cold
+20.41 dB, with 68.37 dB of dynamic range at ss_hot (schematic).
+
+Narrow response at Q code 0 at the top of the fast range
+--------------------------------------------------------
+
+With 62 uA steps the base copy alone brings the tanks close to oscillation at
+the top of the range at ff_cold, where the coil's loss is lowest. At
+frequency codes 0 to 3 the response at Q code 0 is 4.5 MHz wide with two
+unequal humps, so its centre jumps by 2.6 MHz the wrong way between codes 1
+and 2 (tune, extracted, ff_cold, printed as one reversal). This lies near
+955 MHz, far above the channel, and the trim never uses those codes there,
+so it was left as it is.

@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification before any circuit was drawn.
 Each row below is a case that broke the plan, worked through with the plan's
 own numbers, and the change that was made. A second reading of the plan gave
-the last two rows. No limit of the specification was eased.
+rows 9 and 10, and a reading of the plan revised for the drawn core and the
+model gave rows 11 to 15. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +101,52 @@ the last two rows. No limit of the specification was eased.
        temperature coefficient, and stands in every bench between the coil
        and the core. The array's full code was sized with it in place.
      - Every bench, through the tank subcircuit.
+   * - 11
+     - The fixed bank MIM, one 50 um square across tp and tn, puts its whole
+       bottom plate (about 20 fF to substrate) on one tank node. A supply
+       tone reaches both nodes in common mode, so that plate turns it into a
+       differential current, about 25 to 28 dB below the signal on the
+       extracted core with no mismatch. The schematic cannot show it,
+       because the kit's MIM model has two terminals.
+     - high
+     - The fixed MIM is two equal halves in anti-parallel on a common
+       centroid, one bottom plate on each node, and every other MIM on a
+       tank node has its top plate there on both sides.
+     - ``supply_rejection`` on the extracted core over the mismatch
+       samples; the tank_core deck's ``c_tp_ff``, ``c_tn_ff`` and
+       ``c_side_ff`` at every corner.
+   * - 12
+     - Each bank unit drawn with its own switch and pull devices extracts as
+       five devices, which would multiply the filter's device count by five
+       and the longest transient past the whole CI budget.
+     - high
+     - Each bank bit has one pair of floating nets with single-region switch
+       and pull devices, and parallel fingers are merged in the extraction
+       that the benches simulate (67 MOS against 65 on the schematic).
+     - The extracted device count and CPU per time point, recorded with
+       the landing of the drawn core.
+   * - 13
+     - The LSB pair, 0.27 um at minimum length, cannot be drawn as
+       interdigitated halves, because each finger would be under the kit's
+       0.15 um minimum, and it departs from the specification's technique.
+     - high
+     - Bit 0 has two 0.15 um fingers at a 0.145 um channel, which keeps the
+       W/L and so the overdrive of the other copies.
+     - ``drc`` and ``lvs`` of tank_core; ``g_q1_ms`` of the tank_core deck.
+   * - 14
+     - Once the core is drawn every bench simulates its extraction, so a
+       fault planted in the qarray or capbank schematic reaches LVS alone,
+       and decks on those leaves would miss the extracted capacitance.
+     - medium
+     - Circuit faults go into leaves that stay schematic (the coupler), and
+       the qarray and capbank decks are one deck on the extracted
+       tank_core.
+     - The planted faults of both configurations; the tank_core deck.
+   * - 15
+     - The model check compares two separate trims, and near the trimmed
+       code the bandwidth hardly depends on the net conductance, so a model
+       whose array is tens of percent wrong still agrees within 10 %.
+     - medium
+     - The model will take the transistors' trimmed codes, and a project
+       row will compare the bandwidth 8 Q codes below the trim.
+     - Not covered yet, because the model is not built (``signoff/pending``).
