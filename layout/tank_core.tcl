@@ -776,9 +776,9 @@ foreach sign {-1 1} {
 
 # Place the fixed halves on a common centroid, XCF1 (top plate tp) on the
 # p side and XCF2 (top plate tn) on the n side
-set fixed [magic::gencell_makecell sg13g2::cap_cmim w 34.8 l 34.8]
+set fixed [magic::gencell_makecell sg13g2::cap_cmim w 34.9 l 34.9]
 load tank_core
-set fixed_plate 36.0
+set fixed_plate 36.1
 set y_fixed [expr {$y_bank_top + 4.0}]
 set x_fixed [expr {$spine + 2.0 + $fixed_plate / 2.0}]
 set y_fixed_c [expr {$y_fixed + $fixed_plate / 2.0}]

@@ -16,8 +16,8 @@ C {ipin.sym} 80 210 0 0 {name=p8 lab=f5}
 C {iopin.sym} 80 240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} 80 270 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 480 80 0 0 {name=CF1
-w=34.8u
-l=34.8u
+w=34.9u
+l=34.9u
 m=1
 model=cap_cmim
 spiceprefix=X
@@ -29,8 +29,8 @@ C {lab_pin.sym} 480 130 0 1 {name=l2 sig_type=std_logic lab=tn}
 T {fixed MIM, half on each side
 sets the top of the range} 420 158 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 80 0 0 {name=CF2
-w=34.8u
-l=34.8u
+w=34.9u
+l=34.9u
 m=1
 model=cap_cmim
 spiceprefix=X
