@@ -72,11 +72,14 @@ signoff: netlist
 	signoff run signoff/juleq.toml
 
 # block decks and filter benches at the corner crossings, outside CI, two runs at a time
+# (CROSSING_FLAGS=--schematic keeps the schematic of the core)
 CROSSING_BENCHES := tank_core coupler gm_in gm_out bias tune passband edges dr blocker
+CROSSING_FLAGS ?=
 
-crossings: netlist
-	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings; \
-		status=$$?; $(PYTHON) crossings/table.py build/crossings || status=1; exit $$status
+crossings: netlist extract
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) $(CROSSING_FLAGS) -j 2 --out build/crossings; \
+		status=$$?; $(PYTHON) crossings/table.py build/crossings \
+		"$(if $(findstring --schematic,$(CROSSING_FLAGS)),schematic,extracted core)" || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -20,7 +20,7 @@ def figures(log):
     return found
 
 
-def main(folder):
+def main(folder, netlist):
     folder = Path(folder)
     config = tomllib.loads(CONFIG.read_text())
     corners = [corner["name"] for corner in config["corner"]]
@@ -43,7 +43,7 @@ def main(folder):
             if not found[corner]:
                 complete = False
 
-        # one row a figure, in the order the bench prints them
+        # write one row a figure, in the order the bench prints them
         names = list(dict.fromkeys(figure for corner in corners for figure in found.get(corner, {})))
         if not names:
             lines.append(f"| {name} | none | " + " | ".join(["not run"] * len(corners)) + " |")
@@ -57,7 +57,7 @@ def main(folder):
 
     # add the rows as signoff judged them
     rows = folder / "spec" / "table.md"
-    text = "# Corner crossings (schematic)\n\n" + "\n".join(lines) + "\n"
+    text = f"# Corner crossings ({netlist})\n\n" + "\n".join(lines) + "\n"
     if rows.exists():
         text += "\n## Rows\n\n" + rows.read_text()
     else:
@@ -71,4 +71,6 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/crossings"))
+    if len(sys.argv) != 3:
+        sys.exit("usage: table.py RUN_FOLDER NETLIST_WORDS")
+    sys.exit(main(sys.argv[1], sys.argv[2]))
