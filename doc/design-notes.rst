@@ -237,9 +237,13 @@ ss_hot and ss_cold came out at 867 MHz, under 875 MHz (tune, extracted). The
 off state of each bank bit carries capacitance from x to y (1.8 fF a unit,
 mostly from the switch strips) and from x and y to ground, and tp and tn
 carry about 85 fF each of feed and strap wiring. The tuning ratio fell from
-1.18 to 1.166. The unit MIMs were enlarged by about 4 % and the fixed halves
-cut from 35.5 to 34.8 um, which brings the slow tops to 881 MHz and the
-ff_cold bottom to 820.5 MHz.
+1.18 to 1.166. The unit MIMs were enlarged by about 7 % in area and the fixed
+halves cut from 35.5 to 34.7 um. The slow tops now reach 883 MHz at Q code 0
+and 875.6 MHz at the Q code trimmed for 875 MHz (edges, ss_hot), and the
+lowest bottom is 820.7 MHz (tune, ss transistors with bcs passives at
+1.08 V and 85 C, extracted). A first cut at 34.9 um balanced the Q code 0
+rows but left the trimmed 875 MHz centre at ss_hot 0.04 MHz above its row,
+because the array adds capacitance at the trimmed code.
 
 Code steps grown at the carries
 -------------------------------
@@ -248,10 +252,11 @@ With equal unit MIMs in every bit, each bit loses about the same off-state
 capacitance whatever its weight, so the carry into bit n exceeds a regular
 step by about n times 4 % of an LSB. The carry from code 15 to 16 reached
 2.81 MHz and that from 31 to 32 2.79 MHz, against 2.4 to 2.7 MHz for their
-neighbours (tune, extracted, ss_cold and tt). The unit of bit 0 is now
-6.445 um and those of bits 1 to 5 are 2 to 4 % smaller in area, which gives
-largest steps of 2.69 MHz at ss_cold, 2.67 MHz at ss_hot, 2.43 MHz at tt and
-2.15 MHz at ff_cold (tune, extracted).
+neighbours (tune, extracted, ss_cold and tt). The unit of bit 0 is now the
+largest, and those of bits 1 to 5 are 2 to 4 % smaller in area. After the
+range was restored the largest step is 2.79 MHz at ss_cold and 2.80 MHz at
+the slow, cold, high-supply crossing, set by the regular steps near 875 MHz
+(tune, extracted).
 
 Blocker margin at the fast, hot, low-supply crossing
 ----------------------------------------------------
@@ -274,6 +279,19 @@ the one with the largest a, and the array keeps its 62 uA steps for dynamic
 range. The same crossing then gave 19.06 dB, ss_hot 19.04 dB and ff_cold
 20.41 dB, with 68.37 dB of dynamic range at ss_hot (schematic).
 
+Blocker margin at ff_cold on the extracted core
+-----------------------------------------------
+
+At ff_cold the Q step is coarse near the trim. The code within 1.5 MHz of
+18 MHz had a = 1.08 (17.15 MHz), the next one 16.32 MHz with a = 1.43, so
+the trim could not take the larger a, and the blocker margin was 18.52 dB
+against the project's 18.5 dB (blocker, ff_cold, extracted). The gm_out tail
+went from 0.69 to 0.5 mA, which gives gm_out a larger share of the in-band
+compression without moving the blocker's desense. The margin became
+18.83 dB at ff_cold and 19.53 dB at the fast, hot, low-supply crossing, for
+about 0.5 dB of dynamic range (67.57 dB at ss_hot, 66.51 dB at that crossing,
+blocker and dr, extracted).
+
 Narrow response at Q code 0 at the top of the fast range
 --------------------------------------------------------
 
@@ -284,3 +302,56 @@ unequal humps, so its centre jumps by 2.6 MHz the wrong way between codes 1
 and 2 (tune, extracted, ff_cold, printed as one reversal). This lies near
 955 MHz, far above the channel, and the trim never uses those codes there,
 so it was left as it is.
+
+Drawing the core
+----------------
+
+The first layout runs met these, each fixed in the script:
+
+* LVS opened where a strip down to a metal3 track got a via1 in place of a
+  via2. Strips down to metal3 now have their own routine.
+* The kit's generator rounds a 0.145 um gate up to 0.15 um, so LVS found
+  bit 0 at the wrong length. The gate is drawn at 0.14 um with its contacts
+  moved out by 5 nm, and a 5 nm poly edge is added.
+* KLayout's M1.d and M1.b rules failed on 0.15 um contacts and on the
+  generator's gate strap over narrow fingers. The pads now grow into free
+  space, and the gate contacts sit 0.40 um from the gate.
+* Latch-up (LU.a, LU.b) and NW.e failed until a p-tap strip ran under the
+  pair row and n-ties stood at the sides.
+* With mirrored switch fingers, x had 5.8 fF more to ground than y in bits
+  4 and 5, and without mirroring x coupled to y by 1 fF a unit more. The
+  switch fingers are now 2 um apart with x on the lower end of every one.
+* tp carried 12.5 fF less than tn, mostly from a vss track beside tn. The
+  pair tracks now cross over at the axis between two vss tracks, which
+  leaves 2.8 fF (extracted, tp and tn to vss).
+* Tail fingers 16 um wide, tried to cut the device count, carried 39 % more
+  current at the same gate voltage than the 2 um fingers of the bias
+  reference, so the tails keep 2 um fingers and the extraction merges them.
+
+Tank feed against the drawn TopMetal1
+-------------------------------------
+
+The feed bars of the drawn core are 8 um wide. From the core's edge to the
+drop to the Q array they run 98 um, about 12 squares or 0.22 ohm at
+18 mOhm a square, and from the edge to the bank columns 5 to 62 um, up to
+0.14 ohm, with column straps of about 0.33 ohm each in parallel. The
+capacitance-only extraction sees none of this. The 0.25 ohm a side of the
+tank subcircuit therefore stands for the lead from the coil to the core's
+edge alone, and the bars inside add roughly 0.1 ohm a side in series with
+the capacitors, about 0.07 mS more loss than the benches simulate. The
+array's trimmed codes leave at least 12 codes of range at every corner, which
+covers it.
+
+Block decks
+-----------
+
+* The gm_out deck's second transient in one control block started with the
+  tank nodes at 3.54 V and read the gain 40 dB low (gm_out, tt), because
+  ngspice carried the coupled coil's state over. Each transient now starts
+  after a reset.
+* ngspice gives no AC current for a resistor, so the tank_core deck takes
+  the feed current from the voltage across the feed and reads the feed's
+  resistance at temperature back as power over current squared.
+* The first bias deck held the reference at 100 uA while the supply ramped,
+  so vtail sat at its final value from the start and overshot by 41 mV. The
+  reference now ramps with the supply, and the deck runs for 1 us.

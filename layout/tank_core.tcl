@@ -568,8 +568,8 @@ foreach side {-1 1} {
 # Draw the capacitor bank
 
 set units {0 1 1 2 2 4 3 8 4 16 5 32}
-set unit_size {0 6.445 1 6.36 2 6.32 3 6.27 4 6.265 5 6.275}
-set unit_plate [expr {6.445 + 1.2}]
+set unit_size {0 6.54 1 6.455 2 6.415 3 6.365 4 6.36 5 6.37}
+set unit_plate [expr {6.54 + 1.2}]
 set rows_of {0 {0} 1 {1} 2 {2} 3 {3} 4 {4 5} 5 {6 7 8 9}}
 set columns 8
 set column_pitch 8.3
@@ -776,9 +776,9 @@ foreach sign {-1 1} {
 
 # Place the fixed halves on a common centroid, XCF1 (top plate tp) on the
 # p side and XCF2 (top plate tn) on the n side
-set fixed [magic::gencell_makecell sg13g2::cap_cmim w 34.9 l 34.9]
+set fixed [magic::gencell_makecell sg13g2::cap_cmim w 34.7 l 34.7]
 load tank_core
-set fixed_plate 36.1
+set fixed_plate 35.9
 set y_fixed [expr {$y_bank_top + 4.0}]
 set x_fixed [expr {$spine + 2.0 + $fixed_plate / 2.0}]
 set y_fixed_c [expr {$y_fixed + $fixed_plate / 2.0}]
@@ -805,7 +805,7 @@ rect m6 [expr {$x_far - 2.7}] [expr {$y_fixed + $fixed_plate - 1.0}] [expr {$x_f
 set y_top [expr {$y_lead_high + 3.0}]
 
 # Strap each unit column on TopMetal1 from the feed bar
-set strip [expr {$unit_plate - 1.9}]
+set strip [expr {$unit_plate - 2.2}]
 for {set c 0} {$c < $columns} {incr c} {
     set offset [expr {$spine + 2.0 + $unit_plate / 2.0 + $c * $column_pitch}]
     set y_end [expr {$offset + $strip / 2.0 < $x_far ? $y_fixed + 1.0 : $y_bank_top - 2.0}]

@@ -16,8 +16,8 @@ C {ipin.sym} 80 210 0 0 {name=p8 lab=f5}
 C {iopin.sym} 80 240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} 80 270 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 480 80 0 0 {name=CF1
-w=34.9u
-l=34.9u
+w=34.7u
+l=34.7u
 m=1
 model=cap_cmim
 spiceprefix=X
@@ -29,8 +29,8 @@ C {lab_pin.sym} 480 130 0 1 {name=l2 sig_type=std_logic lab=tn}
 T {fixed MIM, half on each side
 sets the top of the range} 420 158 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 80 0 0 {name=CF2
-w=34.9u
-l=34.9u
+w=34.7u
+l=34.7u
 m=1
 model=cap_cmim
 spiceprefix=X
@@ -43,8 +43,8 @@ T {anti-parallel half, so each node
 carries one bottom plate} 760 158 0 0 0.2 0.2 {}
 T {bit 0, 1 units} 180 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 480 330 0 0 {name=CA0
-w=6.445u
-l=6.445u
+w=6.54u
+l=6.54u
 m=1
 model=cap_cmim
 spiceprefix=X
@@ -53,11 +53,11 @@ N 480 300 480 280 {lab=tp}
 C {lab_pin.sym} 480 280 0 1 {name=l3 sig_type=std_logic lab=tp}
 N 480 360 480 380 {lab=x0}
 C {lab_pin.sym} 480 380 0 1 {name=l4 sig_type=std_logic lab=x0}
-T {6.445 um unit, the LSB
-about 52 fF per node} 420 408 0 0 0.2 0.2 {}
+T {6.54 um unit, the LSB
+about 54 fF per node} 420 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 330 0 0 {name=CB0
-w=6.445u
-l=6.445u
+w=6.54u
+l=6.54u
 m=1
 model=cap_cmim
 spiceprefix=X
@@ -66,8 +66,8 @@ N 820 300 820 280 {lab=tn}
 C {lab_pin.sym} 820 280 0 1 {name=l5 sig_type=std_logic lab=tn}
 N 820 360 820 380 {lab=y0}
 C {lab_pin.sym} 820 380 0 1 {name=l6 sig_type=std_logic lab=y0}
-T {6.445 um unit, the LSB
-about 52 fF per node} 760 408 0 0 0.2 0.2 {}
+T {6.54 um unit, the LSB
+about 54 fF per node} 760 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 330 0 0 {name=SW0
 w=5u
 l=0.13u
@@ -155,8 +155,8 @@ T {minimum pull-down
 grounds the on plate} 2460 408 0 0 0.2 0.2 {}
 T {bit 1, 2 units} 180 570 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 480 580 0 0 {name=CA1
-w=6.36u
-l=6.36u
+w=6.455u
+l=6.455u
 m=2
 model=cap_cmim
 spiceprefix=X
@@ -165,11 +165,11 @@ N 480 550 480 530 {lab=tp}
 C {lab_pin.sym} 480 530 0 1 {name=l27 sig_type=std_logic lab=tp}
 N 480 610 480 630 {lab=x1}
 C {lab_pin.sym} 480 630 0 1 {name=l28 sig_type=std_logic lab=x1}
-T {6.36 um unit, 2 % under scale
+T {6.455 um unit, 2 % under scale
 for wiring that does not scale} 420 658 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 580 0 0 {name=CB1
-w=6.36u
-l=6.36u
+w=6.455u
+l=6.455u
 m=2
 model=cap_cmim
 spiceprefix=X
@@ -178,7 +178,7 @@ N 820 550 820 530 {lab=tn}
 C {lab_pin.sym} 820 530 0 1 {name=l29 sig_type=std_logic lab=tn}
 N 820 610 820 630 {lab=y1}
 C {lab_pin.sym} 820 630 0 1 {name=l30 sig_type=std_logic lab=y1}
-T {6.36 um unit, 2 % under scale
+T {6.455 um unit, 2 % under scale
 for wiring that does not scale} 760 658 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 580 0 0 {name=SW1
 w=5u
@@ -267,8 +267,8 @@ T {minimum pull-down
 grounds the on plate} 2460 658 0 0 0.2 0.2 {}
 T {bit 2, 4 units} 180 820 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 480 830 0 0 {name=CA2
-w=6.32u
-l=6.32u
+w=6.415u
+l=6.415u
 m=4
 model=cap_cmim
 spiceprefix=X
@@ -277,11 +277,11 @@ N 480 800 480 780 {lab=tp}
 C {lab_pin.sym} 480 780 0 1 {name=l51 sig_type=std_logic lab=tp}
 N 480 860 480 880 {lab=x2}
 C {lab_pin.sym} 480 880 0 1 {name=l52 sig_type=std_logic lab=x2}
-T {6.32 um unit, 3 % under scale
+T {6.415 um unit, 3 % under scale
 for wiring that does not scale} 420 908 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 830 0 0 {name=CB2
-w=6.32u
-l=6.32u
+w=6.415u
+l=6.415u
 m=4
 model=cap_cmim
 spiceprefix=X
@@ -290,7 +290,7 @@ N 820 800 820 780 {lab=tn}
 C {lab_pin.sym} 820 780 0 1 {name=l53 sig_type=std_logic lab=tn}
 N 820 860 820 880 {lab=y2}
 C {lab_pin.sym} 820 880 0 1 {name=l54 sig_type=std_logic lab=y2}
-T {6.32 um unit, 3 % under scale
+T {6.415 um unit, 3 % under scale
 for wiring that does not scale} 760 908 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 830 0 0 {name=SW2
 w=5u
@@ -379,8 +379,8 @@ T {minimum pull-down
 grounds the on plate} 2460 908 0 0 0.2 0.2 {}
 T {bit 3, 8 units} 180 1070 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 480 1080 0 0 {name=CA3
-w=6.27u
-l=6.27u
+w=6.365u
+l=6.365u
 m=8
 model=cap_cmim
 spiceprefix=X
@@ -389,11 +389,11 @@ N 480 1050 480 1030 {lab=tp}
 C {lab_pin.sym} 480 1030 0 1 {name=l75 sig_type=std_logic lab=tp}
 N 480 1110 480 1130 {lab=x3}
 C {lab_pin.sym} 480 1130 0 1 {name=l76 sig_type=std_logic lab=x3}
-T {6.27 um unit, 4 % under scale
+T {6.365 um unit, 4 % under scale
 for wiring that does not scale} 420 1158 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 1080 0 0 {name=CB3
-w=6.27u
-l=6.27u
+w=6.365u
+l=6.365u
 m=8
 model=cap_cmim
 spiceprefix=X
@@ -402,7 +402,7 @@ N 820 1050 820 1030 {lab=tn}
 C {lab_pin.sym} 820 1030 0 1 {name=l77 sig_type=std_logic lab=tn}
 N 820 1110 820 1130 {lab=y3}
 C {lab_pin.sym} 820 1130 0 1 {name=l78 sig_type=std_logic lab=y3}
-T {6.27 um unit, 4 % under scale
+T {6.365 um unit, 4 % under scale
 for wiring that does not scale} 760 1158 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1080 0 0 {name=SW3
 w=5u
@@ -491,8 +491,8 @@ T {minimum pull-down
 grounds the on plate} 2460 1158 0 0 0.2 0.2 {}
 T {bit 4, 16 units} 180 1320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 480 1330 0 0 {name=CA4
-w=6.265u
-l=6.265u
+w=6.36u
+l=6.36u
 m=16
 model=cap_cmim
 spiceprefix=X
@@ -501,11 +501,11 @@ N 480 1300 480 1280 {lab=tp}
 C {lab_pin.sym} 480 1280 0 1 {name=l99 sig_type=std_logic lab=tp}
 N 480 1360 480 1380 {lab=x4}
 C {lab_pin.sym} 480 1380 0 1 {name=l100 sig_type=std_logic lab=x4}
-T {6.265 um unit, 4 % under scale
+T {6.36 um unit, 4 % under scale
 for wiring that does not scale} 420 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 1330 0 0 {name=CB4
-w=6.265u
-l=6.265u
+w=6.36u
+l=6.36u
 m=16
 model=cap_cmim
 spiceprefix=X
@@ -514,7 +514,7 @@ N 820 1300 820 1280 {lab=tn}
 C {lab_pin.sym} 820 1280 0 1 {name=l101 sig_type=std_logic lab=tn}
 N 820 1360 820 1380 {lab=y4}
 C {lab_pin.sym} 820 1380 0 1 {name=l102 sig_type=std_logic lab=y4}
-T {6.265 um unit, 4 % under scale
+T {6.36 um unit, 4 % under scale
 for wiring that does not scale} 760 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1330 0 0 {name=SW4
 w=5u
@@ -603,8 +603,8 @@ T {minimum pull-down
 grounds the on plate} 2460 1408 0 0 0.2 0.2 {}
 T {bit 5, 32 units} 180 1570 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 480 1580 0 0 {name=CA5
-w=6.275u
-l=6.275u
+w=6.37u
+l=6.37u
 m=32
 model=cap_cmim
 spiceprefix=X
@@ -613,11 +613,11 @@ N 480 1550 480 1530 {lab=tp}
 C {lab_pin.sym} 480 1530 0 1 {name=l123 sig_type=std_logic lab=tp}
 N 480 1610 480 1630 {lab=x5}
 C {lab_pin.sym} 480 1630 0 1 {name=l124 sig_type=std_logic lab=x5}
-T {6.275 um unit, 4 % under scale
+T {6.37 um unit, 4 % under scale
 for wiring that does not scale} 420 1658 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 1580 0 0 {name=CB5
-w=6.275u
-l=6.275u
+w=6.37u
+l=6.37u
 m=32
 model=cap_cmim
 spiceprefix=X
@@ -626,7 +626,7 @@ N 820 1550 820 1530 {lab=tn}
 C {lab_pin.sym} 820 1530 0 1 {name=l125 sig_type=std_logic lab=tn}
 N 820 1610 820 1630 {lab=y5}
 C {lab_pin.sym} 820 1630 0 1 {name=l126 sig_type=std_logic lab=y5}
-T {6.275 um unit, 4 % under scale
+T {6.37 um unit, 4 % under scale
 for wiring that does not scale} 760 1658 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1580 0 0 {name=SW5
 w=5u

@@ -140,9 +140,9 @@ gm_out takes a share of the
 in-band compression} 1440 408 0 0 0.2 0.2 {}
 T {tail} 180 570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 580 0 0 {name=T
-w=44u
+w=32u
 l=0.5u
-ng=22
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -154,6 +154,6 @@ N 1520 610 1520 630 {lab=vss}
 C {lab_pin.sym} 1520 630 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 1520 580 1580 580 {lab=vss}
 C {lab_pin.sym} 1580 580 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {0.69 mA tail, 22 units} 1440 658 0 0 0.2 0.2 {}
+T {0.5 mA tail, 16 units} 1440 658 0 0 0.2 0.2 {}
 T {gm_out is left to compress a little in band on purpose. Its share lowers the
 in-band 1 dB point but not the blocker's desense, which sets the blocker margin.} 1440 -60 0 0 0.25 0.25 {}
