@@ -34,15 +34,15 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the whole filter at one corner: trim, passband and the two-tone function check
-typical: setup netlist
+typical: setup netlist extract
 	$(PYTHON) -m juleq.bench passband --corner $(CORNER)
 	$(PYTHON) -m juleq.bench function --corner $(CORNER)
 
-bench: netlist
+bench: netlist extract
 	$(PYTHON) -m juleq.bench $(BENCH) --corner $(CORNER)
 
 # doc/passband.png and doc/tuning.png, committed with this generator
-plots: setup netlist
+plots: setup netlist extract
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) -m juleq.plots --corner $(CORNER)
 
@@ -68,8 +68,8 @@ build/pex/tank_core.spice: build/gds/tank_core.gds layout/extract.tcl
 layout-plot: build/gds/tank_core.gds
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/tank_core_layout.png
 
-signoff: netlist
-	signoff run signoff/juleq.toml
+signoff: netlist extract
+	signoff run signoff/tank_core.toml; signoff run signoff/juleq.toml
 
 # block decks and filter benches at the corner crossings, outside CI, two runs at a time
 # (CROSSING_FLAGS=--schematic keeps the schematic of the core)

@@ -303,9 +303,10 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", help="run outside the sign-off command at this corner")
     parser.add_argument("--folder", default="build/run", help="run folder outside the sign-off command")
+    parser.add_argument("--schematic", action="store_true", help="simulate the tank core's schematic, not its extraction")
     args = parser.parse_args(argv)
     if args.corner:
-        setup = ngspice.from_corner(args.corner, f"{args.folder}/{args.bench}_{args.corner}")
+        setup = ngspice.from_corner(args.corner, f"{args.folder}/{args.bench}_{args.corner}", schematic=args.schematic)
     else:
         setup = ngspice.from_signoff()
     say(f"{args.bench}: corner {setup.corner}, {setup.vdd} V, {setup.temp} C, seed {setup.seed}")

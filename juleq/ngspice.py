@@ -65,16 +65,20 @@ def model_lines(corner, mismatch=False):
     return [f".lib {folder}/corner{file}.lib {section}" for file, section in sections]
 
 
-def from_corner(name, folder, seed=0):
-    """A stand-alone run at one of the specification's corners, outside the sign-off command."""
+def from_corner(name, folder, seed=0, schematic=False):
+    """A stand-alone run at one of the specification's corners, outside the sign-off command.
+
+    The tank core is its extraction (make extract) unless schematic is set."""
     table = corners()
     if name not in table:
         raise SimulationError(f"unknown corner {name}; the corners are {', '.join(table)}")
     corner = table[name]
     parts = [ROOT / "build" / "netlist" / f"{leaf}.spice" for leaf in LEAVES]
+    if not schematic:
+        parts[LEAVES.index("tank_core")] = ROOT / "build" / "pex" / "tank_core.spice"
     absent = [str(part) for part in parts if not part.exists()]
     if absent:
-        raise SimulationError(f"leaf netlists missing ({', '.join(absent)}); run make netlist")
+        raise SimulationError(f"netlists missing ({', '.join(absent)}); run make netlist extract")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"

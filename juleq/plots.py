@@ -31,7 +31,7 @@ def main(argv=None):
     from matplotlib import pyplot
 
     setup = ngspice.from_corner(args.corner, args.folder)
-    note = f"{args.corner}, schematic, drawn by make plots"
+    note = f"{args.corner}, extracted core, drawn by make plots"
 
     # passband at the trimmed codes and two Q codes below
     filt = circuit.Filter(setup, sweep=(750e6, 950e6, 801))

@@ -116,6 +116,12 @@ def test_unknown_corner_is_refused(tmp_path):
         ngspice.from_corner("typical_hot", tmp_path)
 
 
+def test_missing_extraction_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "ROOT", tmp_path)
+    with pytest.raises(ngspice.SimulationError, match="extract"):
+        ngspice.from_corner("tt", tmp_path / "run")
+
+
 def test_corners_are_the_specification_set():
     assert set(ngspice.corners()) == {"tt", "ss_hot", "ss_cold", "ff_cold"}
     assert ngspice.corners()["ss_hot"]["vdd"] == pytest.approx(1.08)
