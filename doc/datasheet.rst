@@ -7,11 +7,11 @@ devices on a 1.2 V supply. It gives an 18 MHz 3 dB bandwidth, tunes its
 centre over 825 to 875 MHz in steps of less than 3 MHz, and keeps more than
 65 dB of in-band dynamic range in a 1 MHz channel.
 
-Every figure in this datasheet comes from the schematic: leaf cells netlisted
-from xschem, the levels above them in SPICE, the coil as a lumped model, and
-estimated wire loads and tank feed resistance. No layout has been drawn yet,
-so no figure comes from an extracted netlist, and the Verilog-A model is not
-built, so none comes from the model.
+Unless a figure says otherwise, it comes from transistors with the tank core
+extracted from its layout in both tanks (capacitance only, parallel fingers
+merged), the other leaves netlisted from xschem, the levels above them in
+SPICE, the coil as a lumped model and the tank feed as an estimated 0.25 ohm
+a side. The Verilog-A model is not built, so no figure comes from it.
 
 Operation
 ---------
@@ -98,10 +98,10 @@ check and the kick are both needed.
 Performance
 -----------
 
-The figures below come from one ``signoff run signoff/juleq.toml`` on the
-schematic, with the bench named in each row. The trimmed codes (frequency
-code, Q code) were 27 and 29 at tt, 10 and 54 at ss_hot, 12 and 20 at ss_cold,
-and 47 and 12 at ff_cold.
+The figures below come from the sign-off run of ``.ci/run`` on a clean clone
+(``signoff run signoff/juleq.toml``, extracted core), with the bench named in
+each row. The trimmed codes (frequency code, Q code) were 26 and 21 at tt,
+9 and 46 at ss_hot, 12 and 14 at ss_cold, and 46 and 6 at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -115,154 +115,235 @@ and 47 and 12 at ff_cold.
      - Unit
    * - Lowest centre over the codes at Q code 0 (tune)
      - at most 825
-     - 782.2
-     - 749.0
-     - 747.3
-     - 821.9
+     - 779.3
+     - 746.9
+     - 745.2
+     - 818.2
      - MHz
    * - Highest centre over the codes at Q code 0 (tune)
      - at least 875
-     - 924.9
-     - 886.2
-     - 885.5
-     - 970.1
+     - 920.8
+     - 884.1
+     - 883.3
+     - 957.3
      - MHz
    * - Largest step between adjacent codes in 825 to 875 MHz (tune)
      - at most 3
      - 2.48
-     - 2.71
-     - 2.75
+     - 2.72
+     - 2.79
      - 2.22
      - MHz
    * - Centre trimmed for 825 MHz (edges)
      - at most 826.5
-     - 825.1
-     - 824.0
-     - 825.7
-     - 825.1
+     - 824.4
+     - 825.0
+     - 824.2
+     - 825.8
      - MHz
    * - Centre trimmed for 875 MHz (edges)
      - at least 873.5
-     - 874.1
      - 874.0
-     - 874.5
-     - 874.9
+     - 875.6
+     - 875.9
+     - 875.5
      - MHz
    * - 3 dB bandwidth at 850 MHz (passband)
      - 16 to 20
-     - 18.30
-     - 18.91
-     - 18.71
-     - 16.95
+     - 18.32
+     - 18.70
+     - 18.36
+     - 17.19
      - MHz
    * - Passband ripple at 850 MHz (passband)
      - at most 2
-     - 0.55
-     - 0.57
-     - 0.52
+     - 0.50
+     - 0.92
+     - 0.85
      - 0.00
      - dB
    * - Fall of the ringing, 50-100 ns against 250-300 ns after a kick (passband)
      - at least 10
-     - 50.9
-     - 54.1
-     - 52.4
-     - 57.6
+     - 51.4
+     - 47.7
+     - 46.0
+     - 64.0
      - dB
    * - Bandwidth trimmed for 825 MHz (edges)
      - 16 to 20
-     - 17.81
-     - 17.86
-     - 17.94
-     - 16.68
+     - 17.04
+     - 17.76
+     - 17.34
+     - 16.73
      - MHz
    * - Bandwidth trimmed for 875 MHz (edges)
      - 16 to 20
-     - 19.01
-     - 19.20
-     - 19.02
-     - 18.27
+     - 19.25
+     - 19.44
+     - 19.07
+     - 18.02
      - MHz
    * - Output noise in 1 MHz at the centre (dr, .noise)
      -
-     - 29.3
-     - 32.5
-     - 25.7
+     - 24.4
+     - 29.0
      - 23.5
+     - 18.4
      - uV rms
    * - Output 1 dB compression, differential peak (dr, transient)
      -
-     - 106.3
-     - 106.3
-     - 112.4
-     - 104.4
+     - 95.1
+     - 98.1
+     - 104.1
+     - 90.7
      - mV
    * - Dynamic range in 1 MHz (dr)
      - at least 65 (70 stretch)
-     - 68.2
-     - 67.3
-     - 69.8
-     - 69.9
+     - 68.80
+     - 67.57
+     - 69.93
+     - 70.82
      - dB
    * - In-band input 1 dB compression, source EMF peak (blocker)
      -
-     - 38.0
-     - 41.2
-     - 40.8
-     - 41.8
+     - 41.0
+     - 39.9
+     - 39.5
+     - 48.1
      - mV
    * - Blocker 100 MHz above that desenses by 1 dB, source EMF peak (blocker)
      -
-     - 353
-     - 348
-     - 404
-     - 365
+     - 406
+     - 392
+     - 497
+     - 421
      - mV
    * - Blocker margin (blocker)
      - at least 18
-     - 19.35
-     - 18.54
-     - 19.92
+     - 19.90
+     - 19.84
+     - 22.01
      - 18.83
      - dB
    * - Centre tone over a tone 100 MHz above it, after a supply ramp (function)
      - at least 30
-     - 42.0
-     - 42.0
-     - 41.6
-     - 40.9
+     - 41.9
+     - 42.7
+     - 42.5
+     - 40.1
      - dB
    * - Supply power at the trimmed codes (power)
      - at most 14
-     - 11.35
+     - 12.00
      -
      -
      -
      - mW
 
 Over ten fixed-seed mismatch samples at tt, each trimmed on its own, the
-bandwidth lies between 17.95 and 18.44 MHz and the ripple is at most 0.99 dB
+bandwidth lies between 17.99 and 18.49 MHz and the ripple is at most 0.96 dB
 (passband). The supply rejection, signal gain over the gain from ``vdd`` to
-the differential output at the centre, is at least 37.8 dB (psr). Without
-mismatch the circuit is symmetric, and the same bench gives 207 dB (psr, tt,
-no mismatch, run outside the sign-off command).
+the differential output at the centre, is at least 38.5 dB (psr). The tank
+core's two sides carry the same capacitance to ground within 0.21 fF at every
+corner (tank_core deck), because each fixed MIM half puts its bottom plate on
+one side.
 
 The output tank's Q array sets the in-band compression. At the output 1 dB
-point, tank 2 has lost 0.69 to 0.76 dB of gain and tank 1 up to 0.24 dB (dr,
-every corner), which leaves the rest to the output transconductor and the mixer
-load. gm_out takes that share on purpose, because it lowers the in-band
+point, tank 2 has lost 0.54 to 0.63 dB of gain and tank 1 up to 0.20 dB (dr,
+every corner), which leaves the rest to the output transconductor and the
+mixer load. gm_out takes that share on purpose, because it lowers the in-band
 1 dB point without moving the blocker's desense.
 
 The filter has no feedback amplifier and no self-biased block, because the
 bias cell mirrors the 100 uA that the bench supplies, so no loop stability
-or start-up run applies. The supply-ramp transient of the function bench
-shows the whole filter coming up and passing its tones at every corner.
+or start-up run applies. The bias deck ramps the supply and the reference
+together, and every output settles within 1 % in 596 to 751 ns (bias). The
+supply-ramp transient of the function bench shows the whole filter coming up
+and passing its tones at every corner.
+
+Block figures
+-------------
+
+The block decks in ``benches/`` print these at every corner of the sign-off
+run (extracted core, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (deck)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - Array conductance at Q code 0 and 63 (tank_core)
+     - -2.16 / -6.40
+     - -1.78 / -5.27
+     - -2.06 / -6.10
+     - -2.42 / -7.20
+     - mS
+   * - Tank loss at Q code 0, coil and feed included (tank_core)
+     - 3.69
+     - 4.44
+     - 3.07
+     - 3.08
+     - mS
+   * - Array current a step (tank_core)
+     - 54.2
+     - 47.2
+     - 46.5
+     - 58.7
+     - uA
+   * - Differential capacitance at frequency code 0 and 63 (tank_core)
+     - 4.07 / 5.74
+     - 4.44 / 6.29
+     - 4.44 / 6.29
+     - 3.71 / 5.19
+     - pF
+   * - Coupling capacitance at frequency code 0 (coupler)
+     - 137.8
+     - 151.4
+     - 151.4
+     - 124.1
+     - fF
+   * - Input 1 dB point of gm_in's output current, DC (gm_in)
+     - 1.02
+     - 0.97
+     - 0.93
+     - 0.99
+     - V
+   * - Input 1 dB point of gm_out into the mixer load (gm_out)
+     - 187
+     - 189
+     - 168
+     - 184
+     - mV
+
+The bit 0 copy of the array gives about 80 uS at tt against about 67 uS for
+the mean step, because its 0.15 um fingers sit in the narrow-width region of
+the kit's model. The Q code stays monotonic.
+
+Layout
+------
+
+The tank core is drawn by ``layout/tank_core.tcl`` from the kit's Magic
+device generators, 236 um by 209 um. The capacitor bank and the two fixed
+MIM halves lie above the TopMetal1 feed bars of tp (left) and tn (right), and
+the Q array below them, each cross-coupled pair interdigitated with dummies
+at the row ends and the tails of all copies in one row interleaved by
+weight. Each bank bit has one pair of floating nets, and its switch and pull
+devices are drawn as single gate regions across the tank's axis. The
+extraction that every bench simulates (``make extract``) merges the parallel
+fingers of each device, which keeps it at 67 MOS against 65 on the
+schematic.
+
+.. image:: tank_core_layout.png
 
 Plots
 -----
 
 The plots are drawn by ``make plots`` at the typical corner on the
-schematic.
+extracted core.
 
 .. image:: passband.png
 

@@ -338,9 +338,9 @@ drop to the Q array they run 98 um, about 12 squares or 0.22 ohm at
 capacitance-only extraction sees none of this. The 0.25 ohm a side of the
 tank subcircuit therefore stands for the lead from the coil to the core's
 edge alone, and the bars inside add roughly 0.1 ohm a side in series with
-the capacitors, about 0.07 mS more loss than the benches simulate. The
-array's trimmed codes leave at least 12 codes of range at every corner, which
-covers it.
+the capacitors, about 0.14 mS more loss than the benches simulate, or about
+three Q codes at ss_hot. The highest trimmed Q code is 51 (edges, ss_hot,
+825 MHz, extracted), which leaves 12 codes to cover it.
 
 Block decks
 -----------

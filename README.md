@@ -19,44 +19,65 @@ IEEE Transactions on Microwave Theory and Techniques, 1998, Sections V and VI).
               |        |            |
  in_p/in_n -> gm_in -> tank 1 == coupler == tank 2 -> gm_out -> out_p/out_n -> mixer input
                        coil + core   (fcode3-5)  coil + core
-                       (core = qarray + capbank)
+                       (core = qarray + capbank, drawn once, used twice)
 ```
+
+The tank core (one tank's Q array and capacitor bank) is drawn by a Magic
+script from the kit's device generators, and every bench simulates its
+extraction in both tanks. The other leaves (coupler, gm_in, gm_out, bias)
+stay schematic.
 
 ## Results
 
-The table gives the figures of the sign-off benches on the schematic (leaf
-cells from xschem, levels above them in SPICE, coil as a lumped model, tank
-feed and wire loads estimated), from one `signoff run signoff/juleq.toml`.
-Each figure names its bench in parentheses and its corner in the column
-heading. No figure comes from an extracted layout or from the model yet.
+The table gives the figures of the sign-off benches with the tank core
+extracted from its layout in both tanks (capacitance only, parallel fingers
+merged) and the other leaves from their xschem schematics, the levels above
+them in SPICE and the coil as a lumped model. They come from one run of
+`.ci/run` on a clean clone, which runs `signoff run` on
+`signoff/tank_core.toml` (SIGNOFF PASS) and on `signoff/juleq.toml`
+(SIGNOFF OPEN, with only the model's row open). Each figure names its bench
+in parentheses and its corner in the column heading. No figure comes from the
+model yet.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|---|
-| lowest centre over the frequency codes (tune) | at most 825 | 782.2 | 749.0 | 747.3 | 821.9 | MHz |
-| highest centre over the frequency codes (tune) | at least 875 | 924.9 | 886.2 | 885.5 | 970.1 | MHz |
-| largest step between adjacent codes in 825 to 875 MHz (tune) | at most 3 | 2.48 | 2.71 | 2.75 | 2.22 | MHz |
-| 3 dB bandwidth at the trimmed codes (passband) | 16 to 20 | 18.30 | 18.91 | 18.71 | 16.95 | MHz |
-| passband ripple (passband) | at most 2 | 0.55 | 0.57 | 0.52 | 0.00 | dB |
-| fall of the ringing after a kick (passband) | at least 10 | 50.9 | 54.1 | 52.4 | 57.6 | dB |
-| dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.2 | 67.3 | 69.8 | 69.9 | dB |
-| blocker margin at 100 MHz offset (blocker) | at least 18 | 19.35 | 18.54 | 19.92 | 18.83 | dB |
-| supply power at the trimmed codes (power) | at most 14 | 11.35 |  |  |  | mW |
-| selectivity after a supply ramp (function) | at least 30 | 42.0 | 42.0 | 41.6 | 40.9 | dB |
-| bandwidth trimmed for 825 MHz (edges, own row) | 16 to 20 | 17.81 | 17.86 | 17.94 | 16.68 | MHz |
-| bandwidth trimmed for 875 MHz (edges, own row) | 16 to 20 | 19.01 | 19.20 | 19.02 | 18.27 | MHz |
-| centre trimmed for 825 MHz (edges, own row) | at most 826.5 | 825.1 | 824.0 | 825.7 | 825.1 | MHz |
-| centre trimmed for 875 MHz (edges, own row) | at least 873.5 | 874.1 | 874.0 | 874.5 | 874.9 | MHz |
+| lowest centre over the frequency codes (tune) | at most 825 | 779.3 | 746.9 | 745.2 | 818.2 | MHz |
+| highest centre over the frequency codes (tune) | at least 875 | 920.8 | 884.1 | 883.3 | 957.3 | MHz |
+| largest step between adjacent codes in 825 to 875 MHz (tune) | at most 3 | 2.48 | 2.72 | 2.79 | 2.22 | MHz |
+| 3 dB bandwidth at the trimmed codes (passband) | 16 to 20 | 18.32 | 18.70 | 18.36 | 17.19 | MHz |
+| passband ripple (passband) | at most 2 | 0.50 | 0.92 | 0.85 | 0.00 | dB |
+| fall of the ringing after a kick (passband) | at least 10 | 51.4 | 47.7 | 46.0 | 64.0 | dB |
+| dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.80 | 67.57 | 69.93 | 70.82 | dB |
+| blocker margin at 100 MHz offset (blocker) | at least 18 | 19.90 | 19.84 | 22.01 | 18.83 | dB |
+| supply power at the trimmed codes (power) | at most 14 | 12.00 |  |  |  | mW |
+| selectivity after a supply ramp (function) | at least 30 | 41.9 | 42.7 | 42.5 | 40.1 | dB |
+| bandwidth trimmed for 825 MHz (edges, own row) | 16 to 20 | 17.04 | 17.76 | 17.34 | 16.73 | MHz |
+| bandwidth trimmed for 875 MHz (edges, own row) | 16 to 20 | 19.25 | 19.44 | 19.07 | 18.02 | MHz |
+| centre trimmed for 825 MHz (edges, own row) | at most 826.5 | 824.4 | 825.0 | 824.2 | 825.8 | MHz |
+| centre trimmed for 875 MHz (edges, own row) | at least 873.5 | 874.0 | 875.6 | 875.9 | 875.5 | MHz |
+| blocker margin kept by the design (blocker, own row) | at least 18.5 | 19.90 | 19.84 | 22.01 | 18.83 | dB |
+| dynamic range kept by the design (dr, own row) | at least 66 | 68.80 | 67.57 | 69.93 | 70.82 | dB |
+| tp less tn capacitance to ground (tank_core deck, own row) | -2 to 2 | -0.09 | 0.02 | 0.00 | -0.21 | fF |
+| largest step on the tank_core configuration (tune) | at most 3 | 2.48 | 2.72 | 2.79 | 2.22 | MHz |
 
 Over ten fixed-seed mismatch samples at tt, each trimmed, the bandwidth lies
-between 17.95 and 18.44 MHz (passband), the ripple is at most 0.99 dB
-(passband), and the supply rejection is at least 37.8 dB against a limit of
-30 dB (psr). The model's agreement with the transistors has no figure, because
-the Verilog-A model is not built yet.
+between 17.99 and 18.49 MHz, the ripple is at most 0.96 dB (passband), and
+the supply rejection is at least 38.5 dB against a limit of 30 dB (psr), all
+on the extracted core. The dynamic range misses its 70 dB stretch at tt,
+ss_hot and ss_cold. The model's agreement with the transistors has no figure,
+because the Verilog-A model is not built yet.
+
+The drawn core is 236 um by 209 um (49,431 um2 by the sign-off run) and passes the kit's DRC and
+LVS. Its extraction holds 67 MOS and 128 MIM devices against 65 MOS and
+14 MIM instances (with m) on the schematic. A 150 ns kick transient of the whole
+filter at tt cost 7.1 ms of CPU per time point with it, against 6.9 ms with
+the core's schematic (3,128 points each, run side by side with other
+simulations).
 
 In band, the output tank's Q array compresses first. At the output 1 dB
-point tank 2 has lost 0.69 to 0.76 dB of gain, tank 1 up to 0.24 dB,
-and the output transconductor with the mixer load takes the rest (dr, every
-corner).
+point tank 2 has lost 0.54 to 0.63 dB of gain and tank 1 up to 0.20 dB, and
+the output transconductor with the mixer load takes the rest (dr, every
+corner, extracted).
 
 ## What you need
 
@@ -65,6 +86,7 @@ corner).
 | IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) | device models and xschem symbols |
 | ngspice 45 with the kit's OSDI models | every simulation |
 | xschem | netlists of the leaf cells |
+| Magic, Netgen and KLayout | the drawn tank core, its extraction, LVS and DRC |
 | Python 3.11 with numpy and pytest | benches, trim and measurement code |
 | `signoff` | sign-off of every row of the specification |
 
@@ -84,9 +106,14 @@ make typical
 make test
 ```
 
-`make bench BENCH=blocker CORNER=ss_cold` runs one bench at one corner, and
-`make signoff` runs the whole sign-off, which takes about 15 minutes on
-eight cores.
+`make layout extract` draws the tank core into `build/gds/` and extracts it
+into `build/pex/`. `make bench BENCH=blocker CORNER=ss_cold` runs one bench
+at one corner on the extracted core (add `--schematic` to the Python command
+for the core's schematic). `make signoff` runs the whole sign-off of both
+configurations, which takes about 20 minutes on eight cores. `make crossings`
+runs the block decks and the tune, passband, edges, dr and blocker benches
+at the corner crossings (about 25 minutes on eight cores, outside CI), and
+`make layout-plot` and `make plots` redraw the pictures in `doc/`.
 
 ## Layout of the repository
 
@@ -94,8 +121,10 @@ eight cores.
 |---|---|
 | `xschem/` | leaf cells: `qarray`, `capbank`, `coupler`, `gm_in`, `gm_out`, `bias` |
 | `spice/` | levels above the leaves: `coil`, `tank_core`, `tank`, `juleq` |
-| `benches/` | the mixer-input load that every bench drives |
+| `layout/` | the Magic script of the tank core, its extraction script and the layout picture's script |
+| `benches/` | block decks (`tank_core`, `coupler`, `gm_in`, `gm_out`, `bias`) and the mixer-input load that every bench drives |
 | `juleq/` | trim, measurements, ngspice runner and benches (`python3 -m juleq.bench NAME`) |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | unit tests of the measurement and trim code |
-| `doc/` | datasheet, design review and design notes |
+| `signoff/` | sign-off configurations (`juleq`, `tank_core`), the locked limits and the open items |
+| `crossings/` | the configuration of the corner crossings and its table script |
+| `tests/` | unit tests of the measurement and trim code, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes and plots |
