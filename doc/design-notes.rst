@@ -355,3 +355,82 @@ Block decks
 * The first bias deck held the reference at 100 uA while the supply ramped,
   so vtail sat at its final value from the start and overshot by 41 mV. The
   reference now ramps with the supply, and the deck runs for 1 us.
+
+Corner crossings
+----------------
+
+Before the corners were closed, every block deck and the tune, passband,
+edges, dr and blocker benches ran once at the crossings that the supply and
+temperature ranges allow, with the tank core extracted (``make crossings``,
+configuration ``crossings/crossings.toml``, one run). Every row of the
+specification and the project's own rows held there. The table gives the
+figures that set the margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ss, 1.32 V, -20 C, wcs
+     - ff, 1.08 V, 85 C, bcs
+     - ss, 1.08 V, 85 C, bcs
+     - ff, 1.32 V, -20 C, wcs
+   * - Lowest centre, MHz (tune)
+     - 744.9
+     - 819.4
+     - 820.6
+     - 744.2
+   * - Highest centre, MHz (tune)
+     - 883.4
+     - 963.8
+     - 965.2
+     - 882.7
+   * - Largest step, MHz (tune)
+     - 2.80
+     - 2.20
+     - 2.20
+     - 2.80
+   * - Bandwidth and ripple, MHz and dB (passband)
+     - 18.56, 0.61
+     - 17.67, 0.63
+     - 17.64, 0.79
+     - 18.27, 0.95
+   * - Bandwidth at 825 and 875 MHz, MHz (edges)
+     - 17.66, 19.05
+     - 16.83, 18.53
+     - 16.70, 17.98
+     - 17.54, 19.73
+   * - Trimmed centre for 875 MHz, MHz (edges)
+     - 876.2
+     - 873.7
+     - 876.1
+     - 876.3
+   * - Dynamic range, dB (dr)
+     - 70.46
+     - 66.51
+     - 66.89
+     - 69.81
+   * - Blocker margin, dB (blocker)
+     - 21.34
+     - 19.53
+     - 20.07
+     - 21.60
+   * - tp less tn capacitance to ground, fF (tank_core)
+     - -0.02
+     - -0.17
+     - -0.07
+     - -0.11
+   * - Bias settled within 1 %, ns (bias)
+     - 757
+     - 632
+     - 609
+     - 779
+
+No block stopped working at a crossing. An earlier run on the core's
+schematic, which lacks the drawn wiring that the bank is sized for and had
+gm_out's 0.69 mA tail, missed the lowest centre at both hot crossings with
+bcs passives (832.1 and 833.4 MHz) and the 875 MHz bandwidth with ff
+transistors and wcs passives (20.05 MHz). The run before that, on the first
+array and trim, gave the 17.88 and 18.01 dB blocker margins that the note on
+the fast, hot, low-supply crossing describes. The blocker margin and dynamic
+range are kept as the project's own rows (at least 18.5 dB and 66 dB) at
+every corner of the sign-off run.
