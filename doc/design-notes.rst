@@ -434,3 +434,18 @@ array and trim, gave the 17.88 and 18.01 dB blocker margins that the note on
 the fast, hot, low-supply crossing describes. The blocker margin and dynamic
 range are kept as the project's own rows (at least 18.5 dB and 66 dB) at
 every corner of the sign-off run.
+
+Schematic of the core beside its extraction
+-------------------------------------------
+
+The bank is sized for the drawn core's parasitics, and the core's schematic
+no longer carries estimated wire loads, so the schematic now sits high. Run
+with the core's schematic (``signoff sim signoff/juleq.toml tune passband dr
+blocker psr --schematic``, one run), the lowest centre at ff_cold is
+828.3 MHz and the largest step at ss_cold 3.02 MHz, both outside their
+limits, against 818.2 and 2.79 MHz on the extracted core. Every sign-off
+figure comes from the extraction, and the core's schematic serves LVS and
+the block's reference. The other figures of that run were a bandwidth of
+16.95 to 19.38 MHz, a dynamic range of at least 67.68 dB, a blocker margin of
+at least 20.08 dB and a supply rejection of at least 35.98 dB over the ten
+samples at tt.
