@@ -321,7 +321,8 @@ run (extracted core, other blocks schematic).
 
 The bit 0 copy of the array gives about 80 uS at tt against about 67 uS for
 the mean step, because its 0.15 um fingers sit in the narrow-width region of
-the kit's model. The Q code stays monotonic.
+the kit's model (tank_core deck, tt, sign-off run). The Q code stays
+monotonic.
 
 Layout
 ------

@@ -449,3 +449,24 @@ the block's reference. The other figures of that run were a bandwidth of
 16.95 to 19.38 MHz, a dynamic range of at least 67.68 dB, a blocker margin of
 at least 20.08 dB and a supply rejection of at least 35.98 dB over the ten
 samples at tt.
+
+Singular-matrix warning on the extracted core
+---------------------------------------------
+
+The first tune run on the extracted core stopped at ss_cold, because ngspice
+printed "singular matrix" at an internal gate node of a merged tail device
+during the operating point of one code, and the bench's runner took every
+such line as a failure (tune, extracted, ss_cold). ngspice recovered by gmin
+stepping and finished the analysis. The runner no longer treats that warning
+alone as a failure; a recovery that fails still ends in "simulation(s)
+aborted" or a timestep error, which stop the bench as before.
+
+DRC slips while resizing the bank
+---------------------------------
+
+Two resizes of the bank failed the kit's DRC before they were kept. Larger
+units moved a TopMetal1 column strap to 1.56 um of the fixed MIM's lead
+(TM1.b, 1.64 um), so the straps are now 2.2 um narrower than the unit's
+plate. A fixed MIM of 34.885 um put its half-width off the 5 nm grid and left
+two Metal5 gaps under 0.6 um (M5.f), so the fixed halves are sized to keep
+their half-widths on the grid (tank_core drc, both runs).
