@@ -7,7 +7,7 @@ LEAVES := qarray capbank coupler gm_in gm_out bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tank_core.spice
 CORNER ?= tt
 
-.PHONY: all setup netlist test typical signoff bench plots crossings clean
+.PHONY: all setup netlist test typical signoff fixture bench plots crossings clean
 
 all: netlist
 
@@ -37,6 +37,13 @@ test: setup
 typical: setup netlist extract
 	$(PYTHON) -m juleq.bench passband --corner $(CORNER)
 	$(PYTHON) -m juleq.bench function --corner $(CORNER)
+
+# the bench fixture as a whole deck with an AC sweep, to run by hand in ngspice
+FCODE ?= 26
+QCODE ?= 21
+
+fixture: netlist extract
+	$(PYTHON) -m juleq.circuit --corner $(CORNER) --fcode $(FCODE) --qcode $(QCODE)
 
 bench: netlist extract
 	$(PYTHON) -m juleq.bench $(BENCH) --corner $(CORNER)

@@ -95,8 +95,7 @@ def tones(setup, fcode, qcode, parts, name, stop, window=WINDOW, ramp=0.0, probe
     """Run one transient with the given sine sources, each (frequency, amplitude), and fit every tone at each probe.
 
     Returns the amplitudes as an array of probes by tones."""
-    first, *others = [f"dc 0 sin(0 {amplitude:g} {frequency:g})" for frequency, amplitude in parts]
-    stimulus = circuit.Stimulus(signal=first, extra=tuple(others), ramp=ramp)
+    stimulus = circuit.Stimulus(tones=tuple(parts), ramp=ramp)
     nodes = sorted(set(re.findall(r"v\(([\w.]+)\)", " ".join(probes))))
     body = circuit.fixture(setup, fcode, qcode, stimulus) + "\n" + "\n".join([
         ".save " + " ".join(f"v({node})" for node in nodes), f".tran {STEP:g} {stop:g} 0 {STEP:g}",
@@ -250,7 +249,7 @@ def psr(setup):
     gain = abs(measure.value_at(signal.freq, signal.out, result.centre))
 
     # supply as the only AC source
-    body = circuit.fixture(setup, result.fcode, result.qcode, circuit.Stimulus(signal="dc 0", supply="ac 1")) + "\n" + \
+    body = circuit.fixture(setup, result.fcode, result.qcode, circuit.Stimulus(signal_ac=0, supply_ac=1)) + "\n" + \
         "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
                    f"ac lin 1 {result.centre:g} {result.centre:g}",
                    "let outr=real(v(op)-v(on))", "let outi=imag(v(op)-v(on))", "wrdata psr.txt outr outi", ".endc"])

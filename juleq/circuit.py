@@ -7,9 +7,7 @@ import numpy as np
 
 from . import measure, ngspice, trim
 
-SOURCE_OHMS = 100.0
-REFERENCE_AMPS = 100e-6
-CODE_OHMS = 1e3
+FIXTURE = ngspice.ROOT / "benches" / "fixture.sp"
 OUT = "v(op)-v(on)"
 TANK1 = "v(xdut.t1p)-v(xdut.t1n)"
 TANK2 = "v(xdut.t2p)-v(xdut.t2n)"
@@ -32,47 +30,32 @@ def bits(code):
 
 @dataclasses.dataclass
 class Stimulus:
-    """What drives the filter in one deck. Strings are ngspice source values."""
-    signal: str = "dc 0 ac 1"
-    extra: tuple = ()
-    supply: str = ""
+    """Source levels of one deck, given to the fixture as its parameters."""
+    signal_ac: float = 1.0
+    tones: tuple = ()
+    kick: float = 0.0
+    kick_at: float = 5e-9
+    supply_ac: float = 0.0
     ramp: float = 0.0
 
 
 def fixture(setup, fcode, qcode, stimulus=Stimulus()):
-    """The bench around juleq: supply, reference, source, code drivers and the mixer load."""
-    vdd = setup.vdd
-    lines = ["* supply and reference"]
-    if stimulus.ramp:
-        lines.append(f"vdd vdd 0 pwl(0 0 {stimulus.ramp:g} {vdd}) {stimulus.supply}")
-    else:
-        lines.append(f"vdd vdd 0 dc {vdd} {stimulus.supply}")
-    lines += ["vss vss 0 0", f"iref vdd ibias dc {REFERENCE_AMPS:g}"]
+    """The bench deck around juleq (benches/fixture.sp) without its title and end, set to the codes and stimulus.
 
-    # differential source, 100 ohm, AC-coupled
-    half = SOURCE_OHMS / 2
-    values = [stimulus.signal, *stimulus.extra]
-    nodes = ["sp", *(f"sx{index}" for index in range(1, len(values))), "sn"]
-    lines.append("* source")
-    lines += [f"vsig{index or ''} {nodes[index]} {nodes[index + 1]} {value}" for index, value in enumerate(values)]
-    lines += ["rsig sn 0 1g", f"rsp sp ap {half:g}", f"rsn sn an {half:g}", "csp ap in_p 10p", "csn an in_n 10p"]
-
-    # code drivers from vdd through 1 kOhm
-    lines.append("* code drivers")
-    for prefix, code in (("fcode", fcode), ("qcode", qcode)):
-        for bit, level in enumerate(bits(code)):
-            node = f"{prefix}{bit}"
-            if stimulus.ramp:
-                value = f"pwl(0 0 {stimulus.ramp:g} {vdd * level:g})"
-            else:
-                value = f"dc {vdd * level:g}"
-            lines += [f"v{node} d{node} 0 {value}", f"r{node} d{node} {node} {CODE_OHMS:g}"]
-
-    lines += ["* filter and mixer input",
-              "xdut in_p in_n out_p out_n ibias fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 "
-              "qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 vdd vss juleq",
-              "xmix out_p out_n op on vdd vss vdd vss mixer_load"]
-    return "\n".join(lines)
+    Its parameter line is overridden by one placed after it, because ngspice keeps the last value of a parameter."""
+    bits(fcode), bits(qcode)
+    if len(stimulus.tones) > 2:
+        raise ValueError(f"the fixture has two tone sources, {len(stimulus.tones)} tones were asked for")
+    lines = FIXTURE.read_text().strip().split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise ngspice.SimulationError(f"{FIXTURE} does not end with .end")
+    values = {"fcode": int(fcode), "qcode": int(qcode), "signal_ac": stimulus.signal_ac, "kick": stimulus.kick,
+              "kick_at": stimulus.kick_at, "supply_ac": stimulus.supply_ac, "ramp": stimulus.ramp}
+    for index, (frequency, amplitude) in enumerate(stimulus.tones, start=1):
+        values[f"tone{index}"] = amplitude
+        values[f"freq{index}"] = frequency
+    settings = ".param " + " ".join(f"{name}={value:g}" for name, value in values.items())
+    return "\n".join(lines[1:-1] + ["* codes and stimulus of this run", settings])
 
 
 def code_alters(fcode, qcode, vdd):
@@ -192,8 +175,7 @@ def contained(response):
 def kick(setup, fcode, qcode, name="kick", stop=300e-9, step=KICK_STEP):
     """Ringing of the output after a 1 ns input pulse at 5 ns. Returns (time from the kick, output)."""
     start = 5e-9
-    signal = f"dc 0 pulse(0 0.2 {start:g} 50p 50p 1n 1)"
-    body = fixture(setup, fcode, qcode, Stimulus(signal=signal)) + "\n" + "\n".join([
+    body = fixture(setup, fcode, qcode, Stimulus(kick=0.2, kick_at=start)) + "\n" + "\n".join([
         ".save v(op) v(on)", f".tran {step:g} {start + stop:g} 0 {step:g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(op)-v(on)", ".endc"])
     ngspice.run(setup, name, body)
@@ -208,3 +190,26 @@ def decay(setup, fcode, qcode, centre, name="kick", long=True):
         return measure.envelope_decay_db(time, out, centre, (50e-9, 100e-9), (250e-9, 300e-9))
     time, out = kick(setup, fcode, qcode, name, 150e-9)
     return measure.envelope_decay_db(time, out, centre, (25e-9, 50e-9), (125e-9, 150e-9))
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="Write the bench fixture as a whole deck, with an AC sweep, to run by hand.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--fcode", type=int, default=26)
+    parser.add_argument("--qcode", type=int, default=21)
+    parser.add_argument("--folder", default="build/fixture")
+    parser.add_argument("--schematic", action="store_true", help="the tank core's schematic, not its extraction")
+    args = parser.parse_args(argv)
+    setup = ngspice.from_corner(args.corner, f"{args.folder}/{args.corner}", schematic=args.schematic)
+    start, stop, points = SWEEP
+    body = fixture(setup, args.fcode, args.qcode) + "\n" + "\n".join([
+        ".control", f"ac lin {points} {start:g} {stop:g}", "let gain_db = db(v(op) - v(on))",
+        "meas ac peak_db max gain_db", "plot gain_db", ".endc"])
+    deck = ngspice.write_deck(setup, "fixture", body)
+    print(f"wrote {deck}; run it with: cd {deck.parent} && ngspice {deck.name}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

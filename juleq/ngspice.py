@@ -108,6 +108,13 @@ def _deck(setup, name, body):
     return deck
 
 
+def write_deck(setup, name, body):
+    """Write a deck with its start-up file, for a run by hand."""
+    deck = _deck(setup, name, body)
+    _spiceinit(setup.folder)
+    return deck
+
+
 def _environment(folder):
     return dict(os.environ) | _spiceinit(folder) | {"OPENBLAS_NUM_THREADS": "1"}
 

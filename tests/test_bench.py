@@ -31,36 +31,90 @@ def test_bits_refuse_codes_outside_six_bits(code):
 
 # Bench around the filter
 
-def test_fixture_drives_codes_from_vdd_through_1k(tmp_path):
-    text = circuit.fixture(setup_in(tmp_path), 5, 40)
-    assert "vfcode0 dfcode0 0 dc 1.2" in text
-    assert "vfcode1 dfcode1 0 dc 0" in text
-    assert "vfcode2 dfcode2 0 dc 1.2" in text
-    assert "vqcode3 dqcode3 0 dc 1.2" in text
-    assert "vqcode5 dqcode5 0 dc 1.2" in text
-    assert "vqcode4 dqcode4 0 dc 0" in text
-    assert "rfcode0 dfcode0 fcode0 1000" in text
+def test_fixture_sets_codes_and_stimulus_after_the_deck(tmp_path):
+    text = circuit.fixture(setup_in(tmp_path), 5, 40, circuit.Stimulus(tones=((850e6, 1e-3), (950e6, 2e-3))))
+    settings = text.strip().split("\n")[-1]
+    assert settings.startswith(".param fcode=5 qcode=40 ")
+    assert "tone1=0.001 freq1=8.5e+08" in settings and "tone2=0.002 freq2=9.5e+08" in settings
+    assert "JULEQ bench fixture" not in text and ".end\n" not in text + "\n"
 
 
-def test_fixture_source_is_100_ohm_differential(tmp_path):
-    text = circuit.fixture(setup_in(tmp_path), 0, 0)
-    assert "rsp sp ap 50" in text and "rsn sn an 50" in text
-    assert "iref vdd ibias dc 0.0001" in text
-    assert "xmix out_p out_n op on vdd vss vdd vss mixer_load" in text
+def test_fixture_refuses_a_third_tone_and_a_wide_code(tmp_path):
+    with pytest.raises(ValueError):
+        circuit.fixture(setup_in(tmp_path), 0, 0, circuit.Stimulus(tones=((1e9, 1e-3),) * 3))
+    with pytest.raises(ValueError):
+        circuit.fixture(setup_in(tmp_path), 64, 0)
 
 
-def test_fixture_chains_extra_tones_in_series(tmp_path):
-    stimulus = circuit.Stimulus(signal="dc 0 sin(0 1m 850e6)", extra=("dc 0 sin(0 2m 950e6)",))
-    text = circuit.fixture(setup_in(tmp_path), 0, 0, stimulus)
-    assert "vsig sp sx1 dc 0 sin(0 1m 850e6)" in text
-    assert "vsig1 sx1 sn dc 0 sin(0 2m 950e6)" in text
+# A stand-in juleq of plain resistors, so the fixture's own levels can be read from an operating point
+STAND_IN = """
+.subckt juleq in_p in_n out_p out_n ibias f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 vdd vss
+rin in_p in_n 1k
+rbp in_p vss 1g
+rbn in_n vss 1g
+rout out_p out_n 1k
+rop out_p vss 1g
+ron out_n vss 1g
+rb ibias vss 5k
+rf0 f0 vss 1g
+rf1 f1 vss 1g
+rf2 f2 vss 1g
+rf3 f3 vss 1g
+rf4 f4 vss 1g
+rf5 f5 vss 1g
+rq0 q0 vss 1g
+rq1 q1 vss 1g
+rq2 q2 vss 1g
+rq3 q3 vss 1g
+rq4 q4 vss 1g
+rq5 q5 vss 1g
+.ends
+.subckt mixer_load ip in op on lop lon vdd vss
+rp ip op 1k
+rn in on 1k
+.ends
+"""
 
 
-def test_fixture_ramps_supply_and_codes_together(tmp_path):
-    text = circuit.fixture(setup_in(tmp_path), 1, 0, circuit.Stimulus(ramp=1e-7))
-    assert "vdd vdd 0 pwl(0 0 1e-07 1.2)" in text
-    assert "vfcode0 dfcode0 0 pwl(0 0 1e-07 1.2)" in text
-    assert "vfcode1 dfcode1 0 pwl(0 0 1e-07 0)" in text
+def run_stand_in(tmp_path, monkeypatch, fcode, qcode, stimulus, analysis, vectors):
+    monkeypatch.setattr(ngspice, "UPPER_LEVELS", [])
+    setup = ngspice.Setup(folder=tmp_path, header=".param vdd=1.2\n", netlist=tmp_path / "cells.spice",
+                          corner="tt", vdd=1.2, temp=27.0)
+    setup.netlist.write_text(STAND_IN)
+    body = circuit.fixture(setup, fcode, qcode, stimulus) + "\n" + "\n".join([
+        ".control", "set wr_singlescale", "set wr_vecnames", analysis, f"wrdata levels.txt {vectors}", ".endc"])
+    ngspice.run(setup, "levels", body)
+    return ngspice.read_table(tmp_path / "levels.txt")[1]
+
+
+def test_fixture_drives_each_code_bit_from_vdd(tmp_path, monkeypatch):
+    pins = " ".join(f"v(fcode{bit})" for bit in range(6)) + " " + " ".join(f"v(qcode{bit})" for bit in range(6))
+    data = run_stand_in(tmp_path, monkeypatch, 5, 40, circuit.Stimulus(), "op", pins)
+    levels = data[0, 1:]
+    assert levels == pytest.approx([1.2, 0, 1.2, 0, 0, 0, 0, 0, 0, 1.2, 0, 1.2], abs=1e-3)
+
+
+def test_fixture_source_is_100_ohm_differential(tmp_path, monkeypatch):
+    # 1 V of AC across 100 ohm of source and the stand-in's 1 kOhm input, with 10 pF in each leg
+    data = run_stand_in(tmp_path, monkeypatch, 0, 0, circuit.Stimulus(),
+                        "ac lin 1 1e9 1e9\nlet amplitude = mag(v(in_p) - v(in_n))", "amplitude")
+    assert data[0, 1] == pytest.approx(1000 / 1100, rel=2e-3)
+
+
+def test_fixture_ramps_supply_and_codes_together(tmp_path, monkeypatch):
+    data = run_stand_in(tmp_path, monkeypatch, 1, 0, circuit.Stimulus(ramp=100e-9), "tran 10n 200n",
+                        "v(vdd) v(dfcode0) v(dfcode1)")
+    time, supply, bit0, bit1 = data.T
+    half = np.argmin(abs(time - 50e-9))
+    assert supply[half] == pytest.approx(0.6, abs=0.02) and bit0[half] == pytest.approx(0.6, abs=0.02)
+    assert supply[-1] == pytest.approx(1.2) and bit0[-1] == pytest.approx(1.2) and bit1[-1] == pytest.approx(0)
+
+
+def test_fixture_tones_reach_the_input(tmp_path, monkeypatch):
+    stimulus = circuit.Stimulus(tones=((100e6, 0.1), (300e6, 0.2)))
+    data = run_stand_in(tmp_path, monkeypatch, 0, 0, stimulus, "tran 50p 100n 0 50p", "v(sp)-v(sn)")
+    found = measure.tones_amplitudes(data[:, 0], data[:, 1], [100e6, 300e6], 50e-9, 100e-9)
+    assert found == pytest.approx([0.1, 0.2], rel=0.02)
 
 
 # Figures
