@@ -90,3 +90,19 @@ crossings: netlist extract
 
 clean:
 	rm -rf build
+
+# the behavioural model, as OSDI libraries for ngspice
+MODEL_MODULES := tank qarray coupler gm_in gm_out bias
+
+.PHONY: model model-cards
+
+model: $(MODEL_MODULES:%=build/model/%.osdi)
+
+# model/typical.spice, committed with this generator
+model-cards: netlist extract
+	$(PYTHON) -m juleq.model --corner tt --out model/typical.spice
+
+build/model/%.osdi: model/%.va
+	@command -v openvaf >/dev/null || { echo "openvaf is not installed"; exit 1; }
+	@mkdir -p build/model
+	openvaf $< -o $@

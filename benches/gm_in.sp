@@ -28,13 +28,6 @@ iout tn tp dc 0 ac 0
 .control
 let omega = 2 * pi * 850e6
 
-* transconductance at 850 MHz
-op
-ac lin 1 850e6 850e6
-let gm = 1e3 * abs((i(vmn) - i(vmp)) / 2 / (v(inp) - v(inn)))
-echo gm_ms = $&gm
-destroy all
-
 * output admittance with the source at rest
 alter @vin[acmag] = 0
 alter @iout[acmag] = 1
@@ -45,6 +38,23 @@ let cout = 1e15 * imag(yout) / omega
 let gout = 1e6 * real(yout)
 echo c_out_ff = $&cout
 echo g_out_us = $&gout
+let yout_re = real(yout)
+let yout_im = imag(yout)
+set yout_re = "$&yout_re"
+set yout_im = "$&yout_im"
+
+* Take the transconductance as the short-circuit transfer, because the tank swings the drains, and its
+* current through the output admittance is counted once already in that admittance.
+alter @vin[acmag] = 1
+alter @iout[acmag] = 0
+op
+ac lin 1 850e6 850e6
+let yout = $yout_re + j($yout_im)
+let shorted = (i(vmp) - i(vmn)) / 2 - yout * (v(dp) - v(dn))
+let gm = 1e3 * abs(shorted / (v(inp) - v(inn)))
+let loaded = 1e3 * abs((i(vmn) - i(vmp)) / 2 / (v(inp) - v(inn)))
+echo gm_ms = $&gm
+echo gm_loaded_ms = $&loaded
 destroy all
 
 * Take the 1 dB point from a DC transfer, which is shorter than a transient. It is the static point, where the
@@ -55,5 +65,7 @@ let id = (i(vmn) - i(vmp)) / 2
 let ratio = id / vd / (id[0] / vd[0])
 meas dc in_1db_v find vd when ratio = 0.891251 fall = 1
 let limit = 1e3 * maximum(id)
+let static = 1e3 * id[0] / vd[0]
 echo i_limit_ma = $&limit
+echo gm_dc_ms = $&static
 .endc

@@ -293,7 +293,13 @@ def function(setup):
     figure("selectivity_db", measure.db(amplitudes[0] / amplitudes[1]))
 
 
-BENCHES = {"tune": tune, "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "psr": psr, "power": power,
+def model(setup):
+    # imported here because the model bench builds on this module's trim
+    from . import model as behavioural
+    behavioural.run(setup)
+
+
+BENCHES = {"model": model, "tune": tune, "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "psr": psr, "power": power,
            "function": function}
 
 

@@ -93,18 +93,20 @@ def _spiceinit(folder):
     """Write a start-up file beside the deck when the sign-off command has not given one."""
     if os.environ.get("SPICE_USERINIT_DIR"):
         return {}
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    osdi = sorted((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    osdi += sorted((ROOT / "build" / "model").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return {"SPICE_USERINIT_DIR": str(folder)}
 
 
-def _deck(setup, name, body):
+def _deck(setup, name, body, upper_levels=True, title=None):
     folder = setup.folder
     folder.mkdir(parents=True, exist_ok=True)
-    includes = [f'.include "{setup.netlist}"'] + [f'.include "{path}"' for path in UPPER_LEVELS]
+    includes = [f'.include "{setup.netlist}"'] + [f'.include "{path}"' for path in UPPER_LEVELS if upper_levels]
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name} at {setup.corner}\n{setup.header}\n" + "\n".join(includes) + f"\n{body}\n.end\n")
+    title = title or f"* {name} at {setup.corner}"
+    deck.write_text(f"{title}\n{setup.header}\n" + "\n".join(includes) + f"\n{body}\n.end\n")
     return deck
 
 
@@ -126,9 +128,9 @@ def _check(log, where):
         raise SimulationError(f"ngspice reported '{line.strip()}' in {where}")
 
 
-def run(setup, name, body):
+def run(setup, name, body, upper_levels=True, title=None):
     """Run one deck in the setup's folder and return its log. Any error raises SimulationError."""
-    deck = _deck(setup, name, body)
+    deck = _deck(setup, name, body, upper_levels, title)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, env=_environment(setup.folder),
                           capture_output=True, text=True)
     log = done.stdout + done.stderr

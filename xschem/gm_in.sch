@@ -128,5 +128,5 @@ N 820 550 820 530 {lab=sp}
 C {lab_pin.sym} 820 530 0 1 {name=l21 sig_type=std_logic lab=sp}
 N 820 610 820 630 {lab=sn}
 C {lab_pin.sym} 820 630 0 1 {name=l22 sig_type=std_logic lab=sn}
-T {sets Gm near 2.4 mS and
+T {sets Gm near 1.9 mS and
 linearity to blocker current} 760 658 0 0 0.2 0.2 {}

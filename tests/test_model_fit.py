@@ -1,0 +1,83 @@
+"""Model fit tests"""
+
+import math
+
+import pytest
+
+from juleq import measure, model, ngspice
+
+
+def deck_figures():
+    tank = {"c_f0_pf": 4.0, "g_core_off_ms": 0.07, "c_tp_ff": 750.0, "g_q0_ms": -2.0, "c_q0_pf": 4.0,
+            "i_tail_q0_ma": 1.7, "i_step_ua": 54.0}
+    for bit in range(6):
+        weight = 2 ** bit
+        tank[f"c_f{weight}_pf"] = 4.0 + 0.025 * weight
+        tank[f"g_core_off_f{weight}_ms"] = 0.07 + 0.002 * weight
+        tank[f"g_q{weight}_ms"] = -2.0 - 0.06 * weight
+        tank[f"c_q{weight}_pf"] = 4.0 + 0.0001 * weight
+    coupler = {"c_couple_f0_ff": 138.0, "g_cross_us": 121.0, "c_couple_f8_ff": 143.0, "c_couple_f16_ff": 148.0,
+               "c_couple_f32_ff": 158.0}
+    gm_in = {"gm_ms": 1.9, "c_out_ff": 15.0, "g_out_us": 92.0, "in_1db_v": 1.0}
+    gm_out = {"gm_ms": 1.0, "c_in_ff": 16.0, "g_in_us": 23.0, "in_1db_mv": 190.0}
+    bias = {"vtail_v": 0.5, "vbin_v": 1.08, "vbout_v": 0.86, "i_in_ma": 3.6, "i_out_ma": 0.43}
+    return {"tank_core": tank, "coupler": coupler, "gm_in": gm_in, "gm_out": gm_out, "bias": bias}
+
+
+def test_tanh_falls_1_db_at_the_fitted_point():
+    assert math.tanh(model.X_1DB) / model.X_1DB == pytest.approx(10 ** (-1 / 20), rel=1e-9)
+    assert model.X_1DB == pytest.approx(0.6125, abs=1e-3)
+
+
+def test_fit_takes_each_bit_as_a_difference_from_code_0():
+    cards = model.fit(deck_figures(), 1.2).cards
+    assert cards["tank"]["c0"] == pytest.approx(4.0e-12)
+    assert cards["tank"]["cbit5"] == pytest.approx(0.8e-12)
+    assert cards["tank"]["gbit3"] == pytest.approx(16e-6)
+    assert cards["qarray"]["gbit4"] == pytest.approx(-0.96e-3)
+    assert cards["qarray"]["g0"] == pytest.approx(-2.0e-3)
+    assert cards["coupler"]["cbit5"] == pytest.approx(20e-15)
+    assert cards["tank"]["vth"] == pytest.approx(0.6)
+
+
+def test_fit_limits_each_transconductor_at_its_1_db_point():
+    cards = model.fit(deck_figures(), 1.2).cards
+    ilim = cards["gm_in"]["ilim"]
+    assert ilim == pytest.approx(1.9e-3 * 1.0 / model.X_1DB)
+    assert cards["gm_out"]["ilim"] == pytest.approx(1.0e-3 * 0.19 / model.X_1DB)
+    assert cards["gm_in"]["iq"] == pytest.approx(3.6e-3)
+
+
+def test_array_conductance_adds_the_set_bits():
+    fitted = model.fit(deck_figures(), 1.2)
+    assert model.array_conductance(fitted, 0) == pytest.approx(-2.0e-3)
+    assert model.array_conductance(fitted, 21) == pytest.approx(-2.0e-3 - 0.06e-3 * 21)
+
+
+def test_fit_refuses_a_missing_figure():
+    decks = deck_figures()
+    del decks["tank_core"]["g_q16_ms"]
+    with pytest.raises(measure.MeasureError):
+        model.fit(decks, 1.2)
+
+
+def test_cards_name_each_module():
+    text = model.fit(deck_figures(), 1.2).text("tt")
+    for module in model.MODULES:
+        assert f".model {module}_model juleq_{module}" in text
+
+
+def test_parse_figures_reads_echo_and_meas_lines():
+    log = "gm_ms = 1.8696\nin_1db_v            =  1.022193e+00\nNote: no. of data rows : 3\n"
+    assert model.parse_figures(log, "deck") == {"gm_ms": 1.8696, "in_1db_v": pytest.approx(1.022193)}
+
+
+@pytest.mark.parametrize("log", ["", "Note: nothing here\n", "gm_ms = 1\ngm_ms = 2\n"])
+def test_parse_figures_refuses_empty_and_conflicting_logs(log):
+    with pytest.raises(ngspice.SimulationError):
+        model.parse_figures(log, "deck")
+
+
+def test_error_is_relative_to_the_transistors_in_both_orders():
+    assert model.error_pct(20.0, 18.0) == pytest.approx(11.111, rel=1e-4)
+    assert model.error_pct(18.0, 20.0) == pytest.approx(10.0)
