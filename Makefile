@@ -7,7 +7,7 @@ LEAVES := qarray capbank coupler gm_in gm_out bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tank_core.spice
 CORNER ?= tt
 
-.PHONY: all setup netlist test typical signoff fixture bench plots crossings clean
+.PHONY: all setup netlist test typical signoff fixture bench plots codemap blocker-curve crossings clean
 
 all: netlist
 
@@ -48,10 +48,22 @@ fixture: netlist extract
 bench: netlist extract
 	$(PYTHON) -m juleq.bench $(BENCH) --corner $(CORNER)
 
-# doc/passband.png and doc/tuning.png, committed with this generator
-plots: setup netlist extract
-	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+MATPLOTLIB := $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+
+# the datasheet's pictures in doc/, committed with their generators
+plots: setup netlist extract codemap blocker-curve layout-plot
+	$(MATPLOTLIB)
 	$(PYTHON) -m juleq.plots --corner $(CORNER)
+
+# the model's centre, bandwidth and stability over every code pair, and doc/codemap.png
+codemap: setup netlist extract model
+	$(MATPLOTLIB)
+	$(PYTHON) -m juleq.codemap --corner $(CORNER)
+
+# the model's blocker margin against offset beside the transistors' own at 100 MHz, and doc/blocker_curve.png
+blocker-curve: setup netlist extract model
+	$(MATPLOTLIB)
+	$(PYTHON) -m juleq.blocker_curve --corner $(CORNER)
 
 # the drawn tank core, from the kit's Magic device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
