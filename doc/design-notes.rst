@@ -470,3 +470,32 @@ units moved a TopMetal1 column strap to 1.56 um of the fixed MIM's lead
 plate. A fixed MIM of 34.885 um put its half-width off the 5 nm grid and left
 two Metal5 gaps under 0.6 um (M5.f), so the fixed halves are sized to keep
 their half-widths on the grid (tank_core drc, both runs).
+
+Model gain 2.9 dB above the transistors
+---------------------------------------
+
+The first model run put the passband gain 2.9 dB above the transistors at
+the same codes (11.58 against 8.70 dB at fcode 26, Q code 21), while the
+bandwidth agreed within 0.5 % (model bench, tt, extracted core for the fit).
+At Q code 0 the input voltage of the two agreed within 1.5 %, but tank 1
+swung 2.4 dB higher in the model. The gm_in deck took its transconductance
+as the drain current into tank 1 over the input voltage, with tank 1 at
+fcode 27 and Q code 29, where the lone tank is close to oscillation and
+swings the drains hard. That current includes the output admittance's share
+of the swing, which the model then counted a second time through gm_in's
+output admittance. The deck now takes the short-circuit transfer (the drain
+current less the output admittance times the drain voltage), 1.87 mS at tt
+against 2.46 mS before and 1.90 mS from the DC transfer, and prints the old
+figure as ``gm_loaded_ms``. The model's gain then came within 0.5 dB of the
+transistors' (9.20 against 8.70 dB) and tank 1 within 0.5 % at Q code 0
+(model bench, tt).
+
+Model inputs and outputs without a DC path
+------------------------------------------
+
+The first model filter gave an output 86 dB down, because the mixer load's
+switching quad drew no current from the model's output stage and sat cut off,
+and the AC-coupled inputs had no DC path. The transconductor modules now sink
+their quiescent current (``iq``, from the bias deck's ``i_in_ma`` and
+``i_out_ma``) at their outputs, and 1 MOhm resistors hold the model's input
+gates at the gate bias.

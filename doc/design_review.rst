@@ -147,6 +147,14 @@ model gave rows 11 to 15. No limit of the specification was eased.
        code the bandwidth hardly depends on the net conductance, so a model
        whose array is tens of percent wrong still agrees within 10 %.
      - medium
-     - The model will take the transistors' trimmed codes, and a project
-       row will compare the bandwidth 8 Q codes below the trim.
-     - Not covered yet, because the model is not built (``signoff/pending``).
+     - The model takes the transistors' trimmed codes and reports its
+       bandwidth error there, and the project's row
+       ``model_agreement_below_trim`` compares the bandwidth 8 Q codes below
+       the trim (Q code 0 where the trim is under 8). The tank_core deck
+       measures the array at every single-bit Q code, and the model bench
+       prints its own trimmed codes beside the transistors'. Scaling the
+       model's array conductance by 0.95 and 1.05 at tt moved the bandwidth
+       at Q code 13 by 9.0 % and 9.8 % (one run at fcode 26, extracted core
+       for the fit), so an array error of about 5 % reaches the row.
+     - ``model_agreement`` and ``model_agreement_below_trim`` at every
+       corner.

@@ -88,6 +88,8 @@ corner, extracted).
 | xschem | netlists of the leaf cells |
 | Magic, Netgen and KLayout | the drawn tank core, its extraction, LVS and DRC |
 | Python 3.11 with numpy and pytest | benches, trim and measurement code |
+| OpenVAF | the Verilog-A model, compiled to OSDI for ngspice |
+| matplotlib (installed by `make plots`) | the plots in `doc/` |
 | `signoff` | sign-off of every row of the specification |
 
 `signoff` is the project's sign-off command. It runs the benches at every
@@ -107,13 +109,20 @@ make test
 ```
 
 `make layout extract` draws the tank core into `build/gds/` and extracts it
-into `build/pex/`. `make bench BENCH=blocker CORNER=ss_cold` runs one bench
+into `build/pex/`, and `make model` compiles the Verilog-A model into
+`build/model/`. `make fixture CORNER=tt` writes the bench fixture
+(`benches/fixture.sp`) with the corner's models, the netlists and an AC
+sweep into `build/fixture/`, to run by hand in ngspice. `make bench BENCH=blocker CORNER=ss_cold` runs one bench
 at one corner on the extracted core (add `--schematic` to the Python command
 for the core's schematic). `make signoff` runs the whole sign-off of both
 configurations, which takes about 20 minutes on eight cores. `make crossings`
 runs the block decks and the tune, passband, edges, dr and blocker benches
 at the corner crossings (about 25 minutes on eight cores, outside CI), and
-`make layout-plot` and `make plots` redraw the pictures in `doc/`.
+`make layout-plot` and `make plots` redraw the pictures in `doc/`. Two
+targets run the model outside CI at one corner (`CORNER=`): `make codemap`
+gives the centre and bandwidth over all 64 x 64 codes, and `make
+blocker-curve` the blocker margin against offset from 20 to 200 MHz on
+both sides, each as a CSV in `build/` and a PNG in `doc/`.
 
 ## Layout of the repository
 
@@ -122,7 +131,8 @@ at the corner crossings (about 25 minutes on eight cores, outside CI), and
 | `xschem/` | leaf cells: `qarray`, `capbank`, `coupler`, `gm_in`, `gm_out`, `bias` |
 | `spice/` | levels above the leaves: `coil`, `tank_core`, `tank`, `juleq` |
 | `layout/` | the Magic script of the tank core, its extraction script and the layout picture's script |
-| `benches/` | block decks (`tank_core`, `coupler`, `gm_in`, `gm_out`, `bias`) and the mixer-input load that every bench drives |
+| `benches/` | block decks (`tank_core`, `coupler`, `gm_in`, `gm_out`, `bias`), the fixture that every filter bench wraps around `juleq` and the mixer-input load in it |
+| `model/` | the Verilog-A model, one module a block, its leaf subcircuits and the typical cards (`make model-cards`) |
 | `juleq/` | trim, measurements, ngspice runner and benches (`python3 -m juleq.bench NAME`) |
 | `signoff/` | sign-off configurations (`juleq`, `tank_core`), the locked limits and the open items |
 | `crossings/` | the configuration of the corner crossings and its table script |
