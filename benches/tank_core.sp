@@ -37,6 +37,12 @@ is 0 sp dc 0 ac 1
 xh hp hn vss 0 0 0 0 0 0 f0 f1 f2 f3 f4 f5 vdd vss tank
 ih hn hp dc 0 ac 1
 
+* bare core for the array's large-signal transfer, nodes forced symmetrically about vdd
+vsw sw 0 dc 0
+ep dp vdd sw 0 0.5
+en vdd dn sw 0 0.5
+xd dp dn vtail q0 q1 q2 q3 q4 q5 0 0 0 0 0 0 vdd vss tank_core
+
 .csparam supply={vdd}
 
 .control
@@ -120,4 +126,17 @@ foreach code 1 2 4 8 16 32 63
   echo g_core_off_f{$code}_ms = $&core_loss
   destroy all
 end
+
+* Take the array's compression from a DC transfer at Q code 63, because the filter's 1 dB point comes where the
+* array has lost only a few percent of its conductance, well before its current nears the tail's.
+foreach bit 0 1 2 3 4 5
+  alter vf{$bit} dc = 0
+  alter vq{$bit} dc = supply
+end
+dc vsw 0.002 0.6 0.002
+let id = -(i(ep) + i(en)) / 2
+let ratio = (id / v(sw)) / (id[0] / v(sw)[0])
+meas dc array_2pct_v find v(sw) when ratio = 0.98
+let dc_g = 1e3 * id[0] / v(sw)[0]
+echo g_dc_q63_ms = $&dc_g
 .endc

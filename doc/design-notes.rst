@@ -499,3 +499,21 @@ and the AC-coupled inputs had no DC path. The transconductor modules now sink
 their quiescent current (``iq``, from the bias deck's ``i_in_ma`` and
 ``i_out_ma``) at their outputs, and 1 MOhm resistors hold the model's input
 gates at the gate bias.
+
+Model compressing 3 dB early
+----------------------------
+
+With the Q array limited as a tanh pair at half its tail current, the
+model's in-band input 1 dB point was 30.5 mV against the transistors'
+41.0 mV, and its desensing blocker 280 mV against 406 mV at +100 MHz
+(make blocker-curve, tt, the margin itself within 0.7 dB). The filter's
+1 dB point comes where the array has lost only about 1 % of its
+conductance, because the net tank conductance is a small difference. A DC
+transfer of the bare extracted core showed the MOS array 2 % down at 143 mV
+at every Q code tried (0, 21 and 63), where a tanh pair at half the tail
+current is 2 % down at 99 mV. The tank_core deck now prints that 2 % point
+(``array_2pct_v``, Q code 63), and the model scales the array's limit to
+match it (a factor of 1.43 at tt). The model's in-band input 1 dB point then
+became 38.9 mV with 96.5 mV out, against 41.0 and 95.1 mV on the
+transistors (tt, same codes, compression sweep of the dr bench on the
+model).

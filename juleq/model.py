@@ -35,6 +35,22 @@ def tanh_1db():
 X_1DB = tanh_1db()
 
 
+def tanh_drop(drop):
+    """x at which tanh(x)/x has fallen by the fraction drop."""
+    low, high = 1e-6, 3.0
+    for _ in range(80):
+        middle = (low + high) / 2
+        if math.tanh(middle) / middle > 1 - drop:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# The array's limit is fitted where its DC conductance has fallen 2 %
+X_2PCT = tanh_drop(0.02)
+
+
 # Block decks
 
 def parse_figures(log, where):
@@ -102,7 +118,9 @@ def fit(decks, vdd):
     g_q0, c_q0, i_q0, i_step = needed(tank, "tank_core", ["g_q0_ms", "c_q0_pf", "i_tail_q0_ma", "i_step_ua"])
     g_q = needed(tank, "tank_core", [f"g_q{weight}_ms" for weight in weights])
     c_q = needed(tank, "tank_core", [f"c_q{weight}_pf" for weight in weights])
-    array = {"g0": g_q0 * 1e-3, "i0": i_q0 * 1e-3, "istep": i_step * 1e-6}
+    g_q63, i_q63, v_2pct = needed(tank, "tank_core", ["g_dc_q63_ms", "i_tail_q63_ma", "array_2pct_v"])
+    limit = (abs(g_q63) * 1e-3 * v_2pct / X_2PCT) / (i_q63 * 1e-3 / 2)
+    array = {"g0": g_q0 * 1e-3, "i0": i_q0 * 1e-3, "istep": i_step * 1e-6, "limit": limit}
     array |= {f"gbit{bit}": (g_q[bit] - g_q0) * 1e-3 for bit in range(6)}
     array |= {f"cbit{bit}": (c_q[bit] - c_q0) * 1e-12 for bit in range(6)}
 

@@ -23,6 +23,7 @@ module juleq_qarray(tp, tn, q0, q1, q2, q3, q4, q5, vss);
     parameter real cbit4 = 0.0;
     parameter real cbit5 = 0.0;
     parameter real vth = 0.6;
+    parameter real limit = 1.0 from (0:inf);
 
     // Logistic of the pin against vth, 20 mV wide. The tanh form cannot overflow for a pin far from vth.
     analog function real asserted;
@@ -47,8 +48,9 @@ module juleq_qarray(tp, tn, q0, q1, q2, q3, q4, q5, vss);
         g = g0 + on0 * gbit0 + on1 * gbit1 + on2 * gbit2 + on3 * gbit3 + on4 * gbit4 + on5 * gbit5;
         c = on0 * cbit0 + on1 * cbit1 + on2 * cbit2 + on3 * cbit3 + on4 * cbit4 + on5 * cbit5;
 
-        // A cross-coupled pair's differential current saturates at half its tail current
-        ilim = (i0 + istep * (on0 + 2 * on1 + 4 * on2 + 8 * on3 + 16 * on4 + 32 * on5)) / 2;
+        // A tanh pair saturates at half its tail current. The MOS pairs hold their conductance longer at small
+        // swing, so limit scales that current to match their early compression.
+        ilim = limit * (i0 + istep * (on0 + 2 * on1 + 4 * on2 + 8 * on3 + 16 * on4 + 32 * on5)) / 2;
 
         I(tp, tn) <+ ilim * tanh(g * V(tp, tn) / ilim) + ddt(c * V(tp, tn));
     end

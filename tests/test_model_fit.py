@@ -9,7 +9,8 @@ from juleq import measure, model, ngspice
 
 def deck_figures():
     tank = {"c_f0_pf": 4.0, "g_core_off_ms": 0.07, "c_tp_ff": 750.0, "g_q0_ms": -2.0, "c_q0_pf": 4.0,
-            "i_tail_q0_ma": 1.7, "i_step_ua": 54.0}
+            "i_tail_q0_ma": 1.7, "i_step_ua": 54.0,
+            "g_dc_q63_ms": -6.0, "i_tail_q63_ma": 5.1, "array_2pct_v": 0.14}
     for bit in range(6):
         weight = 2 ** bit
         tank[f"c_f{weight}_pf"] = 4.0 + 0.025 * weight
@@ -46,6 +47,15 @@ def test_fit_limits_each_transconductor_at_its_1_db_point():
     assert ilim == pytest.approx(1.9e-3 * 1.0 / model.X_1DB)
     assert cards["gm_out"]["ilim"] == pytest.approx(1.0e-3 * 0.19 / model.X_1DB)
     assert cards["gm_in"]["iq"] == pytest.approx(3.6e-3)
+
+
+def test_array_limit_matches_the_2_percent_point():
+    cards = model.fit(deck_figures(), 1.2).cards
+    # a tanh of that limit falls 2 % at 0.14 V, as the deck's array did
+    ilim = cards["qarray"]["limit"] * 5.1e-3 / 2
+    x = 6.0e-3 * 0.14 / ilim
+    assert math.tanh(x) / x == pytest.approx(0.98, abs=1e-6)
+    assert model.X_2PCT == pytest.approx(0.2479, abs=1e-3)
 
 
 def test_array_conductance_adds_the_set_bits():
