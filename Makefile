@@ -45,7 +45,7 @@ QCODE ?= 21
 fixture: netlist extract
 	$(PYTHON) -m juleq.circuit --corner $(CORNER) --fcode $(FCODE) --qcode $(QCODE)
 
-bench: netlist extract
+bench: netlist extract model
 	$(PYTHON) -m juleq.bench $(BENCH) --corner $(CORNER)
 
 MATPLOTLIB := $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
@@ -87,7 +87,7 @@ build/pex/tank_core.spice: build/gds/tank_core.gds layout/extract.tcl
 layout-plot: build/gds/tank_core.gds
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/tank_core_layout.png
 
-signoff: netlist extract
+signoff: netlist extract model
 	signoff run signoff/tank_core.toml; signoff run signoff/juleq.toml
 
 # block decks and filter benches at the corner crossings, outside CI, two runs at a time

@@ -114,9 +114,10 @@ ngspice.
 Performance
 -----------
 
-The figures below come from the sign-off run of ``.ci/run`` on a clean clone
-(``signoff run signoff/juleq.toml``, extracted core), with the bench named in
-each row. The trimmed codes (frequency code, Q code) were 26 and 21 at tt,
+The figures below come from one sign-off run of ``.ci/run`` on a clean clone
+at commit 31d82c9 (``signoff run signoff/juleq.toml``, SIGNOFF PASS), with
+the tank core extracted in both tanks and the other leaves schematic, and
+the bench named in each row. The trimmed codes (frequency code, Q code) were 26 and 21 at tt,
 9 and 46 at ss_hot, 12 and 14 at ss_cold, and 46 and 6 at ff_cold.
 
 .. list-table::
@@ -230,15 +231,15 @@ each row. The trimmed codes (frequency code, Q code) were 26 and 21 at tt,
    * - Blocker 100 MHz above that desenses by 1 dB, source EMF peak (blocker)
      -
      - 406
-     - 392
-     - 497
+     - 391
+     - 498
      - 421
      - mV
    * - Blocker margin (blocker)
      - at least 18
-     - 19.90
-     - 19.84
-     - 22.01
+     - 19.91
+     - 19.81
+     - 22.02
      - 18.83
      - dB
    * - Centre tone over a tone 100 MHz above it, after a supply ramp (function)
@@ -280,8 +281,8 @@ and passing its tones at every corner.
 Block figures
 -------------
 
-The block decks in ``benches/`` print these at every corner of the sign-off
-run (extracted core, other blocks schematic).
+The block decks in ``benches/`` print these at every corner of the same
+sign-off run (extracted core, other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +323,24 @@ run (extracted core, other blocks schematic).
      - 151.4
      - 124.1
      - fF
+   * - Array DC transfer 2 % down, bare core at Q code 63 (tank_core)
+     - 143
+     - 166
+     - 137
+     - 134
+     - mV
+   * - gm_in transconductance at 850 MHz, short-circuit (gm_in)
+     - 1.87
+     - 1.79
+     - 1.85
+     - 2.07
+     - mS
+   * - gm_out transconductance into the mixer load (gm_out)
+     - 1.06
+     - 0.97
+     - 1.07
+     - 1.13
+     - mS
    * - Input 1 dB point of gm_in's output current, DC (gm_in)
      - 1.02
      - 0.97
@@ -339,6 +358,247 @@ The bit 0 copy of the array gives about 80 uS at tt against about 67 uS for
 the mean step, because its 0.15 um fingers sit in the narrow-width region of
 the kit's model (tank_core deck, tt, sign-off run). The Q code stays
 monotonic.
+
+Verilog-A model
+---------------
+
+The model in ``model/`` has one Verilog-A module a block, compiled by
+OpenVAF into OSDI libraries for ngspice (``make model``). Its leaf
+subcircuits (``model/juleq_model.spice``) have the names and ports of the
+transistor leaves, so the coil, the tank feed, the wire loads and the top
+level are the same SPICE as on transistors, and the same fixture drives
+both. Every code pin is read as a logic level about ``vdd / 2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (module)
+     - Equation
+     - Parameters from
+   * - Capacitor bank and core loss (``juleq_tank``)
+     - :math:`i = G(f)\,v + \frac{d}{dt}\left[C(f)\,v\right]`, with
+       :math:`C(f) = C_0 + \sum_i b_i\,\Delta C_i` and
+       :math:`G(f) = G_0 + \sum_i b_i\,\Delta G_i`, part of
+       :math:`C(f)` taken as capacitance to ``vss`` on each node
+     - tank_core deck at frequency code 0 and every single-bit code
+   * - Q array (``juleq_qarray``)
+     - :math:`i = I_L(q) \tanh\left(g(q)\,v / I_L(q)\right)`, with
+       :math:`g(q) = g_0 + \sum_i b_i\,\Delta g_i` (negative) and
+       :math:`I_L(q) = \lambda\,(I_0 + I_{\mathrm{step}}\,q) / 2`
+     - tank_core deck at Q code 0, every single-bit code and 63;
+       :math:`\lambda` from the array's 2 % compression point
+   * - Coupler (``juleq_coupler``)
+     - :math:`C_c(f) = C_{c0} + \sum_{i=3}^{5} b_i\,\Delta C_{ci}` from
+       p to p and n to n, and :math:`g_x` across p to n
+     - coupler deck at codes 0, 8, 16 and 32
+   * - gm_in and gm_out (``juleq_gm_in``, ``juleq_gm_out``)
+     - :math:`i = I_L \tanh\left(g_m v / I_L\right)` with
+       :math:`I_L = g_m V_{1\mathrm{dB}} / 0.6125`, output or input
+       admittance, and the quiescent current at the outputs
+     - gm_in and gm_out decks, bias deck for the currents
+   * - Bias (``juleq_bias``)
+     - output voltages through 1 kOhm
+     - bias deck
+
+The model bench (``python3 -m juleq.bench model``, run by the sign-off at
+every corner) runs the block decks on the corner's netlists, fits the cards,
+trims the transistors as every bench does, and compares the model with them
+at the transistors' codes. It also trims the model on its own and prints
+its codes. Near the trimmed code the bandwidth hardly follows the net tank
+conductance, so the comparison is also made 8 Q codes below the trim (Q
+code 0 where the trim is under 8), where an error of 5 % in the array's
+conductance moved the bandwidth by 9.0 to 9.8 % at tt (design review, row
+15).
+
+The table comes from the model bench of the same sign-off run (commit
+31d82c9), with the transistors on the extracted core and the model fitted
+from the block decks of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Transistors' trimmed codes, frequency / Q (transistors)
+     - 26 / 21
+     - 9 / 46
+     - 12 / 14
+     - 46 / 6
+     -
+   * - Model's own trimmed codes (model)
+     - 26 / 21
+     - 10 / 46
+     - 12 / 13
+     - 46 / 6
+     -
+   * - 3 dB bandwidth at the transistors' codes, transistors / model (MHz)
+     - 18.32 / 18.41
+     - 18.70 / 18.42
+     - 18.36 / 18.34
+     - 17.19 / 17.39
+     -
+   * - Bandwidth error at the transistors' codes, model_agreement (%)
+     - 0.47
+     - 1.45
+     - 0.12
+     - 1.17
+     - at most 10
+   * - Q code below the trim
+     - 13
+     - 38
+     - 6
+     - 0
+     -
+   * - 3 dB bandwidth there, transistors / model (MHz)
+     - 22.91 / 22.65
+     - 21.86 / 21.63
+     - 22.28 / 22.08
+     - 22.09 / 21.80
+     -
+   * - Bandwidth error there, model_agreement_below_trim (%)
+     - 1.14
+     - 1.06
+     - 0.88
+     - 1.32
+     - at most 10
+   * - Centre at the transistors' codes, transistors / model (MHz)
+     - 849.4 / 850.5
+     - 850.5 / 851.5
+     - 848.9 / 849.9
+     - 849.5 / 850.8
+     -
+   * - Peak gain at the transistors' codes, transistors / model (dB)
+     - 8.70 / 9.20
+     - 9.07 / 10.12
+     - 10.03 / 10.74
+     - 7.19 / 7.77
+     -
+   * - Bandwidth at the model's own trim (MHz)
+     - 18.41
+     - 18.58
+     - 18.74
+     - 17.39
+     -
+
+The model's admittances are taken at 850 MHz and held over frequency. It has no noise sources, so it gives no dynamic range, and
+no supply path, so it gives no supply rejection. Its transconductors are
+fitted at their 1 dB points, so beyond them they deliver more current than
+their tails could (gm_in's limit is 3.1 mA at tt against a tail that
+saturates near 1.9 mA). ``make model-cards`` writes the typical cards into
+``model/typical.spice``, for running the model by hand with the fixture.
+
+Code map
+~~~~~~~~
+
+``make codemap`` takes the model's AC response at all 4,096 code pairs of
+one corner, with the trim's phase test for stability, and writes the centre,
+bandwidth and ripple into ``build/codemap/``. One run at each corner gave
+the ranges below (66 s wall and 202 s CPU at tt on four workers). The
+bandwidths leave out codes whose band spans fewer than four sweep steps,
+which lie just below the stability limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model, make codemap)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - Centre over the stable codes
+     - 773.8 to 921.9
+     - 736.6 to 885.1
+     - 741.8 to 884.4
+     - 811.3 to 958.3
+     - MHz
+   * - 3 dB bandwidth over the stable codes
+     - 12.05 to 45.39
+     - 2.07 to 72.33
+     - 11.77 to 37.25
+     - 2.13 to 24.20
+     - MHz
+   * - First unstable Q code over the frequency codes
+     - 17 to 38
+     - 46 to 63, none at codes 31 to 63
+     - 14 to 35
+     - 1 to 15
+     -
+
+The first unstable Q code rises with the frequency code, because the coil's
+parallel loss grows as the centre falls. At ss_hot the array cannot undo
+the loss below about 810 MHz (frequency codes 31 to 63), and at ff_cold the
+base copy alone nearly does so at the top of the range. At tt every
+frequency code has a Q code within 0.7 MHz of 18 MHz. Between 825 and
+875 MHz (frequency codes 16 to 38) that code has up to 3.0 dB of ripple,
+so the trim, which holds the ripple to 1 dB first, takes a code nearby
+within 1.5 MHz of 18 MHz instead. Above about 880 MHz (codes 0 to 14) the
+code nearest 18 MHz has 1.3 to 6.5 dB of ripple. At ss_hot the widest
+bandwidths belong to low frequencies where the array cannot undo the loss.
+
+.. image:: codemap.png
+
+Blocker curve
+~~~~~~~~~~~~~
+
+``make blocker-curve`` trims the transistors, fits the model at the same
+corner, and at the transistors' codes finds, in transient on the model, the
+blocker level that desenses a small wanted tone at the centre by 1 dB, for
+offsets of 20 to 200 MHz on both sides. The wanted tone is a tenth of the
+in-band input 1 dB point, and the reference is the wanted tone with the
+blocker 20 dB under that point. The margin is the blocker level over the
+in-band input 1 dB point. One run at tt (fcode 26, Q code 21) gave the
+figures below in 455 s wall and 717 s CPU. The model's in-band input 1 dB
+point was 38.9 mV, and the transistors' 41.0 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset (MHz)
+     - 20
+     - 40
+     - 60
+     - 80
+     - 100
+     - 120
+     - 140
+     - 160
+     - 180
+     - 200
+   * - Margin above the centre (dB)
+     - 2.50
+     - 12.89
+     - 16.50
+     - 18.64
+     - 19.77
+     - 21.09
+     - 21.55
+     - 22.27
+     - 22.65
+     - 23.13
+   * - Margin below the centre (dB)
+     - 3.89
+     - 11.57
+     - 15.54
+     - 17.87
+     - 19.57
+     - 21.13
+     - 21.97
+     - 22.75
+     - 23.44
+     - 24.07
+
+The worst offset is +20 MHz, just outside the passband, with 2.50 dB. The
+margin passes the specification's 18 dB from 80 MHz above the centre and
+from 100 MHz below it. At +100 MHz the model gives 19.77 dB (379 mV) and the
+transistors' blocker bench 19.91 dB (406 mV) in the same run. Every offset
+found its desense point.
+
+.. image:: blocker_curve.png
 
 Changes from the published design
 ---------------------------------
@@ -366,9 +626,10 @@ Capacitive coupling in place of magnetic coupling
 
 Higher coil Q and a lower enhancement ratio
     The published coils had a Q under 3. Here the coil has a Q of 8, and with
-    the tank feed and the bank the tank's own Q is QEQ_QO at tt. Each tank
-    runs at a loaded Q of about QEQ_Q at the trimmed codes, so the
-    enhancement ratio is about QEQ_RATIO instead of more than 20. The
+    the tank feed and the bank the tank's own Q is 7.2 at tt. Each tank
+    runs at a loaded Q of about 99 at the trimmed codes (from the 18.32 MHz
+    bandwidth and the coupling-to-loss product of 1.47, passband, tt), so the
+    enhancement ratio is about 14 instead of more than 20. The
     dynamic range of a Q-enhanced resonator (Section III of the published
     paper) is
 
@@ -381,11 +642,21 @@ Higher coil Q and a lower enhancement ratio
     parallel resistance :math:`R_p`. The current was set from it. For the
     66 dB that the design keeps (1 dB above the specification) in
     :math:`B_{\mathrm{IF}} = 1` MHz at 27 C, with :math:`F = 1` and
-    QEQ_NUMBERS
-    The swing is held by the Q array. A tanh-limited pair keeps its
-    conductance within 1 dB up to :math:`0.61 I_{\mathrm{tail}} / (2|g|)`,
-    and a MOS pair compresses earlier than that, so the array's tail current
-    at the trimmed code was set at about twice the tanh figure. QEQ_RESULT
+    :math:`Q_o / Q = 7.2 / 99`, it asks for a compression power of 25 uW in
+    :math:`R_p = 271` ohm (3.695 mS, tank_core deck, tt), which is 116 mV
+    peak across each tank.
+
+    The Q array holds that swing, and its own compression is multiplied by
+    the enhancement ratio. One dB of gain is a 12 % rise in the net tank
+    conductance, which is a loss of only about 0.9 % in the array's
+    conductance. The array's tail current is therefore sized on its
+    small-signal compression, not on its current limit. At the trimmed code
+    (Q code 21 at tt) the tail is 2.87 mA per tank, and the bare array on
+    the extracted core loses 1 % of its DC conductance at 101 mV, about
+    0.9 % for a sine of 111 mV (DC transfer at tt, Q codes 0, 21 and 63 gave
+    the same point). Tank 2 swings 111 mV peak at the output 1 dB point, and
+    the dynamic range is 68.80 dB (dr, tt, extracted), 3.2 dB above what the
+    equation gives for that swing with :math:`F = 1`.
 
 1.2 V supply
     The sg13_lv devices are thin-oxide devices for 1.2 V, against the
@@ -394,7 +665,7 @@ Higher coil Q and a lower enhancement ratio
     share that level, with the tails at about 0.5 V. gm_in's gates are
     biased near 1.0 V and its sources are degenerated by one rppd between
     them, and gm_out senses tank 2 through MIM capacitors so that its gates
-    can sit lower than ``vdd``. The whole filter takes QEQ_POWER mW at tt,
+    can sit lower than ``vdd``. The whole filter takes 12.00 mW at tt,
     against 208 mW (77 mA at 2.7 V) for the published filter alone, for a
     10 dB lower dynamic-range target.
 
@@ -417,15 +688,31 @@ schematic.
 Plots
 -----
 
-The plots are drawn by ``make plots`` at the typical corner on the
-extracted core.
+``make plots`` draws these from the benches, on transistors with the
+extracted core: the passband at the trimmed codes of every corner, each
+corner trimmed on its own, the tuning curve at Q code 0 and the in-band
+compression curve at tt. It also runs ``make codemap``, ``make
+blocker-curve`` and ``make layout-plot``, whose pictures are shown above.
+One run drew the pictures in this datasheet, and the blocker curve was
+drawn again after the model's array limit was fitted.
 
 .. image:: passband.png
 
 .. image:: tuning.png
 
+.. image:: compression.png
+
+The compression curve's 1 dB point (40.4 mV in, 94.1 mV out) is read on a
+2 dB grid. The dr and blocker benches refine it (41.0 mV in and 95.1 mV out
+at tt).
+
 Open items
 ----------
 
-The rows and parts that are not met or not built stand in
-``signoff/pending``, each with its reason and best figure.
+Every row of the specification and of the project's own configuration is
+met at every corner in the sign-off run above. The parts that are later work
+stand in ``signoff/pending`` with their reasons: the code-search controller
+in SystemVerilog, master-slave tuning from a companion oscillator, and the
+planted logic fault that needs that logic. The dynamic range misses its
+70 dB stretch at tt, ss_hot and ss_cold (68.80, 67.57 and 69.93 dB), which
+gates nothing.

@@ -75,7 +75,7 @@ upper one, so the two modes see equal damping. This replaces the magnetic
 coupling's neutralization trim of the published design.
 
 Supply ripple turned differential by the bank switches
------------------------------------------------------
+------------------------------------------------------
 
 With two fingers, the kit's MOS model gives the switch unequal source and
 drain junction areas. Every bank switch bridges the p and n sides of the

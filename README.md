@@ -33,11 +33,11 @@ The table gives the figures of the sign-off benches with the tank core
 extracted from its layout in both tanks (capacitance only, parallel fingers
 merged) and the other leaves from their xschem schematics, the levels above
 them in SPICE and the coil as a lumped model. They come from one run of
-`.ci/run` on a clean clone, which runs `signoff run` on
-`signoff/tank_core.toml` (SIGNOFF PASS) and on `signoff/juleq.toml`
-(SIGNOFF OPEN, with only the model's row open). Each figure names its bench
-in parentheses and its corner in the column heading. No figure comes from the
-model yet.
+`.ci/run` on a clean clone at commit 31d82c9, which runs `signoff run` on
+`signoff/tank_core.toml` and on `signoff/juleq.toml`, both SIGNOFF PASS.
+Each figure names its bench in parentheses and its corner in the column
+heading. The two model rows compare the Verilog-A model, fitted from the
+block decks at each corner, with the transistors.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|---|
@@ -48,24 +48,30 @@ model yet.
 | passband ripple (passband) | at most 2 | 0.50 | 0.92 | 0.85 | 0.00 | dB |
 | fall of the ringing after a kick (passband) | at least 10 | 51.4 | 47.7 | 46.0 | 64.0 | dB |
 | dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.80 | 67.57 | 69.93 | 70.82 | dB |
-| blocker margin at 100 MHz offset (blocker) | at least 18 | 19.90 | 19.84 | 22.01 | 18.83 | dB |
+| blocker margin at 100 MHz offset (blocker) | at least 18 | 19.91 | 19.81 | 22.02 | 18.83 | dB |
 | supply power at the trimmed codes (power) | at most 14 | 12.00 |  |  |  | mW |
 | selectivity after a supply ramp (function) | at least 30 | 41.9 | 42.7 | 42.5 | 40.1 | dB |
 | bandwidth trimmed for 825 MHz (edges, own row) | 16 to 20 | 17.04 | 17.76 | 17.34 | 16.73 | MHz |
 | bandwidth trimmed for 875 MHz (edges, own row) | 16 to 20 | 19.25 | 19.44 | 19.07 | 18.02 | MHz |
 | centre trimmed for 825 MHz (edges, own row) | at most 826.5 | 824.4 | 825.0 | 824.2 | 825.8 | MHz |
 | centre trimmed for 875 MHz (edges, own row) | at least 873.5 | 874.0 | 875.6 | 875.9 | 875.5 | MHz |
-| blocker margin kept by the design (blocker, own row) | at least 18.5 | 19.90 | 19.84 | 22.01 | 18.83 | dB |
+| blocker margin kept by the design (blocker, own row) | at least 18.5 | 19.91 | 19.81 | 22.02 | 18.83 | dB |
 | dynamic range kept by the design (dr, own row) | at least 66 | 68.80 | 67.57 | 69.93 | 70.82 | dB |
 | tp less tn capacitance to ground (tank_core deck, own row) | -2 to 2 | -0.09 | 0.02 | 0.00 | -0.21 | fF |
 | largest step on the tank_core configuration (tune) | at most 3 | 2.48 | 2.72 | 2.79 | 2.22 | MHz |
+| model's bandwidth error at the transistors' trimmed codes (model) | at most 10 | 0.47 | 1.45 | 0.12 | 1.17 | % |
+| model's bandwidth error 8 Q codes below the trim, Q code 0 at ff_cold (model, own row) | at most 10 | 1.14 | 1.06 | 0.88 | 1.32 | % |
 
 Over ten fixed-seed mismatch samples at tt, each trimmed, the bandwidth lies
 between 17.99 and 18.49 MHz, the ripple is at most 0.96 dB (passband), and
 the supply rejection is at least 38.5 dB against a limit of 30 dB (psr), all
 on the extracted core. The dynamic range misses its 70 dB stretch at tt,
-ss_hot and ss_cold. The model's agreement with the transistors has no figure,
-because the Verilog-A model is not built yet.
+ss_hot and ss_cold. The model's own trim finds the transistors' codes at tt
+and ff_cold, and one frequency or Q code away at ss_hot and ss_cold (model).
+From the model at tt, `make codemap` gives centres of 773.8 to 921.9 MHz over
+the stable codes, and `make blocker-curve` a blocker margin of 2.50 dB at its
+worst offset (+20 MHz) and 19.77 dB at +100 MHz, against 19.91 dB on the
+transistors in the same run (see the datasheet).
 
 The drawn core is 236 um by 209 um (49,431 um2 by the sign-off run) and passes the kit's DRC and
 LVS. Its extraction holds 67 MOS and 128 MIM devices against 65 MOS and
@@ -115,10 +121,12 @@ into `build/pex/`, and `make model` compiles the Verilog-A model into
 sweep into `build/fixture/`, to run by hand in ngspice. `make bench BENCH=blocker CORNER=ss_cold` runs one bench
 at one corner on the extracted core (add `--schematic` to the Python command
 for the core's schematic). `make signoff` runs the whole sign-off of both
-configurations, which takes about 20 minutes on eight cores. `make crossings`
+configurations, which took 18 minutes on eight cores and 121 CPU minutes in
+the `.ci/run` above. `make crossings`
 runs the block decks and the tune, passband, edges, dr and blocker benches
 at the corner crossings (about 25 minutes on eight cores, outside CI), and
-`make layout-plot` and `make plots` redraw the pictures in `doc/`. Two
+`make layout-plot` and `make plots` redraw the pictures in `doc/` (`make plots`
+runs the two model targets below too, about 16 minutes). Two
 targets run the model outside CI at one corner (`CORNER=`): `make codemap`
 gives the centre and bandwidth over all 64 x 64 codes, and `make
 blocker-curve` the blocker margin against offset from 20 to 200 MHz on
