@@ -497,7 +497,7 @@ Code map
 ``make codemap`` takes the model's AC response at all 4,096 code pairs of
 one corner, with the trim's phase test for stability, and writes the centre,
 bandwidth and ripple into ``build/codemap/``. One run at each corner gave
-the ranges below (66 s wall and 202 s CPU at tt on four workers). The
+the ranges below (63 s wall and 224 s CPU at tt on four workers). The
 bandwidths leave out codes whose band spans fewer than four sweep steps,
 which lie just below the stability limit.
 
@@ -517,7 +517,7 @@ which lie just below the stability limit.
      - 811.3 to 958.3
      - MHz
    * - 3 dB bandwidth over the stable codes
-     - 12.05 to 45.39
+     - 12.06 to 45.39
      - 2.07 to 72.33
      - 11.77 to 37.25
      - 2.13 to 24.20

@@ -3,14 +3,12 @@
 import argparse
 import concurrent.futures
 import contextlib
-import csv
 import dataclasses
 import io
-import math
 import sys
 from pathlib import Path
 
-from . import bench, circuit, codemap, measure, model, ngspice
+from . import bench, circuit, codemap, measure, model, ngspice, table
 
 OFFSETS_MHZ = tuple(range(-200, 0, 20)) + tuple(range(20, 201, 20))
 SPECIFICATION_DB = 18.0
@@ -100,48 +98,19 @@ def worst(points):
 
 # Table
 
-def _number(value, scale, digits):
-    return "" if value is None else f"{value / scale:.{digits}f}"
-
-
 def write_csv(path, points, comments):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as file:
-        for line in comments:
-            file.write(f"# {line}\n")
-        writer = csv.writer(file)
-        writer.writerow(COLUMNS)
-        for point in points:
-            writer.writerow([f"{point.offset / 1e6:g}", _number(point.blocker, 1e-3, 2),
-                             _number(point.margin, 1, 3), point.source, _number(point.inband, 1e-3, 3),
-                             _number(point.reference_drop, 1, 3), point.note])
+    rows = [[f"{point.offset / 1e6:g}", table.field(point.blocker, 1e-3, 2), table.field(point.margin, 1, 3),
+             point.source, table.field(point.inband, 1e-3, 3), table.field(point.reference_drop, 1, 3), point.note]
+            for point in points]
+    table.write(path, COLUMNS, rows, comments)
 
 
 def read_csv(path):
-    path = Path(path)
-    if not path.exists():
-        raise measure.MeasureError(f"{path} does not exist; run make blocker-curve")
-    rows = list(csv.reader(line for line in path.read_text().splitlines() if line and not line.startswith("#")))
-    if not rows or rows[0] != COLUMNS:
-        raise measure.MeasureError(f"{path} does not start with the columns {','.join(COLUMNS)}")
-
-    def number(text, scale):
-        if text == "":
-            return None
-        value = float(text)
-        if not math.isfinite(value):
-            raise ValueError(f"{text} is not a finite number")
-        return value * scale
-
     points = []
-    for index, row in enumerate(rows[1:], start=2):
-        where = f"{path} line {index} of the table"
-        if len(row) != len(COLUMNS):
-            raise measure.MeasureError(f"{where} has {len(row)} fields, expected {len(COLUMNS)}")
+    for where, row in table.read(path, COLUMNS, "blocker-curve"):
         try:
-            point = Point(offset=float(row[0]) * 1e6, source=row[3], inband=number(row[4], 1e-3),
-                          blocker=number(row[1], 1e-3), reference_drop=number(row[5], 1), note=row[6])
+            point = Point(offset=float(row[0]) * 1e6, source=row[3], inband=table.number(row[4], 1e-3),
+                          blocker=table.number(row[1], 1e-3), reference_drop=table.number(row[5], 1), note=row[6])
         except ValueError as error:
             raise measure.MeasureError(f"{where} is unreadable: {error}") from None
         if point.source not in ("model", "transistors"):
@@ -325,9 +294,9 @@ def main(argv=None):
                 "transistors row from the blocker bench on the transistors with the extracted tank core",
                 "margin_db = 20 log10(blocker_1db / inband_1db); amplitudes are source EMF peaks",
                 timing]
-    table = folder / f"blocker_curve_{args.corner}.csv"
-    write_csv(table, points, comments)
-    bench.say(f"blocker-curve: wrote {table}")
+    csv_path = folder / f"blocker_curve_{args.corner}.csv"
+    write_csv(csv_path, points, comments)
+    bench.say(f"blocker-curve: wrote {csv_path}")
     draw(points, args.corner, args.png)
     try:
         lines = summary_lines(points, timing)

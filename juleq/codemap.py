@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import csv
 import dataclasses
 import math
 import multiprocessing
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, circuit, measure, model, ngspice, trim
+from . import bench, circuit, measure, model, ngspice, table, trim
 
 CODES = range(64)
 SWEEP = (650e6, 1050e6, 801)
@@ -83,12 +82,12 @@ def fit_in_pool(workers, corner, folder):
 def measure_fcode(respond, fcode, qcodes=CODES):
     """Every Q code at one frequency code, with the trim's phase test against the first Q code."""
     qcodes = list(qcodes)
-    reference = trim._reference(respond(fcode, qcodes[0]))
+    reference = trim.phase_reference(respond(fcode, qcodes[0]))
     cells = []
     for qcode in qcodes:
         response = respond(fcode, qcode)
         try:
-            row = trim._measure_row(response, qcode, *reference, math.inf, 0.0)
+            row = trim.code_row(response, qcode, *reference, math.inf, 0.0)
         except measure.MeasureError as error:
             cells.append(Cell(fcode, qcode, None, note=f"no phase test: {error}"))
             continue
@@ -200,53 +199,22 @@ def summarise(cells, target=TARGET_BW):
 
 # Table
 
-def _number(value, scale, digits):
-    return "" if value is None else f"{value / scale:.{digits}f}"
-
-
 def write_csv(path, cells, comments):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as file:
-        for line in comments:
-            file.write(f"# {line}\n")
-        writer = csv.writer(file)
-        writer.writerow(COLUMNS)
-        for cell in cells:
-            stable = "" if cell.stable is None else int(cell.stable)
-            writer.writerow([cell.fcode, cell.qcode, stable, _number(cell.centre, 1e6, 4),
-                             _number(cell.bandwidth, 1e6, 4), _number(cell.ripple, 1, 4), cell.note])
+    rows = [[cell.fcode, cell.qcode, "" if cell.stable is None else int(cell.stable), table.field(cell.centre, 1e6, 4),
+             table.field(cell.bandwidth, 1e6, 4), table.field(cell.ripple, 1, 4), cell.note] for cell in cells]
+    table.write(path, COLUMNS, rows, comments)
 
 
 def read_csv(path):
-    path = Path(path)
-    if not path.exists():
-        raise measure.MeasureError(f"{path} does not exist; run make codemap")
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    rows = list(csv.reader(lines))
-    if not rows or rows[0] != COLUMNS:
-        raise measure.MeasureError(f"{path} does not start with the columns {','.join(COLUMNS)}")
-
-    def number(text, scale, where):
-        if text == "":
-            return None
-        value = float(text)
-        if not math.isfinite(value):
-            raise ValueError(f"{text} is not a finite number")
-        return value * scale
-
     cells = []
-    for index, row in enumerate(rows[1:], start=2):
-        where = f"{path} line {index} of the table"
-        if len(row) != len(COLUMNS):
-            raise measure.MeasureError(f"{where} has {len(row)} fields, expected {len(COLUMNS)}")
+    for where, row in table.read(path, COLUMNS, "codemap"):
         try:
             fcode, qcode = int(row[0]), int(row[1])
             if row[2] not in ("", "0", "1"):
                 raise ValueError(f"stable is {row[2]!r}")
             stable = None if row[2] == "" else row[2] == "1"
-            cells.append(Cell(fcode, qcode, stable, number(row[3], 1e6, where), number(row[4], 1e6, where),
-                              number(row[5], 1.0, where), row[6]))
+            cells.append(Cell(fcode, qcode, stable, table.number(row[3], 1e6), table.number(row[4], 1e6),
+                              table.number(row[5], 1.0), row[6]))
         except ValueError as error:
             raise measure.MeasureError(f"{where} is unreadable: {error}") from None
     return cells
@@ -357,9 +325,9 @@ def main(argv=None):
                 "stable is the trim's tank-1 phase test against qcode 0, and every code above the first "
                 "unstable one is unstable",
                 f"{timing}"]
-    table = folder / f"codemap_{args.corner}.csv"
-    write_csv(table, cells, comments)
-    bench.say(f"codemap: wrote {table}")
+    csv_path = folder / f"codemap_{args.corner}.csv"
+    write_csv(csv_path, cells, comments)
+    bench.say(f"codemap: wrote {csv_path}")
     draw(cells, args.corner, args.png)
     lines = [f"code map of the model at {args.corner}"] + summary.lines() + [timing]
     (folder / f"codemap_{args.corner}.txt").write_text("\n".join(lines) + "\n")

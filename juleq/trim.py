@@ -168,7 +168,7 @@ def find_frequency_code(respond, qcode, target=850e6, codes=range(64), max_evalu
     return code, centres[code], len(centres)
 
 
-def _reference(response):
+def phase_reference(response):
     # Take the peak when the reference band does not fit in the sweep, which only sets where the phase is read.
     magnitude = np.abs(response.out)
     try:
@@ -178,7 +178,7 @@ def _reference(response):
     return frequency, float(np.degrees(np.angle(value_at(response.freq, response.tank1, frequency))))
 
 
-def _measure_row(response, qcode, reference_frequency, reference_phase, max_ripple_db, min_coupling):
+def code_row(response, qcode, reference_frequency, reference_phase, max_ripple_db, min_coupling):
     phase = float(np.degrees(np.angle(value_at(response.freq, response.tank1, reference_frequency))))
     row = TrimRow(qcode=qcode, stable=stable_phase(phase, reference_phase),
                   phase_offset=phase_offset(phase, reference_phase))
@@ -277,7 +277,7 @@ def find_q_code(respond, fcode, target_bw=18e6, max_ripple_db=1.0, min_coupling=
 
     # Measure the reference
     response = _call(respond, fcode, upward[0])
-    reference = _reference(response)
+    reference = phase_reference(response)
     log(f"find_q_code: reference qcode {upward[0]} at {reference[0] / 1e6:.3f} MHz phase {reference[1]:.1f} deg")
     found = {}
 
@@ -288,7 +288,7 @@ def find_q_code(respond, fcode, target_bw=18e6, max_ripple_db=1.0, min_coupling=
                 return None
             if response is None:
                 response = _call(respond, fcode, code)
-            found[code] = _measure_row(response, code, *reference, max_ripple_db, min_coupling)
+            found[code] = code_row(response, code, *reference, max_ripple_db, min_coupling)
             log(f"find_q_code: fcode {fcode} {_describe(found[code])}")
         return found[code]
 
@@ -379,7 +379,7 @@ def _lower_row(respond, result, max_ripple_db, min_coupling, log):
         raise TrimError(f"trim: qcode {result.qcode} failed the kick check and no lower code was searched")
     code = result.codes[position - 1]
     if code not in searched:
-        row = _measure_row(_call(respond, result.fcode, code), code, *result.reference, max_ripple_db, min_coupling)
+        row = code_row(_call(respond, result.fcode, code), code, *result.reference, max_ripple_db, min_coupling)
         log(f"trim: fcode {result.fcode} {_describe(row)}")
         result.rows = sorted(result.rows + [row], key=lambda row: row.qcode)
         result.evaluations += 1
