@@ -19,22 +19,6 @@ BELOW = 8
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
-def tanh_1db():
-    """x at which tanh(x)/x is 1 dB below 1, so a tanh transconductor's input 1 dB point is x * ilim / gm."""
-    target = 10 ** (-1 / 20)
-    low, high = 1e-3, 3.0
-    for _ in range(80):
-        middle = (low + high) / 2
-        if math.tanh(middle) / middle > target:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
-X_1DB = tanh_1db()
-
-
 def tanh_drop(drop):
     """x at which tanh(x)/x has fallen by the fraction drop."""
     low, high = 1e-6, 3.0
@@ -47,7 +31,8 @@ def tanh_drop(drop):
     return (low + high) / 2
 
 
-# The array's limit is fitted where its DC conductance has fallen 2 %
+# A tanh transconductor's input 1 dB point is X_1DB * ilim / gm; the array's limit is fitted at its 2 % point
+X_1DB = tanh_drop(1 - 10 ** (-1 / 20))
 X_2PCT = tanh_drop(0.02)
 
 
