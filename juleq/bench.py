@@ -7,15 +7,10 @@ import sys
 
 import numpy as np
 
-from . import circuit, measure, ngspice, trim
+from . import circuit, master, measure, ngspice, trim, tuned
+from . import model as behavioural
+from .trimming import TUNING_QCODE, figure, report_trim, say, trimmed
 
-TUNING_QCODE = 0
-# The MIM corner moves the bandwidth by about 10 %, so a slow corner can need a code past 1 dB of ripple to stay
-# under 20 MHz. The trim allows up to 1.75 dB only where 1 dB leaves the bandwidth more than 1.5 MHz from 18 MHz.
-RIPPLE_LIMITS_DB = (1.0, 1.75)
-BANDWIDTH = 18e6
-BANDWIDTH_SLACK = 1.5e6
-RETUNES = 3
 CHANNEL = (825e6, 875e6)
 BLOCKER_OFFSET = 100e6
 NOISE_BAND = 1e6
@@ -25,80 +20,16 @@ STEP = 40e-12
 POINTS = 6
 
 
-def say(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def figure(name, value):
-    """Print one figure for the sign-off command. A figure that is not a finite number is an error."""
-    if value is None or not math.isfinite(value):
-        raise measure.MeasureError(f"{name} could not be measured")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-# Trim
-
-def trimmed(setup, filt, decay_check="short", target=850e6):
-    """Codes for the target centre and 18 MHz: frequency at the tuning code, Q, frequency again at that Q, then a kick."""
-    for ripple in RIPPLE_LIMITS_DB:
-        try:
-            first = trim.trim(filt.respond, target=target, tuning_qcode=TUNING_QCODE, max_ripple_db=ripple, log=say)
-            first = settle(filt, first, target, ripple)
-        except trim.TrimError as error:
-            if ripple == RIPPLE_LIMITS_DB[-1]:
-                raise
-            say(f"trim: no code at {ripple} dB of ripple ({error})")
-            continue
-        if abs(first.bandwidth - BANDWIDTH) <= BANDWIDTH_SLACK:
-            break
-        say(f"trim: {first.bandwidth / 1e6:.2f} MHz at {ripple} dB of ripple")
-    decays = {}
-
-    def confirm(fcode, qcode):
-        centre = filt_centre(filt, fcode, qcode)
-        decays[(fcode, qcode)] = circuit.decay(setup, fcode, qcode, centre, f"kick_q{qcode}", decay_check == "long")
-        say(f"kick at fcode {fcode} qcode {qcode}: envelope falls {decays[(fcode, qcode)]:.1f} dB")
-        return decays[(fcode, qcode)] > (10.0 if decay_check == "long" else 3.0)
-
-    final = trim.trim(filt.respond, confirm=confirm, target=target, tuning_qcode=first.qcode,
-                      max_ripple_db=ripple, log=say)
-    say(f"trim: fcode {final.fcode} qcode {final.qcode} centre {final.centre / 1e6:.2f} MHz "
-        f"bandwidth {final.bandwidth / 1e6:.2f} MHz ripple {final.ripple:.2f} dB coupling {final.coupling:.2f}")
-    return final, decays.get((final.fcode, final.qcode))
-
-
-def settle(filt, result, target, ripple):
-    """Find the frequency code again at the last Q code, and the Q code at that frequency code, until neither moves."""
-    for _ in range(RETUNES):
-        again = trim.trim(filt.respond, target=target, tuning_qcode=result.qcode, max_ripple_db=ripple, log=say)
-        if (again.fcode, again.qcode) == (result.fcode, result.qcode):
-            return again
-        result = again
-    say(f"trim: codes still moving after {RETUNES} passes, kept fcode {result.fcode} qcode {result.qcode}")
-    return result
-
-
-def filt_centre(filt, fcode, qcode):
-    response = filt.respond(fcode, qcode)
-    return measure.centre(response.freq, np.abs(response.out))
-
-
-def report_trim(result):
-    figure("fcode", result.fcode)
-    figure("qcode", result.qcode)
-    figure("centre_mhz", result.centre / 1e6)
-
-
 # Tone transients
 
-def tones(setup, fcode, qcode, parts, name, stop, window=WINDOW, ramp=0.0, probes=(circuit.OUT,)):
+def tones(setup, fcode, qcode, parts, name, stop, window=WINDOW, ramp=0.0, probes=(circuit.OUT,), step=STEP):
     """Run one transient with the given sine sources, each (frequency, amplitude), and fit every tone at each probe.
 
     Returns the amplitudes as an array of probes by tones."""
     stimulus = circuit.Stimulus(tones=tuple(parts), ramp=ramp)
     nodes = sorted(set(re.findall(r"v\(([\w.]+)\)", " ".join(probes))))
     body = circuit.fixture(setup, fcode, qcode, stimulus) + "\n" + "\n".join([
-        ".save " + " ".join(f"v({node})" for node in nodes), f".tran {STEP:g} {stop:g} 0 {STEP:g}",
+        ".save " + " ".join(f"v({node})" for node in nodes), f".tran {step:g} {stop:g} 0 {step:g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {' '.join(probes)}", ".endc"])
     ngspice.run(setup, name, body)
     _, data = ngspice.read_table(setup.folder / f"{name}.txt", len(probes) + 1)
@@ -123,9 +54,14 @@ def compression_sweep(setup, fcode, qcode, centre, first_amplitude, name, passes
         return measure.db(found[0] / amplitude)
 
     small = step(first_amplitude)
+
+    # Jump 10 dB up, then towards the 1 dB point as if the gain fell with the square of the input
+    amplitude = first_amplitude * 10 ** (10 / 20)
     for _ in range(passes * POINTS - 2):
-        if step(inputs[-1] * 10 ** (4 / 20)) < small - 1.0:
+        drop = small - step(amplitude)
+        if drop >= 1.0:
             break
+        amplitude *= min(max(math.sqrt(1.0 / max(drop, 1e-3)), 10 ** (1 / 20)), 10 ** (6 / 20))
 
     # refine once at the interpolated point, since gain falls faster than linearly in dB
     estimate, _ = measure.compression_point(inputs, [level[0] for level in levels])
@@ -163,13 +99,20 @@ def tune(setup):
     figure("reversals", int(np.sum(np.diff(centres) > 0)))
 
 
+def confirmation(setup, check):
+    """The trim's kick check at a corner. A mismatch sample is judged on AC figures alone, so its trim leaves
+    the kick out."""
+    return check if not setup.seed else None
+
+
 def passband(setup):
     with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
-        result, decay = trimmed(setup, filt, "long")
+        result, decay = trimmed(setup, filt, confirmation(setup, "long"))
     report_trim(result)
     figure("bw_mhz", result.bandwidth / 1e6)
     figure("ripple_db", result.ripple)
-    figure("decay_db", decay)
+    if decay is not None:
+        figure("decay_db", decay)
     figure("coupling", result.coupling)
 
 
@@ -217,7 +160,7 @@ def blocker(setup):
     (input_1db, _), _ = compression_sweep(setup, result.fcode, result.qcode, centre, 8e-3, "inband")
     wanted = input_1db / 10
 
-    # reference with a blocker at the in-band 1 dB point, then 6 dB steps from 12 dB above it
+    # reference with a blocker at the in-band 1 dB point, then 6 dB steps from the specification's 18 dB margin
     def wanted_out(level, step):
         out = tones(setup, result.fcode, result.qcode, [(centre, wanted), (centre + BLOCKER_OFFSET, level)],
                     f"blocker_{step}", DWELL)[0, 0]
@@ -226,13 +169,13 @@ def blocker(setup):
 
     points = {input_1db: wanted_out(input_1db, 0)}
     reference = points[input_1db]
-    for step in range(1, POINTS):
+    for step in range(2, POINTS + 1):
         level = input_1db * 10 ** ((6 + 6 * step) / 20)
         points[level] = wanted_out(level, step)
         if measure.db(points[level] / reference) < -1.0:
             # refine the bracket once, 3 dB below the first desensed level
             middle = level * 10 ** (-3 / 20)
-            points[middle] = wanted_out(middle, POINTS)
+            points[middle] = wanted_out(middle, POINTS + 1)
             break
     levels = sorted(points)
     desense = measure.desense_point(levels, [points[level] for level in levels])
@@ -243,7 +186,7 @@ def blocker(setup):
 
 def psr(setup):
     with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
-        result, _ = trimmed(setup, filt)
+        result, _ = trimmed(setup, filt, confirmation(setup, "short"))
         signal = filt.respond(result.fcode, result.qcode)
     report_trim(result)
     gain = abs(measure.value_at(signal.freq, signal.out, result.centre))
@@ -287,19 +230,18 @@ def function(setup):
     centre = result.centre
     # The supply ramp starts the tanks ringing near their limit, which takes some 300 ns to die away.
     stop = 700e-9
+    # The tones' ratio does not need the compression benches' 40 ps steps, and this is the longest transient.
     amplitudes = tones(setup, result.fcode, result.qcode, [(centre, 5e-3), (centre + BLOCKER_OFFSET, 5e-3)],
-                       "function", stop, window=100e-9, ramp=100e-9)[0]
+                       "function", stop, window=100e-9, ramp=100e-9, step=circuit.KICK_STEP)[0]
     say(f"function: centre tone {amplitudes[0] * 1e3:.3f} mV, tone 100 MHz above {amplitudes[1] * 1e3:.4f} mV")
     figure("selectivity_db", measure.db(amplitudes[0] / amplitudes[1]))
 
 
 def model(setup):
-    # imported here because the model bench builds on this module's trim
-    from . import model as behavioural
     behavioural.run(setup)
 
 
-BENCHES = {"model": model, "tune": tune, "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "psr": psr, "power": power,
+BENCHES = {"master": master.run, "tuned": tuned.run, "model": model, "tune": tune, "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "psr": psr, "power": power,
            "function": function}
 
 

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from . import bench, circuit, measure, ngspice
+from . import circuit, measure, ngspice, trimming
 
 MODEL = ngspice.ROOT / "model" / "juleq_model.spice"
 OSDI = ngspice.ROOT / "build" / "model"
@@ -58,7 +58,7 @@ def block_figures(setup, name):
     body = re.sub(r"^\.end\s*$", "", body.rstrip(), flags=re.M | re.I)
     log = ngspice.run(setup, f"deck_{name}", body, upper_levels=False, title=title)
     figures = parse_figures(log, f"benches/{name}.sp")
-    bench.say(f"model: {name} deck printed {len(figures)} figures")
+    trimming.say(f"model: {name} deck printed {len(figures)} figures")
     return figures
 
 
@@ -175,40 +175,40 @@ def run(setup):
     modelled = model_setup(setup, fitted)
 
     # transistors, trimmed as every bench trims them
-    with circuit.Filter(setup, span=circuit.SPAN, log=bench.say) as filt:
-        result, _ = bench.trimmed(setup, filt)
+    with circuit.Filter(setup, span=circuit.SPAN, log=trimming.say) as filt:
+        result, _ = trimming.trimmed(setup, filt)
         below = max(result.qcode - BELOW, 0)
         bw_below, _ = bandwidth_at(filt, result.fcode, below)
         gain = gain_at(filt, result.fcode, result.qcode)
 
     # model at the transistors' codes, then its own trim
-    with circuit.Filter(modelled, span=circuit.SPAN, log=bench.say) as filt:
+    with circuit.Filter(modelled, span=circuit.SPAN, log=trimming.say) as filt:
         model_bw, model_centre = bandwidth_at(filt, result.fcode, result.qcode)
         model_bw_below, _ = bandwidth_at(filt, result.fcode, below)
         model_gain = gain_at(filt, result.fcode, result.qcode)
-        own, _ = bench.trimmed(modelled, filt)
+        own, _ = trimming.trimmed(modelled, filt)
 
-    bench.say(f"model: transistors {result.bandwidth / 1e6:.2f} MHz, model {model_bw / 1e6:.2f} MHz at fcode "
+    trimming.say(f"model: transistors {result.bandwidth / 1e6:.2f} MHz, model {model_bw / 1e6:.2f} MHz at fcode "
               f"{result.fcode} qcode {result.qcode}; at qcode {below} {bw_below / 1e6:.2f} and {model_bw_below / 1e6:.2f} MHz")
-    bench.figure("fcode", result.fcode)
-    bench.figure("qcode", result.qcode)
-    bench.figure("bw_mhz", result.bandwidth / 1e6)
-    bench.figure("model_bw_mhz", model_bw / 1e6)
-    bench.figure("bw_error_pct", error_pct(model_bw, result.bandwidth))
-    bench.figure("centre_mhz", result.centre / 1e6)
-    bench.figure("model_centre_mhz", model_centre / 1e6)
-    bench.figure("below_qcode", below)
-    bench.figure("bw_below_mhz", bw_below / 1e6)
-    bench.figure("model_bw_below_mhz", model_bw_below / 1e6)
-    bench.figure("bw_error_below_pct", error_pct(model_bw_below, bw_below))
-    bench.figure("model_fcode", own.fcode)
-    bench.figure("model_qcode", own.qcode)
-    bench.figure("model_trim_bw_mhz", own.bandwidth / 1e6)
-    bench.figure("model_array_ms", array_conductance(fitted, result.qcode) * 1e3)
-    bench.figure("gain_db", gain)
-    bench.figure("model_gain_db", model_gain)
-    bench.figure("model_gm_in_ms", fitted.cards["gm_in"]["gm"] * 1e3)
-    bench.figure("model_gm_in_limit_ma", fitted.cards["gm_in"]["ilim"] * 1e3)
+    trimming.figure("fcode", result.fcode)
+    trimming.figure("qcode", result.qcode)
+    trimming.figure("bw_mhz", result.bandwidth / 1e6)
+    trimming.figure("model_bw_mhz", model_bw / 1e6)
+    trimming.figure("bw_error_pct", error_pct(model_bw, result.bandwidth))
+    trimming.figure("centre_mhz", result.centre / 1e6)
+    trimming.figure("model_centre_mhz", model_centre / 1e6)
+    trimming.figure("below_qcode", below)
+    trimming.figure("bw_below_mhz", bw_below / 1e6)
+    trimming.figure("model_bw_below_mhz", model_bw_below / 1e6)
+    trimming.figure("bw_error_below_pct", error_pct(model_bw_below, bw_below))
+    trimming.figure("model_fcode", own.fcode)
+    trimming.figure("model_qcode", own.qcode)
+    trimming.figure("model_trim_bw_mhz", own.bandwidth / 1e6)
+    trimming.figure("model_array_ms", array_conductance(fitted, result.qcode) * 1e3)
+    trimming.figure("gain_db", gain)
+    trimming.figure("model_gain_db", model_gain)
+    trimming.figure("model_gm_in_ms", fitted.cards["gm_in"]["gm"] * 1e3)
+    trimming.figure("model_gm_in_limit_ma", fitted.cards["gm_in"]["ilim"] * 1e3)
 
 
 def main(argv=None):
@@ -227,7 +227,7 @@ def main(argv=None):
                   f"* decks on the extracted tank core. Do not edit.\n")
         with open(args.out, "w") as file:
             file.write(header + text)
-        bench.say(f"model: wrote {args.out}")
+        trimming.say(f"model: wrote {args.out}")
     else:
         print(text, end="")
     return 0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, circuit, codemap, measure, ngspice
+from . import bench, circuit, codemap, measure, ngspice, trimming
 
 SOURCE = "transistors with the extracted core"
 PASSBAND_SWEEP = (750e6, 950e6, 801)
@@ -30,7 +30,7 @@ def corner_passband(corner, folder):
     """Trim at one corner as the passband bench does, then sweep the trimmed codes over the plot's span."""
     setup = ngspice.from_corner(corner, folder)
     with circuit.Filter(setup, span=circuit.SPAN, log=bench.say) as filt:
-        result, _ = bench.trimmed(setup, filt, "long")
+        result, _ = trimming.trimmed(setup, filt, "long")
     with circuit.Filter(setup, sweep=PASSBAND_SWEEP, log=bench.say) as filt:
         response = filt.respond(result.fcode, result.qcode)
     bench.say(f"plots: {corner} trimmed to fcode {result.fcode} qcode {result.qcode}")
@@ -44,7 +44,7 @@ def tuning_centres(corner, folder):
     centres = []
     with circuit.Filter(setup, sweep=TUNING_SWEEP, span=circuit.SPAN, log=bench.say) as filt:
         for fcode in range(64):
-            centres.append(bench.filt_centre(filt, fcode, bench.TUNING_QCODE))
+            centres.append(trimming.filt_centre(filt, fcode, trimming.TUNING_QCODE))
     bench.say(f"plots: tuning at {corner} from {centres[0] / 1e6:.1f} to {centres[-1] / 1e6:.1f} MHz")
     return np.array(centres)
 
@@ -87,7 +87,7 @@ def draw_tuning(pyplot, centres, corner, path):
     axes.axhspan(bench.CHANNEL[0] / 1e6, bench.CHANNEL[1] / 1e6, color="green", alpha=0.1,
                  label=f"{bench.CHANNEL[0] / 1e6:.0f} to {bench.CHANNEL[1] / 1e6:.0f} MHz")
     finish(figure, axes, "fcode", "centre (MHz)",
-           f"Tuning at qcode {bench.TUNING_QCODE}\n{SOURCE}, {corner}, make plots", path)
+           f"Tuning at qcode {trimming.TUNING_QCODE}\n{SOURCE}, {corner}, make plots", path)
 
 
 def draw_compression(pyplot, inputs, outputs, codes, corner, path):

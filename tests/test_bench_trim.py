@@ -3,7 +3,7 @@
 import analytic
 import pytest
 
-from juleq import bench, circuit, measure
+from juleq import circuit, measure, trim, trimming
 
 
 class AnalyticFilter:
@@ -25,7 +25,7 @@ def steady_kick(monkeypatch):
 
 def test_trim_keeps_1_db_where_the_bandwidth_is_near_18_mhz(steady_kick):
     tanks = analytic.CoupledTanks()
-    result, decay = bench.trimmed(None, AnalyticFilter(tanks))
+    result, decay = trimming.trimmed(None, AnalyticFilter(tanks))
     assert result.ripple <= 1.0
     assert abs(result.bandwidth - 18e6) <= 1.5e6
     assert tanks.conductance(result.qcode) > 0
@@ -34,9 +34,9 @@ def test_trim_keeps_1_db_where_the_bandwidth_is_near_18_mhz(steady_kick):
 
 def test_trim_allows_more_ripple_only_when_1_db_misses(steady_kick):
     tanks = analytic.CoupledTanks(coupling_capacitance=0.0775e-12 * 1.2)
-    one_db = bench.trim.trim(tanks.respond, max_ripple_db=1.0, log=lambda text: None)
+    one_db = trim.trim(tanks.respond, max_ripple_db=1.0, log=lambda text: None)
     assert abs(one_db.bandwidth - 18e6) > 1.5e6
-    result, _ = bench.trimmed(None, AnalyticFilter(tanks))
+    result, _ = trimming.trimmed(None, AnalyticFilter(tanks))
     assert 1.0 < result.ripple <= 1.75
     assert abs(result.bandwidth - 18e6) < abs(one_db.bandwidth - 18e6)
     assert tanks.conductance(result.qcode) > 0
@@ -45,4 +45,4 @@ def test_trim_allows_more_ripple_only_when_1_db_misses(steady_kick):
 def test_trim_fails_when_the_kick_grows(monkeypatch):
     monkeypatch.setattr(circuit, "decay", lambda *args, **kwargs: -3.0)
     with pytest.raises(measure.MeasureError):
-        bench.trimmed(None, AnalyticFilter(analytic.CoupledTanks()))
+        trimming.trimmed(None, AnalyticFilter(analytic.CoupledTanks()))
