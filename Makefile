@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := qarray capbank coupler gm_in gm_out bias
+LEAVES := qarray capbank coupler gm_in gm_out bias prescaler
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tank_core.spice
 CORNER ?= tt
 
@@ -28,7 +28,7 @@ build/netlist/tank_core.spice: build/netlist/qarray.spice build/netlist/capbank.
 # python packages and the tools of the machine image
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@for tool in ngspice xschem openvaf iverilog; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -104,7 +104,7 @@ clean:
 	rm -rf build
 
 # the behavioural model, as OSDI libraries for ngspice
-MODEL_MODULES := tank qarray coupler gm_in gm_out bias
+MODEL_MODULES := tank qarray coupler gm_in gm_out bias master
 
 .PHONY: model model-cards
 

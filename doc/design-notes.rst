@@ -517,3 +517,77 @@ match it (a factor of 1.43 at tt). The model's in-band input 1 dB point then
 became 38.9 mV with 96.5 mV out, against 41.0 and 95.1 mV on the
 transistors (tt, same codes, compression sweep of the dr bench on the
 model).
+
+Master threshold five codes above the trim
+------------------------------------------
+
+The plan put the master's threshold two or three codes above the filter's
+trimmed Q code, from the bare tank. The master's dummies add the coupler's
+crossing resistors and half a gm_in drain and half a gm_out input on each
+node, about 117 uS of differential loss or almost two codes, so the
+threshold lies five or six codes above the trim (master bench, every corner,
+threshold less the trimmed Q code at 825, 850 and 875 MHz). The back-off
+that the tuner is set to follows from the tuned bench below.
+
+Tuner's threshold one or two codes high
+---------------------------------------
+
+The first closed loop at tt, with a back-off of 5, wrote Q codes one above
+the bench trim at all three channels (26, 22 and 19 against 25, 21 and 18),
+and 2 K below the calibration temperature the ripple reached 2.95 dB at
+825 MHz (tuned, tt). A trial counted as oscillating only when the envelope
+reached the prescaler's 80 mV within 1.7 us, which takes a net conductance
+of about -50 uS. That is one code at tt and more at ss_hot (42 to 57 uS a
+code there), so the threshold read zero, one or two codes high depending on
+where the conductance fell within the code (25 to 29 us into the loop,
+ss_hot, 825 MHz: -28.8 uS read as not running). The second threshold search
+now covers three codes either side of the first and settles for 120 cycles
+(4.6 us), which brings the level down to about -19 uS, and the full window
+went from 416 to 312 cycles (0.67 MHz a count) to keep the calibration
+under 100 us. With that, the loop found the transistor master's threshold
+exactly at 8 of the 12 channels and corners and one code high at the other
+4 (tuned, every corner, back-off 6).
+
+Coarse search misled at the bottom of the slow range
+----------------------------------------------------
+
+At ss_hot the coarse trial at frequency code 16 read low, the search turned
+towards higher frequencies, and the fine search, which moves at most two
+codes, ended at code 17 with the filter centred at 830.0 MHz for an 825 MHz
+channel (tuned, ss_hot). The master's tail gate takes its charge from the
+bias cell's tail gate net, which dips by about 210 mV and recovers over
+some 300 ns (master bench, start-up run, every corner), and near 825 MHz at
+ss_hot the array outweighs the tank loss only once about 92 % of the tail
+current is back. The oscillation had not reached the prescaler within the
+coarse settle of 12 cycles. The coarse settle is now 24 cycles (0.92 us).
+The same run showed that the threshold climbs by about 0.6 codes a
+frequency code towards the low end, so the fine search now runs four codes
+above the first threshold rather than one.
+
+Back-off by channel
+-------------------
+
+With the threshold found exactly and a back-off of 6, every tuned row held
+at tt, ss_hot and ss_cold, and at ff_cold the 825 MHz channel came out at
+16.00 MHz at -20 C and 15.60 MHz at -22 C (tuned, ff_cold). The master's
+frequency offset there is -0.92 MHz against a mean of -1.5 MHz, so the
+tuner took the code below the trim's (centre 823.9 against 825.8 MHz), where
+the passband is narrower. At 875 MHz the filter has the opposite problem:
+at ss_hot only Q code 41 keeps both 20 MHz at 87 C (19.80 MHz) and 2 dB at
+83 C (1.999 dB), and code 40 is 20.03 MHz wide at 85 C. No single back-off
+serves both band edges, so the tuner is given 7 for channels below
+837.5 MHz and 6 above. At ff_cold and -22 C, frequency code 59 gives
+16.46 MHz at Q code 8 and 16.98 MHz at 7; at ss_hot and 87 C, code 19
+gives 18.40 MHz at Q code 50 (one AC sweep each).
+
+Master frequency runs
+---------------------
+
+The first master bench let each channel's oscillation settle at 50 ps steps
+for 300 ns before the 10 ps run. The prescaler's edges cut those steps, so
+the settling run took about 130 s a channel against 80 s for the 10 ps run
+(master, tt). The 10 ps run is now kicked straight to 190 mV, close to the
+amplitude that one code past threshold settles at (153 to 222 mV over the
+corners), and runs for 90 ns with the frequency and division taken over the
+last 60 ns. Its frequency lies within 0.16 MHz of the AC resonance at every
+corner and channel, below it as the 10 ps steps shorten the period.

@@ -5,7 +5,9 @@ The plan was read against the specification before any circuit was drawn.
 Each row below is a case that broke the plan, worked through with the plan's
 own numbers, and the change that was made. A second reading of the plan gave
 rows 9 and 10, and a reading of the plan revised for the drawn core and the
-model gave rows 11 to 15. No limit of the specification was eased.
+model gave rows 11 to 15. The plan for the tuning loop (master tank,
+prescaler and tuner) was read the same way and gave rows 16 to 21. No limit
+of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +160,66 @@ model gave rows 11 to 15. No limit of the specification was eased.
        for the fit), so an array error of about 5 % reaches the row.
      - ``model_agreement`` and ``model_agreement_below_trim`` at every
        corner.
+   * - 16
+     - The frequency search ran at one Q code, the mid-band threshold plus
+       one. The coil's loss rises by 6.2 % from 850 to 825 MHz, 3 to 5 codes,
+       so the master stops oscillating below about 842 MHz and the search
+       ends 17 MHz from an 825 MHz channel.
+     - high
+     - A coarse search at Q code 63, the threshold at that code, a fine
+       search above the threshold and the threshold again. The fine search
+       runs four codes above the first threshold, because the threshold
+       climbs by about 0.6 codes a frequency code at the low end at ss_hot.
+     - ``tuned_centre`` at 825, 850 and 875 MHz at every corner (tuned
+       bench).
+   * - 17
+     - Counting ``osc_div`` (75 to 140 MHz) through a 26 MHz synchroniser
+       aliases: at 832 MHz the divided clock is twice the reference and the
+       count stands still, so neither search is monotonic.
+     - high
+     - The count runs in the ``osc_div`` domain inside a window synchronised
+       from ``ref_clk``, and returns over a ready handshake. Nothing in the
+       reference domain waits on ``osc_div`` without a time-out.
+     - The tuned bench's closed loop (counts against the behavioural master
+       at every corner). The tuner's own bench and the flow's timing of the
+       ``osc_div`` domain are not built yet and stand in the open items.
+   * - 18
+     - Codes written only on ``start`` drift with temperature: 0.3 Q codes a
+       kelvin, and two codes above the trim the ripple passes 2 dB.
+     - high
+     - A ``track`` update searches the threshold three codes either side of
+       the last one, and the tuned rows hold with the same codes 2 K either
+       side of the calibration temperature.
+     - ``tuned_bandwidth_low``, ``tuned_bandwidth_high``, ``tuned_ripple``
+       and ``tuned_kick_decay`` at every corner. The drift record over the
+       whole temperature range is not built yet.
+   * - 19
+     - A fixed frequency-code offset removes the master's offset only in
+       whole codes, and a master loaded unlike the filter tanks is off by
+       about 4 MHz.
+     - medium
+     - The master's dummies are the average of the two filter tanks' loads,
+       and its mean offset (-1.5 MHz) is carried in ``target``.
+     - ``offset_*_mhz`` of the master bench at every corner; ``tuned_centre``.
+   * - 20
+     - The loop on a waveform model costs too much CPU, and a noiseless
+       transient never starts a symmetric oscillator.
+     - medium
+     - The loop's master is behavioural: an envelope that grows from the
+       thermal amplitude at the net conductance over twice the capacitance,
+       fitted from the transistor master's admittance at single code bits,
+       and a phase integrator for ``osc_div``. The tuner's settle times follow
+       the same growth law, and the master is quenched between trials.
+     - ``card_threshold_*`` against ``threshold_*`` of the tuned bench at
+       every corner; CI's CPU time recorded with the landing.
+   * - 21
+     - The Q range must hold the master's threshold at both ends of the band.
+       At 875 MHz at ff_cold the filter trims at Q code 4, so the threshold
+       less the back-off is only 0 to 2.
+     - medium
+     - The master bench prints the headroom at both ends, a threshold below
+       ``q_back`` ends the calibration with an error and keeps the old codes,
+       and the boost copy stays in reserve for a top with less than four
+       codes to spare.
+     - ``master_headroom_825`` (at least 4) and ``master_headroom_875`` (at
+       least 0) at every corner.

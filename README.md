@@ -13,19 +13,42 @@ design ports the coupled-resonator filter of Kuhn, Yanduru and Wyszynski
 IEEE Transactions on Microwave Theory and Techniques, 1998, Sections V and VI).
 
 ```
+  ref_clk  start track  target[15:0] q_back[2:0]  manual fcode_pin qcode_pin
+     |       |     |         |            |          |        |         |
+  +--+-------+-----+---------+------------+----------+--------+---------+--+
+  |                        tuner (rtl/tuner.sv)                             |
+  +--+--------------------+------------------^------------+----------------+
+     | cal_en             | master codes     | osc_div    | fcode, qcode (held)
+     v                    v                  |            v
+  master tank (third drawn core,  ---->  prescaler      juleq, the filter:
+  coil, dummy loads, tail gate           (limiter, /8)
+  from the bias cell while cal_en)
+
             ibias   fcode[5:0]  qcode[5:0]        (codes shared by both tanks)
               |        |            |
             bias ------+------------+--- tail gate, input and output gate bias
               |        |            |
  in_p/in_n -> gm_in -> tank 1 == coupler == tank 2 -> gm_out -> out_p/out_n -> mixer input
                        coil + core   (fcode3-5)  coil + core
-                       (core = qarray + capbank, drawn once, used twice)
+                       (core = qarray + capbank, drawn once, used three times)
 ```
 
 The tank core (one tank's Q array and capacitor bank) is drawn by a Magic
 script from the kit's device generators, and every bench simulates its
-extraction in both tanks. The other leaves (coupler, gm_in, gm_out, bias)
-stay schematic.
+extraction in both filter tanks and in the master. The other leaves
+(coupler, gm_in, gm_out, bias, prescaler) stay schematic.
+
+The filter's Q code must follow temperature, so the IP tunes itself on the
+chip. A third copy of the tank core, the master, runs only while `cal_en`
+is high, in a receive gap, because it oscillates in band. A prescaler divides
+its oscillation by 8, and the tuner, synthesisable SystemVerilog clocked by a
+26 MHz reference, counts the divided clock in windows to find the master's
+frequency code for the channel and the lowest Q code at which the master
+oscillates. It then writes the filter's frequency code and a Q code
+`q_back` below that threshold on one reference edge. A `track` request
+repeats the threshold search alone as temperature moves. Outside
+calibration the master and prescaler draw no current and no tuner register
+changes.
 
 ## Results
 
@@ -95,6 +118,7 @@ corner, extracted).
 | Magic, Netgen and KLayout | the drawn tank core, its extraction, LVS and DRC |
 | Python 3.11 with numpy and pytest | benches, trim and measurement code |
 | OpenVAF | the Verilog-A model, compiled to OSDI for ngspice |
+| Icarus Verilog 13 (iverilog) | the tuner's RTL, run inside ngspice through d_cosim in the closed loop |
 | matplotlib (installed by `make plots`) | the plots in `doc/` |
 | `signoff` | sign-off of every row of the specification |
 
@@ -136,12 +160,13 @@ both sides, each as a CSV in `build/` and a PNG in `doc/`.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: `qarray`, `capbank`, `coupler`, `gm_in`, `gm_out`, `bias` |
-| `spice/` | levels above the leaves: `coil`, `tank_core`, `tank`, `juleq` |
+| `xschem/` | leaf cells: `qarray`, `capbank`, `coupler`, `gm_in`, `gm_out`, `bias`, `prescaler` (with the script that writes it) |
+| `spice/` | levels above the leaves: `coil`, `tank_core`, `tank`, `juleq`, `master` |
+| `rtl/` | the tuner, synthesisable SystemVerilog |
 | `layout/` | the Magic script of the tank core, its extraction script and the layout picture's script |
-| `benches/` | block decks (`tank_core`, `coupler`, `gm_in`, `gm_out`, `bias`), the fixture that every filter bench wraps around `juleq` and the mixer-input load in it |
-| `model/` | the Verilog-A model, one module a block, its leaf subcircuits and the typical cards (`make model-cards`) |
-| `juleq/` | trim, measurements, ngspice runner and benches (`python3 -m juleq.bench NAME`) |
+| `benches/` | block decks (`tank_core`, `coupler`, `gm_in`, `gm_out`, `bias`, `prescaler`), the fixture that every filter bench wraps around `juleq`, the mixer-input load in it and the tuner's wrapper for d_cosim |
+| `model/` | the Verilog-A model, one module a block, the behavioural master, the leaf subcircuits and the typical cards (`make model-cards`) |
+| `juleq/` | trim, measurements, ngspice runner, benches (`python3 -m juleq.bench NAME`) and the closed loop |
 | `signoff/` | sign-off configurations (`juleq`, `tank_core`), the locked limits and the open items |
 | `crossings/` | the configuration of the corner crossings and its table script |
 | `tests/` | unit tests of the measurement and trim code, and the planted faults in `tests/faults/` |
