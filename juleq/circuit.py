@@ -67,7 +67,7 @@ def code_alters(fcode, qcode, vdd):
     return lines
 
 
-class Filter:
+class Filter(ngspice.Sessions):
     """AC responses of the whole filter at one corner, cached by code pair.
 
     Every sweep runs in one ngspice session. With a span, once a centre is
@@ -88,17 +88,8 @@ class Filter:
         self.sweeps = 0
         self.repeats = 0
 
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
-
-    def close(self):
-        if self.session is not None:
-            session, self.session = self.session, None
-            session.close()
-            self.log(f"ac: {self.sweeps} sweeps in one ngspice session, {self.repeats} of them repeated in full")
+    def summary(self):
+        return f"ac: {self.sweeps} sweeps in one ngspice session, {self.repeats} of them repeated in full"
 
     def respond(self, fcode, qcode):
         pair = (fcode, qcode)

@@ -65,7 +65,7 @@ class Resonance:
     capacitance: float
 
 
-class Admittance:
+class Admittance(ngspice.Sessions):
     """AC admittance of the master tank across tp and tn, by code pair, in one ngspice session."""
 
     def __init__(self, setup, log=None):
@@ -73,19 +73,9 @@ class Admittance:
         self.log = log or (lambda message: None)
         self.session = None
         self.cache = {}
-        self.cal_en = True
 
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
-
-    def close(self):
-        if self.session is not None:
-            session, self.session = self.session, None
-            session.close()
-            self.log(f"master: {len(self.cache)} admittance sweeps in one ngspice session")
+    def summary(self):
+        return f"master: {len(self.cache)} admittance sweeps in one ngspice session"
 
     def resonance(self, fcode, qcode, cal_en=True):
         key = (fcode, qcode, cal_en)

@@ -141,6 +141,28 @@ def run(setup, name, body, upper_levels=True, title=None):
     return log
 
 
+class Sessions:
+    """Base of the classes that keep one ngspice session open across many analyses. A subclass sets session and
+    log, and says what it did in summary()."""
+
+    session = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def close(self):
+        if self.session is not None:
+            session, self.session = self.session, None
+            session.close()
+            self.log(self.summary())
+
+    def summary(self):
+        return "ngspice session closed"
+
+
 class Session:
     """One ngspice process in pipe mode that keeps a deck loaded, so the kit's models are read only once."""
 
