@@ -115,7 +115,12 @@ Performance
 -----------
 
 The figures below come from one sign-off run of ``.ci/run`` on a clean clone
-at commit 31d82c9 (``signoff run signoff/juleq.toml``, SIGNOFF PASS), with
+at commit 31d82c9 (``signoff run signoff/juleq.toml``, SIGNOFF PASS), and
+the dynamic range, compression, blocker and selectivity rows from the run at
+commit db538e3, after the compression and blocker searches were shortened
+(fewer transients, the same settling) and the selectivity run moved to
+50 ps steps. Every other figure of that run is equal to the printed digits.
+The figures were taken with
 the tank core extracted in both tanks and the other leaves schematic, and
 the bench named in each row. The trimmed codes (frequency code, Q code) were 26 and 21 at tt,
 9 and 46 at ss_hot, 12 and 14 at ss_cold, and 46 and 6 at ff_cold.
@@ -209,45 +214,45 @@ the bench named in each row. The trimmed codes (frequency code, Q code) were 26 
      - uV rms
    * - Output 1 dB compression, differential peak (dr, transient)
      -
-     - 95.1
-     - 98.1
-     - 104.1
+     - 95.7
+     - 98.7
+     - 104.8
      - 90.7
      - mV
    * - Dynamic range in 1 MHz (dr)
      - at least 65 (70 stretch)
-     - 68.80
-     - 67.57
-     - 69.93
-     - 70.82
+     - 68.85
+     - 67.63
+     - 69.99
+     - 70.83
      - dB
    * - In-band input 1 dB compression, source EMF peak (blocker)
      -
-     - 41.0
-     - 39.9
-     - 39.5
-     - 48.1
+     - 41.3
+     - 40.2
+     - 39.8
+     - 48.2
      - mV
    * - Blocker 100 MHz above that desenses by 1 dB, source EMF peak (blocker)
      -
-     - 406
-     - 391
-     - 498
-     - 421
+     - 405
+     - 396
+     - 497
+     - 419
      - mV
    * - Blocker margin (blocker)
      - at least 18
-     - 19.91
-     - 19.81
-     - 22.02
-     - 18.83
+     - 19.84
+     - 19.88
+     - 21.94
+     - 18.80
      - dB
    * - Centre tone over a tone 100 MHz above it, after a supply ramp (function)
      - at least 30
      - 41.9
-     - 42.7
+     - 42.9
      - 42.5
-     - 40.1
+     - 40.0
      - dB
    * - Supply power at the trimmed codes (power)
      - at most 14
@@ -655,7 +660,7 @@ Higher coil Q and a lower enhancement ratio
     the extracted core loses 1 % of its DC conductance at 101 mV, about
     0.9 % for a sine of 111 mV (DC transfer at tt, Q codes 0, 21 and 63 gave
     the same point). Tank 2 swings 111 mV peak at the output 1 dB point, and
-    the dynamic range is 68.80 dB (dr, tt, extracted), 3.2 dB above what the
+    the dynamic range is 68.80 dB (dr, tt, extracted, run at 31d82c9), 3.2 dB above what the
     equation gives for that swing with :math:`F = 1`.
 
 1.2 V supply
@@ -709,10 +714,12 @@ at tt).
 Open items
 ----------
 
-Every row of the specification and of the project's own configuration is
-met at every corner in the sign-off run above. The parts that are later work
-stand in ``signoff/pending`` with their reasons: the code-search controller
-in SystemVerilog, master-slave tuning from a companion oscillator, and the
-planted logic fault that needs that logic. The dynamic range misses its
-70 dB stretch at tt, ss_hot and ss_cold (68.80, 67.57 and 69.93 dB), which
-gates nothing.
+The master tank, the prescaler and the tuner are built, and the tuner runs
+in the tuned bench's closed loop against a behavioural master fitted at each
+corner, with its codes checked on the filter's transistors. The tuner's own
+self-checking bench, its reset test in Icarus and its OpenROAD flow are not
+built yet, so the rows that judge them and the planted logic fault stand in
+``signoff/pending`` with that reason. The calibration chapter of this
+datasheet (what you set on the tuner's pins, the sequence and its timing,
+how often to track) is not written yet. The dynamic range misses its 70 dB
+stretch at tt, ss_hot and ss_cold, which gates nothing.

@@ -53,14 +53,18 @@ changes.
 ## Results
 
 The table gives the figures of the sign-off benches with the tank core
-extracted from its layout in both tanks (capacitance only, parallel fingers
-merged) and the other leaves from their xschem schematics, the levels above
-them in SPICE and the coil as a lumped model. They come from one run of
-`.ci/run` on a clean clone at commit 31d82c9, which runs `signoff run` on
-`signoff/tank_core.toml` and on `signoff/juleq.toml`, both SIGNOFF PASS.
-Each figure names its bench in parentheses and its corner in the column
-heading. The two model rows compare the Verilog-A model, fitted from the
-block decks at each corner, with the transistors.
+extracted from its layout in both filter tanks and in the master
+(capacitance only, parallel fingers merged), the other leaves from their
+xschem schematics, the levels above them in SPICE and the coil as a lumped
+model. They come from one run of `.ci/run` on a clean clone at commit
+db538e3, which runs `signoff run` on `signoff/tank_core.toml` (SIGNOFF PASS)
+and on `signoff/juleq.toml` (SIGNOFF OPEN, with only the tuner's own bench,
+reset test and flow rows open). Each figure names its bench in parentheses
+and its corner in the column heading. The two model rows compare the
+Verilog-A model, fitted from the block decks at each corner, with the
+transistors. The tuned rows run the tuner's RTL (Icarus, inside ngspice)
+against a behavioural master fitted to the transistor master at that corner,
+and then measure the filter on transistors at the codes the tuner wrote.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|---|
@@ -70,31 +74,53 @@ block decks at each corner, with the transistors.
 | 3 dB bandwidth at the trimmed codes (passband) | 16 to 20 | 18.32 | 18.70 | 18.36 | 17.19 | MHz |
 | passband ripple (passband) | at most 2 | 0.50 | 0.92 | 0.85 | 0.00 | dB |
 | fall of the ringing after a kick (passband) | at least 10 | 51.4 | 47.7 | 46.0 | 64.0 | dB |
-| dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.80 | 67.57 | 69.93 | 70.82 | dB |
-| blocker margin at 100 MHz offset (blocker) | at least 18 | 19.91 | 19.81 | 22.02 | 18.83 | dB |
+| dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.85 | 67.63 | 69.99 | 70.83 | dB |
+| blocker margin at 100 MHz offset (blocker) | at least 18 | 19.84 | 19.88 | 21.94 | 18.80 | dB |
 | supply power at the trimmed codes (power) | at most 14 | 12.00 |  |  |  | mW |
-| selectivity after a supply ramp (function) | at least 30 | 41.9 | 42.7 | 42.5 | 40.1 | dB |
+| selectivity after a supply ramp (function) | at least 30 | 41.9 | 42.9 | 42.5 | 40.0 | dB |
+| master start-up, `cal_en` to the first divided edge at Q code 63 (master) | at most 1000 | 169 | 557 | 197 | 100 | ns |
 | bandwidth trimmed for 825 MHz (edges, own row) | 16 to 20 | 17.04 | 17.76 | 17.34 | 16.73 | MHz |
 | bandwidth trimmed for 875 MHz (edges, own row) | 16 to 20 | 19.25 | 19.44 | 19.07 | 18.02 | MHz |
 | centre trimmed for 825 MHz (edges, own row) | at most 826.5 | 824.4 | 825.0 | 824.2 | 825.8 | MHz |
 | centre trimmed for 875 MHz (edges, own row) | at least 873.5 | 874.0 | 875.6 | 875.9 | 875.5 | MHz |
-| blocker margin kept by the design (blocker, own row) | at least 18.5 | 19.91 | 19.81 | 22.02 | 18.83 | dB |
-| dynamic range kept by the design (dr, own row) | at least 66 | 68.80 | 67.57 | 69.93 | 70.82 | dB |
+| blocker margin kept by the design (blocker, own row) | at least 18.5 | 19.84 | 19.88 | 21.94 | 18.80 | dB |
+| dynamic range kept by the design (dr, own row) | at least 66 | 68.85 | 67.63 | 69.99 | 70.83 | dB |
 | tp less tn capacitance to ground (tank_core deck, own row) | -2 to 2 | -0.09 | 0.02 | 0.00 | -0.21 | fF |
 | largest step on the tank_core configuration (tune) | at most 3 | 2.48 | 2.72 | 2.79 | 2.22 | MHz |
 | model's bandwidth error at the transistors' trimmed codes (model) | at most 10 | 0.47 | 1.45 | 0.12 | 1.17 | % |
 | model's bandwidth error 8 Q codes below the trim, Q code 0 at ff_cold (model, own row) | at most 10 | 1.14 | 1.06 | 0.88 | 1.32 | % |
+| master's Q codes to spare above its threshold at 825 MHz (master, own row) | at least 4 | 33 | 6 | 41 | 49 | codes |
+| master's threshold less the back-off at 875 MHz (master, own row) | at least 0 | 17 | 41 | 10 | 3 | codes |
+| master's frequency over the divided frequency, departure from 8 (master, own row) | at most 0.1 | 0.003 | 0.008 | 0.006 | 0.004 | % |
+| tuned centre, largest distance from 825, 850 and 875 MHz (tuned, own row) | at most 3 | 0.88 | 0.63 | 1.13 | 1.10 | MHz |
+| tuned bandwidth, narrowest and widest at the calibration temperature and 2 K either side (tuned, own rows) | 16 to 20 | 17.65 to 19.72 | 17.94 to 19.80 | 17.62 to 19.96 | 16.46 to 18.28 | MHz |
+| tuned ripple, largest (tuned, own row) | at most 2 | 0.89 | 2.00 | 0.77 | 0.00 | dB |
+| tuned kick decay, 20-40 ns against 80-100 ns, smallest (tuned, own row) | at least 10 | 19.3 | 14.7 | 18.6 | 21.5 | dB |
+| full calibration time, start to done, longest of three channels (tuned, own row) | at most 100 | 87.3 | 73.6 | 86.8 | 87.0 | us |
+| prescaler load on each master tank node at 850 MHz (prescaler deck, own row) | at most 30 | 21.0 | 20.8 | 21.2 | 21.3 | fF |
+| prescaler current, dividing (prescaler deck, own row) | at most 1 | 0.60 | 0.48 | 0.42 | 0.74 | mA |
+
+The tuned ripple at ss_hot is 1.999 dB, at 875 MHz and 2 K below the
+calibration temperature. There the filter has a single Q code that keeps
+both the ripple and the 20 MHz bandwidth 2 K either side (see the design
+notes), and the tuner wrote it. The prescaler divides by exactly 8 at 600 MHz
+and 1.1 GHz with 80 mV and 1.2 V differential peak at every corner, and
+draws at most 0.04 uA with `cal_en` low (prescaler deck). The master with
+its prescaler draws 3.2 to 4.8 mA one code past threshold, 3.8 mA at 850 MHz
+at tt, and 0.3 uA at most with `cal_en` low (master).
 
 Over ten fixed-seed mismatch samples at tt, each trimmed, the bandwidth lies
 between 17.99 and 18.49 MHz, the ripple is at most 0.96 dB (passband), and
 the supply rejection is at least 38.5 dB against a limit of 30 dB (psr), all
-on the extracted core. The dynamic range misses its 70 dB stretch at tt,
-ss_hot and ss_cold. The model's own trim finds the transistors' codes at tt
+on the extracted core. Those samples are trimmed on AC alone, because their
+rows judge AC figures, and the kick is checked at the corners. The dynamic
+range misses its 70 dB stretch at tt, ss_hot and ss_cold. The model's own trim finds the transistors' codes at tt
 and ff_cold, and one frequency or Q code away at ss_hot and ss_cold (model).
 From the model at tt, `make codemap` gives centres of 773.8 to 921.9 MHz over
 the stable codes, and `make blocker-curve` a blocker margin of 2.50 dB at its
 worst offset (+20 MHz) and 19.77 dB at +100 MHz, against 19.91 dB on the
-transistors in the same run (see the datasheet).
+transistors in the same run (see the datasheet; that run predates the
+blocker search that starts at 18 dB and was not repeated).
 
 The drawn core is 236 um by 209 um (49,431 um2 by the sign-off run) and passes the kit's DRC and
 LVS. Its extraction holds 67 MOS and 128 MIM devices against 65 MOS and
@@ -142,11 +168,15 @@ make test
 into `build/pex/`, and `make model` compiles the Verilog-A model into
 `build/model/`. `make fixture CORNER=tt` writes the bench fixture
 (`benches/fixture.sp`) with the corner's models, the netlists and an AC
-sweep into `build/fixture/`, to run by hand in ngspice. `make bench BENCH=blocker CORNER=ss_cold` runs one bench
-at one corner on the extracted core (add `--schematic` to the Python command
-for the core's schematic). `make signoff` runs the whole sign-off of both
-configurations, which took 18 minutes on eight cores and 121 CPU minutes in
-the `.ci/run` above. `make crossings`
+sweep into `build/fixture/`, to run by hand in ngspice. `make bench
+BENCH=blocker CORNER=ss_cold` runs one bench at one corner on the extracted
+core (add `--schematic` to the Python command for the core's schematic).
+`make bench BENCH=master` and `make bench BENCH=tuned` run the calibration
+benches the same way, and `python3 -m juleq.loop --corner tt` runs the tuner
+alone against a behavioural master with plausible cards. `make signoff` runs
+the whole sign-off of both configurations. The whole `.ci/run` above took
+17 minutes on eight cores and 115 CPU minutes (user and system), and its
+longest bench run was the blocker bench at ss_cold (about 7 minutes). `make crossings`
 runs the block decks and the tune, passband, edges, dr and blocker benches
 at the corner crossings (about 25 minutes on eight cores, outside CI), and
 `make layout-plot` and `make plots` redraw the pictures in `doc/` (`make plots`
