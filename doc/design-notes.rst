@@ -587,7 +587,22 @@ The first master bench let each channel's oscillation settle at 50 ps steps
 for 300 ns before the 10 ps run. The prescaler's edges cut those steps, so
 the settling run took about 130 s a channel against 80 s for the 10 ps run
 (master, tt). The 10 ps run is now kicked straight to 190 mV, close to the
-amplitude that one code past threshold settles at (153 to 222 mV over the
-corners), and runs for 90 ns with the frequency and division taken over the
-last 60 ns. Its frequency lies within 0.16 MHz of the AC resonance at every
-corner and channel, below it as the 10 ps steps shorten the period.
+amplitude that one code past threshold settles at (164 to 220 mV over the
+corners), and runs for 50 ns with the frequency and division taken over the
+last 30 ns. Its frequency lies within 0.18 MHz of the AC resonance at every
+corner and channel, below it as the 10 ps steps shorten the period (master,
+sign-off run at db538e3).
+
+Start-up read from the initial ring
+-----------------------------------
+
+The first start-up runs set a 1 mV imbalance across the master's tank as an
+initial condition. Across the coil that also leaves a DC current in it, and
+the tank rang at about 8 mV when ``cal_en`` rose. At ss_cold the prescaler
+divided that decaying ring before the tail current was back, and the
+start-up read 14.4 ns while the oscillation itself started some 180 ns later
+(master, ss_cold). The imbalance is now a 100 ps current pulse at the
+``cal_en`` edge that leaves a 1 mV ring, which the prescaler does not divide.
+The ring dies while the tail gate recovers, so the oscillation grows from far
+below the thermal amplitude and the start-up figure (100 to 557 ns over the
+corners) is an upper bound on a start from noise.
