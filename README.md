@@ -78,7 +78,7 @@ and then measure the filter on transistors at the codes the tuner wrote.
 | blocker margin at 100 MHz offset (blocker) | at least 18 | 19.84 | 19.88 | 21.94 | 18.80 | dB |
 | supply power at the trimmed codes (power) | at most 14 | 12.00 |  |  |  | mW |
 | selectivity after a supply ramp (function) | at least 30 | 41.9 | 42.9 | 42.5 | 40.0 | dB |
-| master start-up, `cal_en` to the first divided edge at Q code 63 (master) | at most 1000 | 169 | 557 | 197 | 100 | ns |
+| master start-up, `cal_en` to the first divided edge at Q code 63 (master: extracted core, prescaler schematic) | at most 1000 | 169 | 557 | 197 | 100 | ns |
 | bandwidth trimmed for 825 MHz (edges, own row) | 16 to 20 | 17.04 | 17.76 | 17.34 | 16.73 | MHz |
 | bandwidth trimmed for 875 MHz (edges, own row) | 16 to 20 | 19.25 | 19.44 | 19.07 | 18.02 | MHz |
 | centre trimmed for 825 MHz (edges, own row) | at most 826.5 | 824.4 | 825.0 | 824.2 | 825.8 | MHz |
@@ -89,16 +89,16 @@ and then measure the filter on transistors at the codes the tuner wrote.
 | largest step on the tank_core configuration (tune) | at most 3 | 2.48 | 2.72 | 2.79 | 2.22 | MHz |
 | model's bandwidth error at the transistors' trimmed codes (model) | at most 10 | 0.47 | 1.45 | 0.12 | 1.17 | % |
 | model's bandwidth error 8 Q codes below the trim, Q code 0 at ff_cold (model, own row) | at most 10 | 1.14 | 1.06 | 0.88 | 1.32 | % |
-| master's Q codes to spare above its threshold at 825 MHz (master, own row) | at least 4 | 33 | 6 | 41 | 49 | codes |
-| master's threshold less the back-off at 875 MHz (master, own row) | at least 0 | 17 | 41 | 10 | 3 | codes |
-| master's frequency over the divided frequency, departure from 8 (master, own row) | at most 0.1 | 0.003 | 0.008 | 0.006 | 0.004 | % |
-| tuned centre, largest distance from 825, 850 and 875 MHz (tuned, own row) | at most 3 | 0.88 | 0.63 | 1.13 | 1.10 | MHz |
-| tuned bandwidth, narrowest and widest at the calibration temperature and 2 K either side (tuned, own rows) | 16 to 20 | 17.65 to 19.72 | 17.94 to 19.80 | 17.62 to 19.96 | 16.46 to 18.28 | MHz |
-| tuned ripple, largest (tuned, own row) | at most 2 | 0.89 | 2.00 | 0.77 | 0.00 | dB |
-| tuned kick decay, 20-40 ns against 80-100 ns, smallest (tuned, own row) | at least 10 | 19.3 | 14.7 | 18.6 | 21.5 | dB |
-| full calibration time, start to done, longest of three channels (tuned, own row) | at most 100 | 87.3 | 73.6 | 86.8 | 87.0 | us |
-| prescaler load on each master tank node at 850 MHz (prescaler deck, own row) | at most 30 | 21.0 | 20.8 | 21.2 | 21.3 | fF |
-| prescaler current, dividing (prescaler deck, own row) | at most 1 | 0.60 | 0.48 | 0.42 | 0.74 | mA |
+| master's Q codes to spare above its threshold at 825 MHz (master: extracted core, AC, own row) | at least 4 | 33 | 6 | 41 | 49 | codes |
+| master's threshold less the back-off at 875 MHz (master: extracted core, AC, own row) | at least 0 | 17 | 41 | 10 | 3 | codes |
+| master's frequency over the divided frequency, departure from 8 (master: extracted core, prescaler schematic, own row) | at most 0.1 | 0.003 | 0.008 | 0.006 | 0.004 | % |
+| tuned centre, largest distance from 825, 850 and 875 MHz (tuned: RTL and behavioural master, then the filter on transistors, own row) | at most 3 | 0.88 | 0.63 | 1.13 | 1.10 | MHz |
+| tuned bandwidth, narrowest and widest at the calibration temperature and 2 K either side (tuned, as above, own rows) | 16 to 20 | 17.65 to 19.72 | 17.94 to 19.80 | 17.62 to 19.96 | 16.46 to 18.28 | MHz |
+| tuned ripple, largest (tuned, as above, own row) | at most 2 | 0.89 | 2.00 | 0.77 | 0.00 | dB |
+| tuned kick decay, 20-40 ns against 80-100 ns, smallest (tuned, as above, own row) | at least 10 | 19.3 | 14.7 | 18.6 | 21.5 | dB |
+| full calibration time, start to done, longest of three channels (tuned: RTL and behavioural master, own row) | at most 100 | 87.3 | 73.6 | 86.8 | 87.0 | us |
+| prescaler load on each master tank node at 850 MHz (prescaler deck, schematic, own row) | at most 30 | 21.0 | 20.8 | 21.2 | 21.3 | fF |
+| prescaler current, dividing (prescaler deck, schematic, own row) | at most 1 | 0.60 | 0.48 | 0.42 | 0.74 | mA |
 
 The tuned ripple at ss_hot is 1.999 dB, at 875 MHz and 2 K below the
 calibration temperature. There the filter has a single Q code that keeps
@@ -175,8 +175,11 @@ core (add `--schematic` to the Python command for the core's schematic).
 benches the same way, and `python3 -m juleq.loop --corner tt` runs the tuner
 alone against a behavioural master with plausible cards. `make signoff` runs
 the whole sign-off of both configurations. The whole `.ci/run` above took
-17 minutes on eight cores and 115 CPU minutes (user and system), and its
-longest bench run was the blocker bench at ss_cold (about 7 minutes). `make crossings`
+17 minutes on eight cores and 115 CPU minutes (user and system), and a second
+run at commit b5ff000, with the same figures but for the start-up at ss_hot
+(528 ns) and fourth-digit moves of the selectivity and the blocker margin,
+took 21 minutes and 141 CPU minutes. Its longest bench run was the blocker
+bench at ss_cold (about 7 minutes). `make crossings`
 runs the block decks and the tune, passband, edges, dr and blocker benches
 at the corner crossings (about 25 minutes on eight cores, outside CI), and
 `make layout-plot` and `make plots` redraw the pictures in `doc/` (`make plots`
