@@ -606,3 +606,42 @@ start-up read 14.4 ns while the oscillation itself started some 180 ns later
 The ring dies while the tail gate recovers, so the oscillation grows from far
 below the thermal amplitude and the start-up figure (100 to 557 ns over the
 corners) is an upper bound on a start from noise.
+
+Shorter dwell lost the blocker margin
+-------------------------------------
+
+To give back CI time, the tone transients were first cut from 200 to 160 ns.
+The wanted tone under the large blocker was then not settled, and the
+blocker margin fell at every corner, to 17.98 dB at ff_cold and 18.05 dB at
+tt (dry sign-off run of ``signoff/juleq.toml`` before commit db538e3). The
+dwell is back at 200 ns. The time was given back instead by fewer
+transients in the compression and blocker searches and by trimming the
+mismatch samples on AC alone, and the margin is 18.80 dB at ff_cold
+(sign-off run at db538e3).
+
+Prescaler under mismatch
+------------------------
+
+The first prescaler, two CML stages into a single differential-to-CMOS
+converter and fast single-clock flip-flops, divided correctly at the four
+corners but not over mismatch: several samples failed at 40 mV, one
+misbehaved at 80 mV, and at one ss_cold sample the operating point did not
+converge, so its input admittance read zero (prescaler deck, 10 samples each
+at ss_hot and ss_cold). The cell now has a third CML stage and an offset
+loop from the second stage back to the input gates, a mirrored pair of
+converters so that both limiter outputs carry the same load (one converter
+left the two input conductances 5 uS apart), a converter that rests with its
+clock low, and static flip-flops. The deck first counted the ratio between
+output edges, and an output edge that sat on an input edge gave 7.67 in one
+sample. The count window now opens half an input period after an input
+edge. All 20 samples then divided by exactly 8.
+
+Master's operating point at ss_cold
+-----------------------------------
+
+One master bench run at ss_cold stopped because the operating point of its
+first AC sweep failed through gmin and source stepping (master, ss_cold,
+during development, while the prescaler netlist was being rewritten). The
+same code pair converged at once when run again alone, and the bench then
+completed at ss_cold in the development runs and in both sign-off runs. The
+cause was not found.
