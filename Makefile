@@ -7,7 +7,7 @@ LEAVES := qarray capbank coupler gm_in gm_out bias prescaler
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tank_core.spice
 CORNER ?= tt
 
-.PHONY: all setup netlist test typical signoff fixture bench plots codemap blocker-curve crossings clean
+.PHONY: all setup netlist test typical signoff fixture bench plots codemap blocker-curve drift crossings clean
 
 all: netlist
 
@@ -90,6 +90,13 @@ layout-plot: build/gds/tank_core.gds
 signoff: netlist extract model
 	signoff run signoff/tank_core.toml; signoff run signoff/juleq.toml
 
+# codes of a 27 C trim held from -20 to 85 C against track at each step, build/drift_CORNER.csv and doc/drift.png
+JOBS ?= 2
+
+drift: setup netlist extract model
+	$(MATPLOTLIB)
+	JOBS=$(JOBS) $(PYTHON) -m juleq.drift --corner $(CORNER)
+
 # block decks and filter benches at the corner crossings, outside CI, two runs at a time
 # (CROSSING_FLAGS=--schematic keeps the schematic of the core)
 CROSSING_BENCHES := tank_core coupler gm_in gm_out bias tune passband edges dr blocker
@@ -118,3 +125,24 @@ build/model/%.osdi: model/%.va
 	@command -v openvaf >/dev/null || { echo "openvaf is not installed"; exit 1; }
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# tests/cases/tuner_tables.svh, the tuner bench's master at each corner, committed with this generator
+.PHONY: tuner-tables
+
+tuner-tables: netlist extract
+	$(PYTHON) -m juleq.tuner_tables
+
+# the tuner through the kit's stock OpenROAD flow, then its slack at both corners, routing and DRC counts
+FLOW_CORES ?= 1
+FLOW_RUN := build/flow/run
+FLOW_GDS := $(FLOW_RUN)/results/ihp-sg13g2/tuner/base/6_final.gds
+
+.PHONY: flow flow-plot
+
+flow:
+	$(PYTHON) -m juleq.flow --cores $(FLOW_CORES) --work $(FLOW_RUN)
+
+# doc/tuner_layout.png, committed with its generator
+flow-plot:
+	@test -f $(FLOW_GDS) || $(MAKE) flow
+	klayout -zz -r flow/snapshot.py -rd gds=$(FLOW_GDS) -rd png=doc/tuner_layout.png

@@ -38,23 +38,47 @@ let cout = 1e15 * imag(yout) / omega
 let gout = 1e6 * real(yout)
 echo c_out_ff = $&cout
 echo g_out_us = $&gout
-let yout_re = real(yout)
-let yout_im = imag(yout)
-set yout_re = "$&yout_re"
-set yout_im = "$&yout_im"
 
-* Take the transconductance as the short-circuit transfer, because the tank swings the drains, and its
-* current through the output admittance is counted once already in that admittance.
+* keep the drains, the gates and their currents of the output drive
+let vd_re = real(v(dp) - v(dn))
+let vd_im = imag(v(dp) - v(dn))
+let vg_re = real(v(inp) - v(inn))
+let vg_im = imag(v(inp) - v(inn))
+let id_re = real((i(vmp) - i(vmn)) / 2)
+let id_im = imag((i(vmp) - i(vmn)) / 2)
+let ig_re = real(-i(vin))
+let ig_im = imag(-i(vin))
+set vd_re = "$&vd_re"
+set vd_im = "$&vd_im"
+set vg_re = "$&vg_re"
+set vg_im = "$&vg_im"
+set id_re = "$&id_re"
+set id_im = "$&id_im"
+set ig_re = "$&ig_re"
+set ig_im = "$&ig_im"
+
+* Take the transconductance and the input admittance from the two drives together, because the tank swings
+* the drains, and the drains feed back to the gates through the source. The output admittance above, with
+* the source at rest, already holds that feedback.
 alter @vin[acmag] = 1
 alter @iout[acmag] = 0
 op
 ac lin 1 850e6 850e6
-let yout = $yout_re + j($yout_im)
-let shorted = (i(vmp) - i(vmn)) / 2 - yout * (v(dp) - v(dn))
-let gm = 1e3 * abs(shorted / (v(inp) - v(inn)))
+let vd = $vd_re + j($vd_im)
+let vg = $vg_re + j($vg_im)
+let id = $id_re + j($id_im)
+let ig = $ig_re + j($ig_im)
+let det = (v(inp) - v(inn)) * vd - vg * (v(dp) - v(dn))
+let forward = ((i(vmp) - i(vmn)) / 2 * vd - id * (v(dp) - v(dn))) / det
+let yin = (-i(vin) * vd - ig * (v(dp) - v(dn))) / det
+let gm = 1e3 * abs(forward)
 let loaded = 1e3 * abs((i(vmn) - i(vmp)) / 2 / (v(inp) - v(inn)))
+let cin = 1e15 * imag(yin) / omega
+let gin = 1e6 * real(yin)
 echo gm_ms = $&gm
 echo gm_loaded_ms = $&loaded
+echo c_in_ff = $&cin
+echo g_in_us = $&gin
 destroy all
 
 * Take the 1 dB point from a DC transfer, which is shorter than a transient. It is the static point, where the

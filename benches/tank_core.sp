@@ -33,6 +33,12 @@ il ln lp dc 0 ac 1
 xs sp sn vtail q0 q1 q2 q3 q4 q5 f0 f1 f2 f3 f4 f5 vdd vss tank
 is 0 sp dc 0 ac 1
 
+* At Q code 63 the same tank is driven at tn as well and carries gm_in's quiescent current of about 3.6 mA,
+* as tank 1 does in the filter, so that its common mode sits lower.
+isn sn 0 dc 0 ac 0
+idp sp 0 dc 0
+idn sn 0 dc 0
+
 * tank with its array tail held off
 xh hp hn vss 0 0 0 0 0 0 f0 f1 f2 f3 f4 f5 vdd vss tank
 ih hn hp dc 0 ac 1
@@ -54,9 +60,20 @@ foreach code 0 1 2 4 8 16 32 63
     let level = supply * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
     alter vq{$bit} dc = level
   end
+  if $code = 63
+    alter isn acmag = 1
+    alter idp dc = 1.8m
+    alter idn dc = 1.8m
+  end
   op
   let tail = i(vssl)
   set tail = "$&tail"
+
+  * common mode below vdd, which the tail current sets through the coil
+  let fall = 1e3 * (supply - (v(lp) + v(ln)) / 2)
+  let fall_drawn = 1e3 * (supply - (v(sp) + v(sn)) / 2)
+  set fall = "$&fall"
+  set fall_drawn = "$&fall_drawn"
   ac lin 1 850e6 850e6
 
   * ngspice gives no AC current for a resistor, so the feed current comes from its voltage. The feed's
@@ -70,6 +87,7 @@ foreach code 0 1 2 4 8 16 32 63
   let c = 1e12 * imag(live) / omega
   echo g_q{$code}_ms = $&g
   echo c_q{$code}_pf = $&c
+  echo cm_fall_q{$code}_mv = $fall
   if $code = 0
     set tail_q0 = "$tail"
     let current = 1e3 * $tail
@@ -102,6 +120,15 @@ foreach code 0 1 2 4 8 16 32 63
     let step = 1e6 * ($tail - $tail_q0) / 63
     echo i_tail_q63_ma = $&current
     echo i_step_ua = $&step
+
+    * array conductance and common mode with the drain current drawn
+    let drawn = ((1 - (v(sp) - v(xs.cp)) / rfeed) + (1 + (v(sn) - v(xs.cn)) / rfeed)) / 2 / (v(sp) - v(sn))
+    let g_drawn = 1e3 * (real(drawn) - real(off))
+    echo g_q63_drawn_ms = $&g_drawn
+    echo cm_fall_q63_drawn_mv = $fall_drawn
+    alter isn acmag = 0
+    alter idp dc = 0
+    alter idn dc = 0
   end
   destroy all
 end

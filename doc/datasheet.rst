@@ -388,19 +388,30 @@ both. Every code pin is read as a logic level about ``vdd / 2``.
      - tank_core deck at frequency code 0 and every single-bit code
    * - Q array (``juleq_qarray``)
      - :math:`i = I_L(q) \tanh\left(g(q)\,v / I_L(q)\right)`, with
-       :math:`g(q) = g_0 + \sum_i b_i\,\Delta g_i` (negative) and
-       :math:`I_L(q) = \lambda\,(I_0 + I_{\mathrm{step}}\,q) / 2`
-     - tank_core deck at Q code 0, every single-bit code and 63;
+       :math:`g(q) = \left(g_0 + \sum_i b_i\,\Delta g_i\right)
+       \left(1 - k_{\mathrm{cm}}\,(V_{\mathrm{dd}} - v_{\mathrm{cm}})\right)`
+       (negative) and
+       :math:`I_L(q) = \lambda\,(I_0 + I_{\mathrm{step}}\,q) / 2`; the
+       tail current :math:`I_0 + I_{\mathrm{step}}\,q` is drawn from the
+       two nodes, so :math:`v_{\mathrm{cm}}` falls through the coil as on
+       transistors
+     - tank_core deck at Q code 0, every single-bit code and 63, each bit
+       referred to a common mode at ``vdd``; :math:`k_{\mathrm{cm}}` from
+       Q code 63 with gm_in's quiescent current drawn from the tank;
        :math:`\lambda` from the array's 2 % compression point
    * - Coupler (``juleq_coupler``)
-     - :math:`C_c(f) = C_{c0} + \sum_{i=3}^{5} b_i\,\Delta C_{ci}` from
-       p to p and n to n, and :math:`g_x` across p to n
-     - coupler deck at codes 0, 8, 16 and 32
+     - :math:`C_c(f)` from p to p and n to n, :math:`g_x(f)` across p to
+       n, and :math:`C_g(f)` and :math:`G_g(f)` from every node to ground,
+       each of the form :math:`X_0 + \sum_{i=3}^{5} b_i\,\Delta X_i`
+     - coupler deck at codes 0, 8, 16 and 32, the load to ground from the
+       coupler's own admittance matrix
    * - gm_in and gm_out (``juleq_gm_in``, ``juleq_gm_out``)
      - :math:`i = I_L \tanh\left(g_m v / I_L\right)` with
-       :math:`I_L = g_m V_{1\mathrm{dB}} / 0.6125`, output or input
-       admittance, and the quiescent current at the outputs
-     - gm_in and gm_out decks, bias deck for the currents
+       :math:`I_L = g_m V_{1\mathrm{dB}} / 0.6125`, the input admittance,
+       gm_in's output admittance, and the quiescent current at the outputs
+     - gm_in deck (transfer and input admittance from its input and output
+       drives together), gm_out deck into the mixer load, bias deck for the
+       currents
    * - Bias (``juleq_bias``)
      - output voltages through 1 kOhm
      - bias deck
@@ -408,10 +419,12 @@ both. Every code pin is read as a logic level about ``vdd / 2``.
 The model bench (``python3 -m juleq.bench model``, run by the sign-off at
 every corner) runs the block decks on the corner's netlists, fits the cards,
 trims the transistors as every bench does, and compares the model with them
-at the transistors' codes. It also trims the model on its own and prints
-its codes. Near the trimmed code the bandwidth hardly follows the net tank
-conductance, so the comparison is also made 8 Q codes below the trim (Q
-code 0 where the trim is under 8), where an error of 5 % in the array's
+at the transistors' codes. It prints the model's centre and peak gain less
+the transistors' there (``centre_error_mhz``, ``gain_error_db``), which the
+code map and dynamic-range planning rely on. It also trims the model on its
+own and prints its codes. Near the trimmed code the bandwidth hardly follows
+the net tank conductance, so the comparison is also made 8 Q codes below the
+trim (Q code 0 where the trim is under 8), where an error of 5 % in the array's
 conductance moved the bandwidth by 9.0 to 9.8 % at tt (design review, row
 15).
 
@@ -501,8 +514,9 @@ Code map
 
 ``make codemap`` takes the model's AC response at all 4,096 code pairs of
 one corner, with the trim's phase test for stability, and writes the centre,
-bandwidth and ripple into ``build/codemap/``. One run at each corner gave
-the ranges below (63 s wall and 224 s CPU at tt on four workers). The
+bandwidth and ripple into ``build/codemap/``. One run at each corner, with
+the model's coupler load and the array's common-mode term in the fit, gave
+the ranges below (67 s wall and 218 s CPU at tt on four workers). The
 bandwidths leave out codes whose band spans fewer than four sweep steps,
 which lie just below the stability limit.
 
@@ -516,33 +530,33 @@ which lie just below the stability limit.
      - ff_cold
      - Unit
    * - Centre over the stable codes
-     - 773.8 to 921.9
-     - 736.6 to 885.1
-     - 741.8 to 884.4
-     - 811.3 to 958.3
+     - 767.0 to 920.8
+     - 735.8 to 884.1
+     - 740.5 to 883.3
+     - 810.2 to 957.2
      - MHz
    * - 3 dB bandwidth over the stable codes
-     - 12.06 to 45.39
-     - 2.07 to 72.33
-     - 11.77 to 37.25
-     - 2.13 to 24.20
+     - 12.10 to 45.69
+     - 2.08 to 72.59
+     - 11.60 to 37.55
+     - 2.01 to 24.53
      - MHz
    * - First unstable Q code over the frequency codes
-     - 17 to 38
-     - 46 to 63, none at codes 31 to 63
-     - 14 to 35
-     - 1 to 15
+     - 17 to 39
+     - 47 to 63, none at codes 29 to 63
+     - 15 to 36
+     - 2 to 15
      -
 
 The first unstable Q code rises with the frequency code, because the coil's
 parallel loss grows as the centre falls. At ss_hot the array cannot undo
-the loss below about 810 MHz (frequency codes 31 to 63), and at ff_cold the
+the loss below about 812 MHz (frequency codes 29 to 63), and at ff_cold the
 base copy alone nearly does so at the top of the range. At tt every
-frequency code has a Q code within 0.7 MHz of 18 MHz. Between 825 and
-875 MHz (frequency codes 16 to 38) that code has up to 3.0 dB of ripple,
+frequency code has a Q code within 0.62 MHz of 18 MHz. Between 825 and
+875 MHz (frequency codes 16 to 37) that code has up to 3.25 dB of ripple,
 so the trim, which holds the ripple to 1 dB first, takes a code nearby
-within 1.5 MHz of 18 MHz instead. Above about 880 MHz (codes 0 to 14) the
-code nearest 18 MHz has 1.3 to 6.5 dB of ripple. At ss_hot the widest
+within 1.5 MHz of 18 MHz instead. Above about 880 MHz (codes 0 to 13) the
+code nearest 18 MHz has 1.4 to 6.8 dB of ripple. At ss_hot the widest
 bandwidths belong to low frequencies where the array cannot undo the loss.
 
 .. image:: codemap.png
@@ -556,9 +570,10 @@ blocker level that desenses a small wanted tone at the centre by 1 dB, for
 offsets of 20 to 200 MHz on both sides. The wanted tone is a tenth of the
 in-band input 1 dB point, and the reference is the wanted tone with the
 blocker 20 dB under that point. The margin is the blocker level over the
-in-band input 1 dB point. One run at tt (fcode 26, Q code 21) gave the
-figures below in 455 s wall and 717 s CPU. The model's in-band input 1 dB
-point was 38.9 mV, and the transistors' 41.0 mV.
+in-band input 1 dB point. One run at tt (fcode 26, Q code 21), with the
+model's coupler load and the array's common-mode term in the fit, gave the
+figures below in 390 s wall and 661 s CPU. The model's in-band input 1 dB
+point was 41.62 mV, and the transistors' 41.26 mV.
 
 .. list-table::
    :header-rows: 1
@@ -575,32 +590,32 @@ point was 38.9 mV, and the transistors' 41.0 mV.
      - 180
      - 200
    * - Margin above the centre (dB)
-     - 2.50
-     - 12.89
-     - 16.50
-     - 18.64
-     - 19.77
-     - 21.09
-     - 21.55
-     - 22.27
-     - 22.65
-     - 23.13
+     - 2.82
+     - 12.83
+     - 16.04
+     - 18.08
+     - 19.28
+     - 20.29
+     - 20.58
+     - 21.37
+     - 21.41
+     - 21.64
    * - Margin below the centre (dB)
-     - 3.89
-     - 11.57
-     - 15.54
-     - 17.87
-     - 19.57
-     - 21.13
-     - 21.97
-     - 22.75
-     - 23.44
-     - 24.07
+     - 3.11
+     - 11.01
+     - 15.19
+     - 17.67
+     - 19.36
+     - 20.83
+     - 21.76
+     - 22.56
+     - 23.25
+     - 23.67
 
-The worst offset is +20 MHz, just outside the passband, with 2.50 dB. The
+The worst offset is +20 MHz, just outside the passband, with 2.82 dB. The
 margin passes the specification's 18 dB from 80 MHz above the centre and
-from 100 MHz below it. At +100 MHz the model gives 19.77 dB (379 mV) and the
-transistors' blocker bench 19.91 dB (406 mV) in the same run. Every offset
+from 100 MHz below it. At +100 MHz the model gives 19.28 dB (383 mV) and the
+transistors' blocker bench 19.84 dB (405 mV) in the same run. Every offset
 found its desense point.
 
 .. image:: blocker_curve.png

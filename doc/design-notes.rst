@@ -645,3 +645,36 @@ during development, while the prescaler netlist was being rewritten). The
 same code pair converged at once when run again alone, and the bench then
 completed at ss_cold in the development runs and in both sign-off runs. The
 cause was not found.
+
+Range error only at the ends of the frequency codes
+---------------------------------------------------
+
+The tuner raised its range error only when the fine search's best code was
+frequency code 0 or 63. At ss_hot the master does not oscillate at Q code 63
+from frequency code 31 up (below about 797 MHz), and a code that does not
+run counts zero. A target of 1173 counts (about 782 MHz) therefore ended
+with no error, and the filter's codes were overwritten with 28 and 57 where
+they should have stayed at 9 and 46 (tuner bench, ss_hot tables). The range
+error now fires whenever the best miss of the fine search is more than 8
+counts, wherever that code lies.
+
+Loop end read short of done
+---------------------------
+
+The drift record's first loop with a ``start`` and then a ``track`` stopped
+with "done is low at the end of the run" although the tuner had finished.
+ngspice echoed the run's end time to six digits (125.385 us), which fell
+short of ``done``'s edge in the waveform, so the codes were read one edge
+early. The loop now takes the later of the echoed end and the last change in
+the waveform.
+
+Blocker curve stopped at the model's in-band run
+------------------------------------------------
+
+``make blocker-curve`` ran the transistors' blocker bench and then stopped
+in the model's in-band compression run, because the helper that reads the
+centre at the trimmed codes had moved into the trim's own module and the
+blocker curve still called it from the benches (make blocker-curve, tt).
+The target is outside CI and its tests do not reach that call, so the break
+went unseen from the move of the trim helpers until this run. The call now
+names the trim's module.

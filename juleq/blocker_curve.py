@@ -8,7 +8,7 @@ import io
 import sys
 from pathlib import Path
 
-from . import bench, circuit, codemap, measure, model, ngspice, table
+from . import bench, circuit, codemap, measure, model, ngspice, table, trimming
 
 OFFSETS_MHZ = tuple(range(-200, 0, 20)) + tuple(range(20, 201, 20))
 SPECIFICATION_DB = 18.0
@@ -204,7 +204,7 @@ def model_inband(modelled, folder, fcode, qcode):
     """The model's centre at the codes and its in-band input 1 dB point there."""
     setup = dataclasses.replace(modelled, folder=Path(folder))
     with circuit.Filter(setup, span=circuit.SPAN, log=bench.say) as filt:
-        centre = bench.filt_centre(filt, fcode, qcode)
+        centre = trimming.filt_centre(filt, fcode, qcode)
     (input_1db, _), _ = bench.compression_sweep(setup, fcode, qcode, centre, 8e-3, "inband")
     bench.say(f"blocker-curve: model centre {centre / 1e6:.2f} MHz, in-band input 1 dB {input_1db * 1e3:.2f} mV")
     return centre, input_1db

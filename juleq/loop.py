@@ -166,13 +166,22 @@ def check_actions(actions):
     return actions
 
 
-def card_lines(card):
-    words = [f"{name}={value:.9g}" for name, value in card.items()]
-    return [".model master_card juleq_master"] + ["+ " + " ".join(words[start:start + 6])
-                                                  for start in range(0, len(words), 6)]
+def card_lines(card, name="master_card"):
+    words = [f"{key}={value:.9g}" for key, value in card.items()]
+    return [f".model {name} juleq_master"] + ["+ " + " ".join(words[start:start + 6])
+                                              for start in range(0, len(words), 6)]
 
 
-def deck_body(vvp, vdd, actions, manual, stop, probes):
+def master_lines(master_pins, handover):
+    """The master instance, or two of them with osc_div taken from the second after the handover time."""
+    if handover is None:
+        return [f"nmaster {master_pins} osc_div env 0 master_card"]
+    return [f"nmaster {master_pins} osc_first env 0 master_card",
+            f"nlater {master_pins} osc_later env_later 0 later_card",
+            f"bhandover osc_div 0 v = u({handover:.6g} - time) * v(osc_first) + u(time - {handover:.6g}) * v(osc_later)"]
+
+
+def deck_body(vvp, vdd, actions, manual, stop, probes, handover=None):
     period = 1 / REFERENCE
     width = PULSE_CYCLES * period
     digital_in = " ".join(f"d_{name}" for name in INPUTS)
@@ -199,7 +208,7 @@ def deck_body(vvp, vdd, actions, manual, stop, probes):
         f".model dac dac_bridge out_low=0 out_high={vdd} t_rise=1e-10 t_fall=1e-10",
 
         # master
-        f"nmaster {master_pins} osc_div env 0 master_card",
+        *master_lines(master_pins, handover),
 
         # done, once the last action has reached the tuner
         f"bfinished finished 0 v = v(done) * u(time - {gate:.6g})",
@@ -299,13 +308,14 @@ def collect(changes, actions, end, cpu):
 
 # Run
 
-def setup_for(corner, folder):
+def setup_for(corner, folder, temp=None):
     table = ngspice.corners()
     if corner not in table:
         raise ngspice.SimulationError(f"unknown corner {corner}; the corners are {', '.join(table)}")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd, temp = float(table[corner]["vdd"]), float(table[corner]["temp"])
+    vdd = float(table[corner]["vdd"])
+    temp = float(table[corner]["temp"] if temp is None else temp)
     header = f".option {ngspice.OPTIONS}\n.temp {temp}"
     return ngspice.Setup(folder=folder, header=header, netlist=folder / "master_card.spice", corner=corner,
                          vdd=vdd, temp=temp)
@@ -320,22 +330,31 @@ def check_master_library():
 
 
 def run(folder, corner="tt", master=None, target=None, frequency=850e6, actions=(("start", 0.5e-6),), q_back=0,
-        manual=False, fcode_pin=0, qcode_pin=0, timing=None, tuner=TUNER, timeout=TIMEOUT, probes=False, log=say):
+        manual=False, fcode_pin=0, qcode_pin=0, timing=None, tuner=TUNER, timeout=TIMEOUT, probes=False, log=say,
+        temp=None, later=None):
     """Run the tuner against the behavioural master at one corner until done rises after the last action.
 
-    The target defaults to the count for frequency in the tuner's full window. A run that fails, or in which
-    done does not rise within timeout of the last action, raises SimulationError."""
+    The target defaults to the count for frequency in the tuner's full window. later, a (time, card) pair, hands
+    osc_div over to a second master with that card at that time, as if the part had moved to another
+    temperature. A run that fails, or in which done does not rise within timeout of the last action, raises
+    SimulationError."""
     if not shutil.which("ngspice"):
         raise ngspice.SimulationError("ngspice is not installed")
     check_master_library()
     actions = check_actions(actions)
-    setup = setup_for(corner, folder)
-    master = {"vth": setup.vdd / 2, "vhigh": setup.vdd} | (master_parameters() if master is None else dict(master))
+    setup = setup_for(corner, folder, temp)
+    pins = {"vth": setup.vdd / 2, "vhigh": setup.vdd}
+    master = pins | (master_parameters() if master is None else dict(master))
     target = target_count(frequency) if target is None else int(target)
 
     # compile the tuner and write the master card
     vvp = compile_tuner(setup.folder, target, q_back, fcode_pin, qcode_pin, timing, tuner)
-    setup.netlist.write_text("\n".join(card_lines(master)) + "\n")
+    cards = card_lines(master)
+    if later is not None:
+        if not actions[0][1] < later[0] < actions[-1][1]:
+            raise ValueError("the handover must fall between the first and the last action")
+        cards += card_lines(pins | dict(later[1]), "later_card")
+    setup.netlist.write_text("\n".join(cards) + "\n")
     (setup.folder / "loop.vcd").unlink(missing_ok=True)
     log(f"loop: {Path(tuner).name} at {corner}, target {target}, "
         + ", ".join(f"{name} at {time * 1e6:.2f} us" for name, time in actions))
@@ -343,7 +362,8 @@ def run(folder, corner="tt", master=None, target=None, frequency=850e6, actions=
     # run ngspice and time it
     stop = actions[-1][1] + timeout
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = ngspice.run(setup, "loop", deck_body(vvp, setup.vdd, actions, manual, stop, probes),
+    handover = None if later is None else later[0]
+    output = ngspice.run(setup, "loop", deck_body(vvp, setup.vdd, actions, manual, stop, probes, handover),
                          upper_levels=False, title=f"* tuner loop at {corner}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -355,8 +375,10 @@ def run(folder, corner="tt", master=None, target=None, frequency=850e6, actions=
     found = re.search(r"^loop_end = (\S+)", output, re.M)
     if not found:
         raise ngspice.SimulationError("the loop deck printed no end time")
-    end = float(found.group(1))
-    result = collect(read_vcd(setup.folder / "loop.vcd"), actions, end, cpu)
+    # ngspice echoes the end time to six digits, which can fall short of done's edge in the waveform
+    changes = read_vcd(setup.folder / "loop.vcd")
+    end = max([float(found.group(1))] + [when for levels in changes.values() for when, _ in levels])
+    result = collect(changes, actions, end, cpu)
     if not result.done:
         raise ngspice.SimulationError(f"done is low at the end of the run ({end * 1e6:.3f} us)")
     points = re.search(r"^loop_points = (\S+)", output, re.M)

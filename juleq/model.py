@@ -99,25 +99,45 @@ def fit(decks, vdd):
     bank |= {f"cbit{bit}": (c_bits[bit] - c_f0) * 1e-12 for bit in range(6)}
     bank |= {f"gbit{bit}": (g_bits[bit] - g_off) * 1e-3 for bit in range(6)}
 
-    # array conductance and capacitance at each single Q bit
+    # fraction of the array's conductance lost per volt that the tank's common mode falls below vdd
+    g_live, g_drawn = needed(tank, "tank_core", ["g_q63_ms", "g_q63_drawn_ms"])
+    fall_live, fall_drawn = (value * 1e-3 for value in needed(tank, "tank_core", ["cm_fall_q63_mv", "cm_fall_q63_drawn_mv"]))
+    if fall_drawn <= fall_live:
+        raise measure.MeasureError(f"the tank_core deck's common mode did not fall with current drawn "
+                                   f"({fall_live * 1e3:.3f} and {fall_drawn * 1e3:.3f} mV below vdd)")
+    ratio = g_drawn / g_live
+    kcm = (1 - ratio) / (fall_drawn - ratio * fall_live)
+
+    # array conductance at each single Q bit, referred to a common mode at vdd, and its capacitance
     g_q0, c_q0, i_q0, i_step = needed(tank, "tank_core", ["g_q0_ms", "c_q0_pf", "i_tail_q0_ma", "i_step_ua"])
+    falls = needed(tank, "tank_core", [f"cm_fall_q{code}_mv" for code in [0] + weights])
     g_q = needed(tank, "tank_core", [f"g_q{weight}_ms" for weight in weights])
+    referred = [value * 1e-3 / (1 - kcm * fall * 1e-3) for value, fall in zip([g_q0] + g_q, falls)]
     c_q = needed(tank, "tank_core", [f"c_q{weight}_pf" for weight in weights])
     g_q63, i_q63, v_2pct = needed(tank, "tank_core", ["g_dc_q63_ms", "i_tail_q63_ma", "array_2pct_v"])
     limit = (abs(g_q63) * 1e-3 * v_2pct / X_2PCT) / (i_q63 * 1e-3 / 2)
-    array = {"g0": g_q0 * 1e-3, "i0": i_q0 * 1e-3, "istep": i_step * 1e-6, "limit": limit}
-    array |= {f"gbit{bit}": (g_q[bit] - g_q0) * 1e-3 for bit in range(6)}
+    array = {"g0": referred[0], "i0": i_q0 * 1e-3, "istep": i_step * 1e-6, "limit": limit, "kcm": kcm}
+    array |= {f"gbit{bit}": referred[bit + 1] - referred[0] for bit in range(6)}
     array |= {f"cbit{bit}": (c_q[bit] - c_q0) * 1e-12 for bit in range(6)}
 
-    # coupling at fcode 0 and with each of bits 3 to 5
-    c_c0, g_cross = needed(coupler, "coupler", ["c_couple_f0_ff", "g_cross_us"])
-    c_cbits = needed(coupler, "coupler", [f"c_couple_f{2 ** bit}_ff" for bit in (3, 4, 5)])
-    coupling = {"c0": c_c0 * 1e-15, "gx": g_cross * 1e-6}
-    coupling |= {f"cbit{bit}": (value - c_c0) * 1e-15 for bit, value in zip((3, 4, 5), c_cbits)}
+    # coupling, cross conductance and each side's load to ground, at fcode 0 and with each of bits 3 to 5
+    upper = [2 ** bit for bit in (3, 4, 5)]
+    c_c0, g_cross, c_g0, g_g0 = needed(coupler, "coupler", ["c_couple_f0_ff", "g_cross_us", "c_ground_f0_ff",
+                                                            "g_ground_f0_us"])
+    c_cbits = needed(coupler, "coupler", [f"c_couple_f{weight}_ff" for weight in upper])
+    g_xbits = needed(coupler, "coupler", [f"g_cross_f{weight}_us" for weight in upper])
+    c_gbits = needed(coupler, "coupler", [f"c_ground_f{weight}_ff" for weight in upper])
+    g_gbits = needed(coupler, "coupler", [f"g_ground_f{weight}_us" for weight in upper])
+    coupling = {"c0": c_c0 * 1e-15, "gx": g_cross * 1e-6, "cg0": c_g0 * 1e-15, "gg0": g_g0 * 1e-6}
+    for bit, c_couple, g_x, c_g, g_g in zip((3, 4, 5), c_cbits, g_xbits, c_gbits, g_gbits):
+        coupling |= {f"cbit{bit}": (c_couple - c_c0) * 1e-15, f"gxbit{bit}": (g_x - g_cross) * 1e-6,
+                     f"cgbit{bit}": (c_g - c_g0) * 1e-15, f"ggbit{bit}": (g_g - g_g0) * 1e-6}
 
     # transconductors, limited where their 1 dB points are
-    gm, c_out, g_out, in_1db = needed(gm_in, "gm_in", ["gm_ms", "c_out_ff", "g_out_us", "in_1db_v"])
-    input_stage = {"gm": gm * 1e-3, "ilim": gm * 1e-3 * in_1db / X_1DB, "cout": c_out * 1e-15, "gout": g_out * 1e-6}
+    gm, c_out, g_out, c_in, g_in, in_1db = needed(gm_in, "gm_in", ["gm_ms", "c_out_ff", "g_out_us", "c_in_ff",
+                                                                   "g_in_us", "in_1db_v"])
+    input_stage = {"gm": gm * 1e-3, "ilim": gm * 1e-3 * in_1db / X_1DB, "cout": c_out * 1e-15, "gout": g_out * 1e-6,
+                   "cin": c_in * 1e-15, "gin": g_in * 1e-6}
     gm, c_in, g_in, in_1db = needed(gm_out, "gm_out", ["gm_ms", "c_in_ff", "g_in_us", "in_1db_mv"])
     output_stage = {"gm": gm * 1e-3, "ilim": gm * 1e-3 * in_1db * 1e-3 / X_1DB, "cin": c_in * 1e-15, "gin": g_in * 1e-6}
 
@@ -133,7 +153,7 @@ def fit(decks, vdd):
 
 
 def array_conductance(fitted, qcode):
-    """The model's small-signal array conductance at a Q code, in S."""
+    """The model's small-signal array conductance at a Q code with the tank's common mode at vdd, in S."""
     card = fitted.cards["qarray"]
     return card["g0"] + sum(card[f"gbit{bit}"] for bit, level in enumerate(circuit.bits(qcode)) if level)
 
@@ -168,6 +188,16 @@ def error_pct(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
 
+def centre_error_mhz(model, transistors):
+    """The model's centre less the transistors', signed, in MHz."""
+    return (model - transistors) / 1e6
+
+
+def gain_error_db(model, transistors):
+    """The model's peak gain less the transistors', signed, in dB."""
+    return model - transistors
+
+
 def run(setup):
     """Fit the model at the corner, trim the transistors, and compare the bandwidths at their codes."""
     decks = {name: block_figures(setup, name) for name in DECKS}
@@ -197,6 +227,7 @@ def run(setup):
     trimming.figure("bw_error_pct", error_pct(model_bw, result.bandwidth))
     trimming.figure("centre_mhz", result.centre / 1e6)
     trimming.figure("model_centre_mhz", model_centre / 1e6)
+    trimming.figure("centre_error_mhz", centre_error_mhz(model_centre, result.centre))
     trimming.figure("below_qcode", below)
     trimming.figure("bw_below_mhz", bw_below / 1e6)
     trimming.figure("model_bw_below_mhz", model_bw_below / 1e6)
@@ -207,6 +238,7 @@ def run(setup):
     trimming.figure("model_array_ms", array_conductance(fitted, result.qcode) * 1e3)
     trimming.figure("gain_db", gain)
     trimming.figure("model_gain_db", model_gain)
+    trimming.figure("gain_error_db", gain_error_db(model_gain, gain))
     trimming.figure("model_gm_in_ms", fitted.cards["gm_in"]["gm"] * 1e3)
     trimming.figure("model_gm_in_limit_ma", fitted.cards["gm_in"]["ilim"] * 1e3)
 

@@ -128,6 +128,22 @@ def amplitude(setup, fcode, qcode, capacitance):
     return found
 
 
+def fit_master(setup, middle, fcodes=()):
+    """Behavioural master card fitted to the transistor master at the setup's corner and temperature, with the
+    limit amplitude and the tail's time constant taken one code past threshold at frequency code middle. Returns
+    the card and the transistor master's threshold at each of fcodes."""
+    with master.Admittance(setup, log=trimming.say) as admittance:
+        thresholds = [admittance.threshold(fcode) for fcode in fcodes]
+        past = min(admittance.threshold(middle) + 1, 63)
+        capacitance = admittance.resonance(middle, past).capacitance
+        ttail = tail_time(setup, middle)
+        alim = amplitude(setup, middle, past, capacitance)
+        card = fit(admittance, alim, ttail)
+    trimming.say(f"tuned: master card c {card['c'] * 1e12:.3f} pF, g0 {card['g0'] * 1e3:.3f} mS, "
+                 f"goff {card['goff'] * 1e3:.3f} mS, ttail {ttail * 1e9:.1f} ns, alim {alim * 1e3:.1f} mV")
+    return card, thresholds
+
+
 def label(value):
     return f"{value / 1e6:.0f}"
 
@@ -146,16 +162,8 @@ def run(setup):
             trims[channel], _ = trimming.trimmed(setup, filt, None, target=channel)
 
     # behavioural master fitted to the transistor master at this corner
-    with master.Admittance(setup, log=say) as admittance:
-        thresholds = {channel: admittance.threshold(trims[channel].fcode) for channel in master.CHANNELS}
-        middle = trims[850e6].fcode
-        past = min(thresholds[850e6] + 1, 63)
-        capacitance = admittance.resonance(middle, past).capacitance
-        ttail = tail_time(setup, middle)
-        alim = amplitude(setup, middle, past, capacitance)
-        card = fit(admittance, alim, ttail)
-    say(f"tuned: master card c {card['c'] * 1e12:.3f} pF, g0 {card['g0'] * 1e3:.3f} mS, goff {card['goff'] * 1e3:.3f} mS, "
-        f"ttail {ttail * 1e9:.1f} ns, alim {alim * 1e3:.1f} mV")
+    card, thresholds = fit_master(setup, trims[850e6].fcode, [trims[channel].fcode for channel in master.CHANNELS])
+    thresholds = dict(zip(master.CHANNELS, thresholds))
     for channel in master.CHANNELS:
         fcode = trims[channel].fcode
         say(f"tuned: {label(channel)} MHz fcode {fcode}: threshold {thresholds[channel]} on transistors, "

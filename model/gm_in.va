@@ -12,11 +12,12 @@ module juleq_gm_in(inp, inn, outp, outn, vss);
     parameter real cout = 0.0 from [0:inf);
     parameter real gout = 0.0 from [0:inf);
     parameter real cin = 0.0 from [0:inf);
+    parameter real gin = 0.0 from [0:inf);
     parameter real iq = 3.6e-3 from [0:inf);
 
     analog begin
-        // input loading
-        I(inp, inn) <+ ddt(cin * V(inp, inn));
+        // input loading, mostly the gate resistors and the gates
+        I(inp, inn) <+ gin * V(inp, inn) + ddt(cin * V(inp, inn));
 
         // Drive the current into outn for a positive input, as the leaf's inp transistor drains outn
         I(outn, outp) <+ ilim * tanh(gm * V(inp, inn) / ilim);

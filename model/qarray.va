@@ -2,10 +2,10 @@
 
 `include "disciplines.vams"
 
-module juleq_qarray(tp, tn, q0, q1, q2, q3, q4, q5, vss);
-    inout tp, tn, vss;
+module juleq_qarray(tp, tn, q0, q1, q2, q3, q4, q5, vdd, vss);
+    inout tp, tn, vdd, vss;
     input q0, q1, q2, q3, q4, q5;
-    electrical tp, tn, q0, q1, q2, q3, q4, q5, vss;
+    electrical tp, tn, q0, q1, q2, q3, q4, q5, vdd, vss;
 
     parameter real g0 = 0.0 from (-inf:0];
     parameter real gbit0 = 0.0 from (-inf:0];
@@ -24,6 +24,7 @@ module juleq_qarray(tp, tn, q0, q1, q2, q3, q4, q5, vss);
     parameter real cbit5 = 0.0;
     parameter real vth = 0.6;
     parameter real limit = 1.0 from (0:inf);
+    parameter real kcm = 0.0;
 
     // Logistic of the pin against vth, 20 mV wide. The tanh form cannot overflow for a pin far from vth.
     analog function real asserted;
@@ -33,7 +34,7 @@ module juleq_qarray(tp, tn, q0, q1, q2, q3, q4, q5, vss);
     endfunction
 
     real on0, on1, on2, on3, on4, on5;
-    real g, ilim, c;
+    real g, itail, ilim, c, fall;
 
     analog begin
         // read the Q code
@@ -48,9 +49,20 @@ module juleq_qarray(tp, tn, q0, q1, q2, q3, q4, q5, vss);
         g = g0 + on0 * gbit0 + on1 * gbit1 + on2 * gbit2 + on3 * gbit3 + on4 * gbit4 + on5 * gbit5;
         c = on0 * cbit0 + on1 * cbit1 + on2 * cbit2 + on3 * cbit3 + on4 * cbit4 + on5 * cbit5;
 
+        // draw the tail current from the tank nodes
+        itail = i0 + istep * (on0 + 2 * on1 + 4 * on2 + 8 * on3 + 16 * on4 + 32 * on5);
+        I(tp, vss) <+ itail / 2;
+        I(tn, vss) <+ itail / 2;
+
+        // The pairs lose kcm of their conductance per volt that the tank's common mode falls below vdd, as
+        // their tail's drain falls with it. The common mode falls with this tail current and with whatever
+        // else the coil carries (gm_in's drains on tank 1).
+        fall = V(vdd, vss) - (V(tp, vss) + V(tn, vss)) / 2;
+        g = g * (1.0 - kcm * fall);
+
         // A tanh pair saturates at half its tail current. The MOS pairs hold their conductance longer at small
         // swing, so limit scales that current to match their early compression.
-        ilim = limit * (i0 + istep * (on0 + 2 * on1 + 4 * on2 + 8 * on3 + 16 * on4 + 32 * on5)) / 2;
+        ilim = limit * itail / 2;
 
         I(tp, tn) <+ ilim * tanh(g * V(tp, tn) / ilim) + ddt(c * V(tp, tn));
     end

@@ -174,7 +174,6 @@ module tuner #(
     logic fine_above;
     logic [5:0] best_code;
     logic [15:0] best_miss;
-    logic best_above;
     logic [5:0] fcode_reg;
     logic [5:0] qcode_reg;
     logic [5:0] last_threshold;
@@ -235,7 +234,6 @@ module tuner #(
     logic fine_above_next;
     logic [5:0] best_code_next;
     logic [15:0] best_miss_next;
-    logic best_above_next;
     logic finish;
     logic [1:0] finish_error;
     logic [5:0] kept;
@@ -253,7 +251,6 @@ module tuner #(
         fine_above_next = fine_above;
         best_code_next  = best_code;
         best_miss_next  = best_miss;
-        best_above_next = best_above;
         finish          = 1'b0;
         finish_error    = ERROR_NONE;
         kept            = master_fcode;
@@ -305,7 +302,6 @@ module tuner #(
                 if (fine_step == 2'd0 || miss < best_miss) begin
                     best_code_next  = master_fcode;
                     best_miss_next  = miss;
-                    best_above_next = above;
                 end
                 if (fine_step == 2'd0) fine_above_next = above;
                 at_end = above ? master_fcode == 6'd63 : master_fcode == 6'd0;
@@ -313,8 +309,9 @@ module tuner #(
                 if (!exact && !at_end && (fine_step == 2'd0 || (fine_step == 2'd1 && above == fine_above))) begin
                     fcode_next     = above ? master_fcode + 6'd1 : master_fcode - 6'd1;
                     fine_step_next = fine_step + 2'd1;
-                end else if (best_miss_next > RANGE_TOL_COUNT &&
-                             ((best_code_next == 6'd0 && !best_above_next) || (best_code_next == 6'd63 && best_above_next))) begin
+                end else if (best_miss_next > RANGE_TOL_COUNT) begin
+                    // A code that does not run counts zero, so the end of the range is wherever the master
+                    // stops oscillating, not only code 0 or 63
                     finish       = 1'b1;
                     finish_error = ERROR_RANGE;
                 end else begin
@@ -440,7 +437,6 @@ module tuner #(
             fine_above      <= 1'b0;
             best_code       <= '0;
             best_miss       <= '0;
-            best_above      <= 1'b0;
             fcode_reg       <= 6'(FCODE_RESET);
             qcode_reg       <= 6'(QCODE_RESET);
             last_threshold  <= '0;
@@ -496,7 +492,6 @@ module tuner #(
                     fine_above   <= fine_above_next;
                     best_code    <= best_code_next;
                     best_miss    <= best_miss_next;
-                    best_above   <= best_above_next;
 
                     // Write both filter codes on one edge
                     if (finish) begin

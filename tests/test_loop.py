@@ -119,6 +119,22 @@ def test_each_action_is_timed(master_library, tmp_path):
     assert result.searches_us[0] == pytest.approx(result.searches_us[1], abs=2 * PERIOD * 1e6)
 
 
+def test_handover_counts_the_second_master(master_library, tmp_path):
+    # the second card's range starts 40 MHz lower, so its count is about 60 edges fewer
+    later = loop.master_parameters(top=880e6, bottom=730e6)
+    result = standin(tmp_path, actions=[("start", 0.5e-6), ("start", 4e-6)], later=(3e-6, later))
+    count = result.fcode * 64 + result.qcode
+    expected = loop.master_frequency(later, MASTER_FCODE, MASTER_QCODE) / loop.DIVIDE * WINDOW * PERIOD
+    print(f"count after the handover {count} against {expected:.2f} (first master {expected_count():.2f})")
+    assert abs(count - expected) <= 1
+
+
+def test_handover_outside_the_actions_is_refused(master_library, tmp_path):
+    with pytest.raises(ValueError, match="handover"):
+        loop.run(tmp_path, tuner=STANDIN, actions=[("start", 0.5e-6), ("start", 4e-6)],
+                 later=(5e-6, loop.master_parameters()))
+
+
 def test_timeout_is_a_failure(master_library, tmp_path):
     with pytest.raises(ngspice.SimulationError, match="done never rose"):
         standin(tmp_path, timeout=1.5e-6)
