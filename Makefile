@@ -142,7 +142,7 @@ FLOW_GDS := $(FLOW_RUN)/results/ihp-sg13g2/tuner/base/6_final.gds
 flow:
 	$(PYTHON) -m juleq.flow --cores $(FLOW_CORES) --work $(FLOW_RUN)
 
-# doc/tuner_layout.png, committed with its generator
+# doc/tuner_layout.png, committed with its generator, Metal1 to TopMetal2 alone
 flow-plot:
 	@test -f $(FLOW_GDS) || $(MAKE) flow
-	klayout -zz -r flow/snapshot.py -rd gds=$(FLOW_GDS) -rd png=doc/tuner_layout.png
+	klayout -zz -r layout/snapshot.py -rd gds=$(FLOW_GDS) -rd png=doc/tuner_layout.png -rd layers=8,10,30,50,67,126,134 -rd size=640

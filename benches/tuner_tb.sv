@@ -30,26 +30,7 @@ module tuner_tb;
     logic [5:0] master_fcode, master_qcode, fcode, qcode;
     logic [1:0] error;
 
-    tuner dut (
-        .ref_clk      (ref_clk),
-        .rst_n        (rst_n),
-        .start        (start),
-        .track        (track),
-        .target       (target),
-        .q_back       (q_back),
-        .manual       (manual),
-        .fcode_pin    (fcode_pin),
-        .qcode_pin    (qcode_pin),
-        .osc_div      (osc_div),
-        .cal_en       (cal_en),
-        .master_fcode (master_fcode),
-        .master_qcode (master_qcode),
-        .fcode        (fcode),
-        .qcode        (qcode),
-        .busy         (busy),
-        .done         (done),
-        .error        (error)
-    );
+    tuner dut (.*);
 
     tuner_master master (
         .cal_en  (cal_en),

@@ -63,6 +63,11 @@ Pins
      - input
      - Q code, 0 or ``vdd``; a larger code gives more negative conductance
 
+The code pins are driven by the tuner's ``fcode`` and ``qcode`` outputs, or
+through it from ``fcode_pin`` and ``qcode_pin`` in manual mode. The tuner's
+own pins are listed under Calibration. The master tank and the prescaler
+have no pins of their own outside the IP.
+
 Trimming
 --------
 
@@ -95,6 +100,302 @@ procedure:
 
 An AC sweep cannot tell an oscillating code from a stable one, so the phase
 check and the kick are both needed.
+
+Calibration
+-----------
+
+The trim above needs a network analyser, so it cannot run on a part in a
+radio, and its codes do not hold: the tank loss follows temperature, mostly
+through the coil's copper, and the Q code that gives 18 MHz moves by about a
+quarter of a code a kelvin. JULEQ therefore carries its own calibration. A
+third copy of the drawn tank core, the master, has its own coil, the same
+tank feed and dummy loads that stand for what the filter's tanks see. A
+prescaler divides its oscillation by 8, and the tuner, synthesisable
+SystemVerilog clocked by a 26 MHz reference, counts the divided clock to find
+the master's frequency code for the channel and the lowest Q code at which
+the master oscillates. Both filter tanks carry the same array and nearly the
+same loss as the master, so the filter's Q code lies a fixed number of codes,
+``q_back``, below that threshold. The tuner writes the filter's frequency
+code and that Q code on one reference edge.
+
+::
+
+     ref_clk  rst_n  start  track  target[15:0]  q_back[2:0]  manual  fcode_pin  qcode_pin
+        |       |      |      |         |             |          |        |          |
+     +--+-------+------+------+---------+-------------+----------+--------+----------+--+
+     |                               tuner                                            |
+     +--+--------------------+-------------------^--------------+------------------+--+
+        | cal_en             | master codes      | osc_div      | fcode, qcode      | busy, done,
+        v                    v                   |              v                   v error[1:0]
+     master tank (drawn core,  ---------->  prescaler        filter (both tanks)
+     coil, feed, dummy loads;               (limiter, /8)
+     off while cal_en is low)
+
+The master oscillates inside the filter's band, about 1.5 MHz below the
+channel, so a calibration must run in a receive gap. ``cal_en`` is high only
+while the tuner runs a trial, and with it low the master and the prescaler
+draw no current and no tuner register changes, so the tuner adds no
+reference harmonics (832 and 858 MHz are the 32nd and 33rd) to the supply
+during reception.
+
+Tuner pins
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Width
+     - Meaning
+   * - ``ref_clk``
+     - input
+     - 1
+     - reference clock, 26 MHz
+   * - ``rst_n``
+     - input
+     - 1
+     - asynchronous reset, active low, released on ``ref_clk``
+   * - ``start``
+     - input
+     - 1
+     - a rising edge starts a full calibration
+   * - ``track``
+     - input
+     - 1
+     - a rising edge starts a threshold update at the last frequency code
+   * - ``target``
+     - input
+     - 16
+     - the master's divided edges wanted in a full window
+   * - ``q_back``
+     - input
+     - 3
+     - Q codes between the master's threshold and the filter's Q code
+   * - ``manual``
+     - input
+     - 1
+     - high: the filter takes ``fcode_pin`` and ``qcode_pin`` unchanged
+   * - ``fcode_pin``, ``qcode_pin``
+     - input
+     - 6, 6
+     - the filter's codes in manual mode
+   * - ``fcode``, ``qcode``
+     - output
+     - 6, 6
+     - the filter's codes, to its ``fcode0`` to ``fcode5`` and ``qcode0`` to
+       ``qcode5`` pins
+   * - ``busy``
+     - output
+     - 1
+     - high from the accepted edge of ``start`` or ``track`` to ``done``
+   * - ``done``
+     - output
+     - 1
+     - rises when a calibration or an update ends, and falls at the next one
+   * - ``error``
+     - output
+     - 2
+     - cause of the last failure, 0 for none (table below)
+
+``cal_en``, ``osc_div`` and the master's codes run between the tuner, the
+master and the prescaler inside the IP. After reset the filter's codes are
+32 and 0, ``busy``, ``done`` and ``error`` are low, and ``cal_en`` is low.
+An edge of ``start`` or ``track`` is seen only while ``busy`` is low, and
+``start`` wins when both come together.
+
+What you set
+~~~~~~~~~~~~
+
+``target`` is the count of divided edges that the master gives in the
+tuner's full window of 312 reference cycles when it runs at the channel
+frequency plus its mean offset from the filter's centre:
+
+.. math::
+
+   \mathrm{target} = \mathrm{round}\left(\frac{(f_{\mathrm{channel}} +
+   f_{\mathrm{offset}}) \cdot 312}{8 \cdot f_{\mathrm{ref}}}\right)
+
+with :math:`f_{\mathrm{offset}} = -1.5` MHz and :math:`f_{\mathrm{ref}} =
+26` MHz, which is 0.667 MHz a count. The offset is the mean over the four
+corners of the master's frequency one code past threshold less the filter's
+trimmed centre at the same frequency code (master bench, sign-off run at
+commit db538e3, -0.92 to -2.36 MHz). ``q_back`` is 7 for channels below
+837.5 MHz and 6 above, because at the same coupling-to-loss product the
+passband is narrower at the bottom of the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel (MHz)
+     - 825
+     - 850
+     - 875
+   * - ``target``
+     - 1235
+     - 1273
+     - 1310
+   * - ``q_back``
+     - 7
+     - 6
+     - 6
+
+Full calibration
+~~~~~~~~~~~~~~~~
+
+Every trial quenches the master for two reference cycles with ``cal_en``
+low, so that it starts from noise, then lets it grow for a settling time and
+counts the divided clock in a window. The count runs in the ``osc_div``
+domain inside a window that is synchronised from ``ref_clk``, and it comes
+back over a handshake. Nothing in the reference domain waits on ``osc_div``,
+because a master that does not run gives no edges, so every window ends
+with a time-out of 8 cycles and then reads zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Master codes
+     - Trials
+     - Settle + window (cycles)
+     - Time (us)
+   * - Coarse frequency: binary search for the code whose count, scaled to
+       the full window, is at or above ``target``
+     - Q code 63
+     - 6
+     - 24 + 52
+     - 19
+   * - Threshold: binary search for the lowest Q code whose count reaches 4
+     - that frequency code
+     - 6 or 7
+     - 40 + 4
+     - 12
+   * - Fine frequency: the codes next to the coarse result in full windows,
+       keeping the one nearest ``target``
+     - threshold + 4
+     - 1 to 3
+     - 40 + 312
+     - 14 to 41
+   * - Threshold again, three codes either side of the first
+     - the fine code
+     - 3 or 4
+     - 120 + 4
+     - 15 to 20
+   * - Write ``fcode`` and ``qcode`` = threshold - ``q_back`` on one edge,
+       ``cal_en`` low, ``done`` high
+     -
+     -
+     -
+     -
+
+The longer settling of the last search lets a code only just past threshold
+grow to the prescaler's level, so that the threshold is read within a code.
+A full calibration took 59.9 to 87.3 us over the three channels and four
+corners (tuned bench, behavioural master fitted to the transistor master,
+sign-off run at commit db538e3), and at most 87.6 us in the tuner's
+testbench over 26 channels and four corners.
+
+Track
+~~~~~
+
+``track`` repeats the last step alone at the frequency code of the last
+calibration, three codes either side of the last threshold, and writes the
+new Q code. It takes 15.2 to 15.4 us (drift record and tuner testbench). A
+threshold that has moved by more than three codes is not followed: a rise
+of four ends with error 1 and a fall of four is read as the window's lower
+edge, one code high. Track therefore must run before the threshold moves
+by three codes.
+
+How often to track
+~~~~~~~~~~~~~~~~~~
+
+``make drift CORNER=tt`` trims the filter for 850 MHz at 27 C on
+transistors (frequency code 26, Q code 21), holds those codes from -20 to
+85 C, and at each temperature of a 5 K ladder runs ``track`` in the
+behavioural loop with the master fitted there, after a full calibration
+with the master fitted one step nearer 27 C. It writes
+``build/drift_tt.csv`` and the plot below. One run at tt (extracted core,
+22 minutes wall and 58 CPU minutes on three workers) gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - Where every row holds
+     - Outside that
+   * - Held from the 27 C trim
+     - 22 to 43 C (5 K cooler, 16 K warmer)
+     - ripple 2.31 dB at 21 C and 7.8 dB at 15 C; unstable at 5 C and
+       below, where the kick grows by up to 13 dB; 20.05 MHz at 44 C and
+       32.2 MHz at 85 C
+   * - Tracked at each 5 K step
+     - -20 to 85 C
+     - none: 17.95 to 19.03 MHz, ripple at most 0.77 dB, kick decay at
+       least 19.9 dB
+
+The rows are those of the tuned bench: 16 to 20 MHz, ripple at most 2 dB,
+stable by the trim's phase test and the ringing falling by at least 10 dB
+from 20-40 ns to 80-100 ns after a kick. The held codes fail first on the
+cold side, because the code written lies near the top of its window, where
+one more code of net conductance raises the ripple past 2 dB. The master's
+threshold moved from 15 to 43 over the range, about 0.27 codes a kelvin, so
+the three-code track window spans about 11 K. Each update took 15.2 to
+15.4 us.
+
+Run ``track`` whenever the die temperature may have changed by 4 K since
+the last calibration or update, in a receive gap. That keeps the filter
+within its rows on the cold side with a kelvin to spare at tt, and inside
+the track window with room for the threshold's one-code read error. The
+record was run at tt only, and the slow corner's threshold moves somewhat
+faster (about 0.3 codes a kelvin from the filter's own trims at -20 and
+85 C).
+
+.. image:: drift.png
+
+Errors
+~~~~~~
+
+A failed calibration or update keeps the filter's previous codes, raises
+``done`` and leaves its cause in ``error`` until the next ``start`` or
+``track``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``error``
+     - Cause
+     - What it means
+   * - 0
+     - none
+     - the codes were written
+   * - 1
+     - no oscillation at Q code 63 at the chosen frequency code, or none in
+       the track window
+     - the array cannot overcome the master's loss there, for example below
+       about 797 MHz at ss_hot
+   * - 2
+     - the best count of the fine search lies more than 8 counts (5.3 MHz)
+       from ``target``
+     - the channel lies outside the master's range, or the master stopped
+       oscillating at the codes tried
+   * - 3
+     - threshold below ``q_back``
+     - the Q code would be negative, so the filter cannot be set
+
+Power during calibration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The master and the prescaler draw 2.72 to 4.76 mA together one code past
+threshold at the three channels and four corners, and up to about 5.4 mA at
+Q code 63 before the master oscillates (master bench, sign-off run at
+commit db538e3). With ``cal_en`` low they draw 0.002 to 0.29 uA. The mean
+over a whole calibration has not been measured yet. The filter's own power
+row (12.00 mW at tt) is taken with ``cal_en`` low.
+
+Calibration performance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+{{CALTABLE}}
 
 Testbench fixture
 -----------------

@@ -678,3 +678,76 @@ blocker curve still called it from the benches (make blocker-curve, tt).
 The target is outside CI and its tests do not reach that call, so the break
 went unseen from the move of the trim helpers until this run. The call now
 names the trim's module.
+
+Model centre 1 MHz above the transistors
+----------------------------------------
+
+At the transistors' trimmed codes the model's centre lay 1.0 to 1.3 MHz
+above theirs and its gain 0.5 to 1.05 dB above at every corner (model bench,
+sign-off run at db538e3). With the model standing in for one transistor leaf
+at a time, the coupler alone gave the whole centre offset. Its deck measured
+only the transfer admittance between the tanks, so each node's own load to
+ground never reached the model: 22 to 29 fF and 8 to 16 uS a side at tt,
+mostly from the segments' long pull devices behind their floating MIM
+plates. The coupler deck now takes the coupler's whole admittance matrix
+from ammeters at its terminals, and the model puts the capacitance and the
+loss on each node and lets the cross conductance follow bits 3 to 5.
+
+Model gain high at the slow and fast corners
+--------------------------------------------
+
+Two errors in gm_in's model cancelled at tt and left 0.15 to 0.19 dB of gain
+at ss and ff. The model had no input admittance for the gate resistors and
+gates (99 uS and 15 fF at tt), and the deck's transconductance divided the
+drain current by a gate voltage that carried feedback from the drains
+through the source. The deck now solves the two-port from its output and
+input drives (1.90 mS at tt against 1.897 mS from the DC transfer, where it
+read 1.87 mS) and prints the input admittance, which the model adds.
+
+Array conductance follows the tank's common mode
+------------------------------------------------
+
+The array loses 0.16 (tt) to 0.51 (ss_hot) of its conductance for every
+volt that the tank's common mode falls below ``vdd``. Tank 1 carries gm_in's
+quiescent current through its coil and sits 5.6 mV lower than the bare tank
+in the tank_core deck, and the single-bit codes that the model is fitted
+from each sit at their own common mode. That left the model 0.3 dB high at
+ss_hot at Q code 46. The tank_core deck now draws gm_in's 1.8 mA from each
+side at Q code 63 and prints the common mode at every code, and the model
+draws its tail current from the tank nodes and scales the array's
+conductance by 1 - kcm (vdd - vcm). The centre now agrees within 0.03 MHz
+and the gain within 0.08 dB at the four corners, and within 0.06 MHz and
+0.03 dB at the four crossings (model bench, signoff sim).
+
+Flow synthesised for the reference clock
+----------------------------------------
+
+The stock flow takes its synthesis period from the first period in the SDC,
+which is ``ref_clk`` at 38.5 ns, so the 140 MHz ``osc_div`` counter would
+have been mapped for 26 MHz. The flow's configuration now gives the ABC
+period as 7.143 ns. Mapping for area as well cut the cells from 1,672 to
+1,614 before the tree and the buffers.
+
+Slack read as zero
+------------------
+
+The first timing script printed a worst slack of 0.0000 ns at both corners,
+because OpenSTA returns it in seconds. It now converts to the user's unit,
+and the flow script refuses a slack larger than 1,000 ns, which is what
+OpenSTA gives when no path was timed. OpenSTA also times a load that is set
+after the parasitics are read wrongly, so the script reads the SPEF again
+after the SDC.
+
+Detailed routing run time
+-------------------------
+
+The flow takes 12 to 13.5 CPU minutes, 8.7 of them in the detailed router
+(flow bench, signoff sim), far more than the few minutes that were aimed
+at. After its first pass the router holds 400 to 460 markers, mostly
+same-net spacing and shorts on Metal2, and each of the first three passes
+takes about 2 minutes. Core utilisations of 40, 55 and 65 %, layer
+adjustments of 0.5 and 0.7, no power grid above Metal1, no TopMetal tracks
+and no via generation each left the time as it was, a site of padding on
+each side of every cell made it longer, and via-in-pin or routing on
+Metal1 stopped the router. The time is left as it is, and CI's budget
+carries it.

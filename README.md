@@ -144,7 +144,9 @@ corner, extracted).
 | Magic, Netgen and KLayout | the drawn tank core, its extraction, LVS and DRC |
 | Python 3.11 with numpy and pytest | benches, trim and measurement code |
 | OpenVAF | the Verilog-A model, compiled to OSDI for ngspice |
-| Icarus Verilog 13 (iverilog) | the tuner's RTL, run inside ngspice through d_cosim in the closed loop |
+| Icarus Verilog 13 (iverilog, vvp) | the tuner's RTL, run inside ngspice through d_cosim in the closed loop, and its testbench and reset test |
+| OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with Yosys, OpenROAD and OpenSTA | the tuner from RTL to a routed GDS on the kit's standard cells, and its slack at the slow and fast corners |
+| KLayout's Python module in `$PYTHON_EXE` | the kit's DRC deck on the tuner's GDS |
 | matplotlib (installed by `make plots`) | the plots in `doc/` |
 | `signoff` | sign-off of every row of the specification |
 
@@ -174,20 +176,30 @@ core (add `--schematic` to the Python command for the core's schematic).
 `make bench BENCH=master` and `make bench BENCH=tuned` run the calibration
 benches the same way, and `python3 -m juleq.loop --corner tt` runs the tuner
 alone against a behavioural master with plausible cards. `make signoff` runs
-the whole sign-off of both configurations. The whole `.ci/run` above took
-17 minutes on eight cores and 115 CPU minutes (user and system), and a second
-run at commit b5ff000, with the same figures but for the start-up at ss_hot
-(528 ns) and fourth-digit moves of the selectivity and the blocker margin,
-took 21 minutes and 141 CPU minutes. Its longest bench run was the blocker
-bench at ss_cold (about 7 minutes). `make crossings`
-runs the block decks and the tune, passband, edges, dr and blocker benches
-at the corner crossings (about 25 minutes on eight cores, outside CI), and
-`make layout-plot` and `make plots` redraw the pictures in `doc/` (`make plots`
-runs the two model targets below too, about 16 minutes). Two
-targets run the model outside CI at one corner (`CORNER=`): `make codemap`
-gives the centre and bandwidth over all 64 x 64 codes, and `make
-blocker-curve` the blocker margin against offset from 20 to 200 MHz on
-both sides, each as a CSV in `build/` and a PNG in `doc/`.
+the whole sign-off of both configurations.
+
+The tuner has its own checks outside ngspice. `python3 -m juleq.tuner_bench`
+compiles and runs its self-checking testbench and its reset test in Icarus
+against a behavioural master whose tables (`tests/cases/tuner_tables.svh`)
+come from the master card fitted on transistors at each corner; `make
+tuner-tables` fits them again (about 70 CPU seconds). `make flow` takes the
+tuner through the kit's stock OpenROAD flow into `build/flow/run/`, times it
+at the slow and fast corners and counts routing and DRC markers (about 13
+minutes on one core), and `make flow-plot` draws `doc/tuner_layout.png`.
+
+{{CI_TIMES}}
+
+`make crossings` runs the block decks, the model bench and the tune,
+passband, edges, dr and blocker benches at the corner crossings (about 25
+minutes on eight cores, outside CI), and `make layout-plot` and `make plots`
+redraw the pictures in `doc/` (`make plots` runs the two model targets below
+too, about 16 minutes). Three targets run outside CI at one corner
+(`CORNER=`): `make codemap` gives the model's centre and bandwidth over all
+64 x 64 codes, `make blocker-curve` the model's blocker margin against
+offset from 20 to 200 MHz on both sides, each as a CSV in `build/` and a PNG
+in `doc/`, and `make drift` holds the codes of a 27 C trim from -20 to 85 C
+against `track` at each 5 K step (`build/drift_CORNER.csv` and
+`doc/drift.png`, about 22 minutes on three workers, `JOBS=`).
 
 ## Layout of the repository
 
@@ -196,11 +208,12 @@ both sides, each as a CSV in `build/` and a PNG in `doc/`.
 | `xschem/` | leaf cells: `qarray`, `capbank`, `coupler`, `gm_in`, `gm_out`, `bias`, `prescaler` (with the script that writes it) |
 | `spice/` | levels above the leaves: `coil`, `tank_core`, `tank`, `juleq`, `master` |
 | `rtl/` | the tuner, synthesisable SystemVerilog |
-| `layout/` | the Magic script of the tank core, its extraction script and the layout picture's script |
-| `benches/` | block decks (`tank_core`, `coupler`, `gm_in`, `gm_out`, `bias`, `prescaler`), the fixture that every filter bench wraps around `juleq`, the mixer-input load in it and the tuner's wrapper for d_cosim |
+| `flow/` | the tuner's flow configuration, SDC, the flow's hooks and its timing script |
+| `layout/` | the Magic script of the tank core, its extraction script and the script that draws the layout pictures |
+| `benches/` | block decks (`tank_core`, `coupler`, `gm_in`, `gm_out`, `bias`, `prescaler`), the fixture that every filter bench wraps around `juleq`, the mixer-input load in it, the tuner's wrapper for d_cosim, and the tuner's testbench, reset test and behavioural master in SystemVerilog |
 | `model/` | the Verilog-A model, one module a block, the behavioural master, the leaf subcircuits and the typical cards (`make model-cards`) |
-| `juleq/` | trim, measurements, ngspice runner, benches (`python3 -m juleq.bench NAME`) and the closed loop |
+| `juleq/` | trim, measurements, ngspice runner, benches (`python3 -m juleq.bench NAME`), the closed loop, the tuner's bench and flow scripts, the tables generator and the drift record |
 | `signoff/` | sign-off configurations (`juleq`, `tank_core`), the locked limits and the open items |
 | `crossings/` | the configuration of the corner crossings and its table script |
-| `tests/` | unit tests of the measurement and trim code, and the planted faults in `tests/faults/` |
+| `tests/` | unit tests of the measurement, trim, loop and flow code, the behavioural master's tables in `tests/cases/` (generated by `make tuner-tables`), and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
