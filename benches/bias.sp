@@ -11,9 +11,10 @@ vss vss 0 0
 iref vdd ibias dc 100u pwl(0 0 100n 100u)
 xbias ibias vtail vbin vbout vdd vss bias
 
-* both tanks at the typical trimmed codes (fcode 27, Q code 29)
-x1 t1p t1n vtail vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd vdd 0 vdd vsst tank
-x2 t2p t2n vtail vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd vdd 0 vdd vsst tank
+* Both tanks at frequency code 26 with Q code 4, which is stable at every corner. The tail gates load vtail
+* alike at every Q code, and an oscillating tank would only couple into the bias through them.
+x1 t1p t1n vtail 0 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 vdd vsst tank
+x2 t2p t2n vtail 0 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 vdd vsst tank
 vsst vsst 0 0
 
 * input transconductor on its own gate bias

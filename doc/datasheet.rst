@@ -99,7 +99,11 @@ procedure:
    stepped down by one.
 
 An AC sweep cannot tell an oscillating code from a stable one, so the phase
-check and the kick are both needed.
+check and the kick are both needed. The passband and edges benches run all
+five steps. The benches that have no kick row (dr, blocker, power, function,
+model, and the mismatch samples of passband and psr) run steps 1 to 4,
+which give the same codes whenever the kick passes, as it has at every
+corner with 46 dB or more to spare.
 
 Calibration
 -----------
@@ -1030,12 +1034,25 @@ at tt).
 Open items
 ----------
 
-The master tank, the prescaler and the tuner are built, and the tuner runs
-in the tuned bench's closed loop against a behavioural master fitted at each
-corner, with its codes checked on the filter's transistors. The tuner's own
-self-checking bench, its reset test in Icarus and its OpenROAD flow are not
-built yet, so the rows that judge them and the planted logic fault stand in
-``signoff/pending`` with that reason. The calibration chapter of this
-datasheet (what you set on the tuner's pins, the sequence and its timing,
-how often to track) is not written yet. The dynamic range misses its 70 dB
-stretch at tt, ss_hot and ss_cold, which gates nothing.
+Every row of the specification, the master's start-up and the tuner's
+bench and flow rows are met, and ``signoff/pending`` holds no row
+({{SIGNOFF_RUN}}). The dynamic range misses its 70 dB stretch at {{STRETCH}},
+which gates nothing.
+
+The calibration holds at the four corners, with these known limits:
+
+* The master's dummy loads are MIM and rppd stand-ins for the transistors of
+  gm_in and gm_out, so its threshold less the filter's trimmed Q code is 5
+  or 6 codes at the corners and may differ at other supplies and
+  temperatures (master bench).
+* The master's tail gate is the bias cell's tail-gate net, which dips by
+  about 210 mV at every trial, so the filter's bias moves during a
+  calibration (master bench).
+* The prescaler's sensitivity is set by its gain alone, so it has no
+  designed detection level.
+* ``track`` does not search again over the whole Q range when the threshold
+  lands on the edge of its window, and it takes 15.2 to 15.4 us.
+* The tuned rows are judged at the written code alone, not at its
+  neighbours, and have not been run at the corner crossings or under
+  mismatch between the master and the filter.
+* The mean power during a calibration has not been measured.

@@ -749,5 +749,40 @@ takes about 2 minutes. Core utilisations of 40, 55 and 65 %, layer
 adjustments of 0.5 and 0.7, no power grid above Metal1, no TopMetal tracks
 and no via generation each left the time as it was, a site of padding on
 each side of every cell made it longer, and via-in-pin or routing on
-Metal1 stopped the router. The time is left as it is, and CI's budget
-carries it.
+Metal1 stopped the router. Those trials kept the placement density at
+0.7. With the cells spread at a placement density of 0.45 on a core 40 %
+full, the router took 4.8 minutes (8.9 minutes for the whole flow), at 0.35
+on a core 30 % full 5.5 minutes, and at 0.5 on a core 45 % full it was
+still working through single markers after 7 minutes (one run each by
+hand, two at a time). The flow now places at 0.45 on a core 40 % full,
+with the same slack to within 0.07 ns.
+
+Bias deck oscillating at ff_cold
+--------------------------------
+
+The bias deck took 156 s at ff_cold against about 10 s at the other corners,
+and its copy inside the model bench as long (sign-off run of the tuner's
+bench and flow). Its two tanks sat at frequency code 27 and Q code 29, the
+typical codes of the schematic core, which is 22 codes past the threshold
+at ff_cold and two past it at tt, so the tanks oscillated through the whole
+start-up run and the bias outputs carried their ripple (3.2 mV from the
+operating point at the end, ff_cold). The tanks now sit at frequency code 26
+and Q code 4, which is stable at every corner. The array's tail gates load
+``vtail`` alike at every Q code, so the bias outputs are the same to four
+digits, and the start-up reads 622 against 596 ns at ff_cold and 698 against
+689 ns at tt. The run takes 14 s at ff_cold.
+
+CI over its CPU budget with the flow
+------------------------------------
+
+The first clean-clone run with the tuner's bench and flow took 27.7 minutes
+and 159 CPU minutes against 150 (.ci/run at commit 26a60e3, SIGNOFF PASS on
+both configurations). The flow alone took 13.5 CPU minutes. Three changes
+gave time back without moving a row: the bias deck's tanks no longer
+oscillate (above), the flow spreads its cells (above), and the benches that
+have no kick row trim on AC alone. The trim is deterministic and its kick
+only steps a code down when the ringing does not die, which has not
+happened at any corner (the passband bench's kick falls by 46 to 64 dB
+against the 10 dB row), so those benches get the same codes without the
+150 ns transient, about 25 CPU seconds a run (power bench, tt: fcode 26,
+Q code 21 and 12.00 mW either way).

@@ -22,8 +22,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
-export CORE_UTILIZATION = 55
-export PLACE_DENSITY = 0.7
+# Spread the cells, because at a placement density of 0.7 the detailed router spent 8.7 minutes on pin access
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.45
 export MAKE_TRACKS = $(TUNER_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(TUNER_FLOW)/fastroute.tcl
 

@@ -99,6 +99,12 @@ def tune(setup):
     figure("reversals", int(np.sum(np.diff(centres) > 0)))
 
 
+def trimmed_on_ac(setup, filt):
+    """The trim without its kick, for benches that have no kick row. The trim is deterministic, so these are the
+    codes that the passband bench confirms with its own kick."""
+    return trimmed(setup, filt, None)
+
+
 def confirmation(setup, check):
     """The trim's kick check at a corner. A mismatch sample is judged on AC figures alone, so its trim leaves
     the kick out."""
@@ -140,7 +146,7 @@ def noise_rms(setup, fcode, qcode, centre):
 
 def dr(setup):
     with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
-        result, _ = trimmed(setup, filt)
+        result, _ = trimmed_on_ac(setup, filt)
     report_trim(result)
     noise = noise_rms(setup, result.fcode, result.qcode, result.centre)
     say(f"dr: output noise {noise * 1e6:.2f} uV rms in 1 MHz")
@@ -154,7 +160,7 @@ def dr(setup):
 
 def blocker(setup):
     with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
-        result, _ = trimmed(setup, filt)
+        result, _ = trimmed_on_ac(setup, filt)
     report_trim(result)
     centre = result.centre
     (input_1db, _), _ = compression_sweep(setup, result.fcode, result.qcode, centre, 8e-3, "inband")
@@ -206,7 +212,7 @@ def psr(setup):
 
 def power(setup):
     with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
-        result, _ = trimmed(setup, filt)
+        result, _ = trimmed_on_ac(setup, filt)
     report_trim(result)
     stop = 100e-9
     body = circuit.fixture(setup, result.fcode, result.qcode) + "\n" + "\n".join([
@@ -225,7 +231,7 @@ def power(setup):
 
 def function(setup):
     with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
-        result, _ = trimmed(setup, filt)
+        result, _ = trimmed_on_ac(setup, filt)
     report_trim(result)
     centre = result.centre
     # The supply ramp starts the tanks ringing near their limit, which takes some 300 ns to die away.

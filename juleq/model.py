@@ -204,9 +204,9 @@ def run(setup):
     fitted = fit(decks, setup.vdd)
     modelled = model_setup(setup, fitted)
 
-    # transistors, trimmed as every bench trims them
+    # transistors, trimmed on AC as every bench without a kick row trims them
     with circuit.Filter(setup, span=circuit.SPAN, log=trimming.say) as filt:
-        result, _ = trimming.trimmed(setup, filt)
+        result, _ = trimming.trimmed(setup, filt, None)
         below = max(result.qcode - BELOW, 0)
         bw_below, _ = bandwidth_at(filt, result.fcode, below)
         gain = gain_at(filt, result.fcode, result.qcode)
