@@ -97,9 +97,9 @@ drift: setup netlist extract model
 	$(MATPLOTLIB)
 	JOBS=$(JOBS) $(PYTHON) -m juleq.drift --corner $(CORNER)
 
-# block decks and filter benches at the corner crossings, outside CI, two runs at a time
+# block decks, filter benches and the model bench at the corner crossings, outside CI, two runs at a time
 # (CROSSING_FLAGS=--schematic keeps the schematic of the core)
-CROSSING_BENCHES := tank_core coupler gm_in gm_out bias tune passband edges dr blocker
+CROSSING_BENCHES := tank_core coupler gm_in gm_out bias tune passband edges dr blocker model
 CROSSING_FLAGS ?=
 
 crossings: netlist extract

@@ -224,7 +224,7 @@ with :math:`f_{\mathrm{offset}} = -1.5` MHz and :math:`f_{\mathrm{ref}} =
 26` MHz, which is 0.667 MHz a count. The offset is the mean over the four
 corners of the master's frequency one code past threshold less the filter's
 trimmed centre at the same frequency code (master bench, sign-off run at
-commit db538e3, -0.92 to -2.36 MHz). ``q_back`` is 7 for channels below
+commit 634e46c, -0.92 to -2.36 MHz). ``q_back`` is 7 for channels below
 837.5 MHz and 6 above, because at the same coupling-to-loss product the
 passband is narrower at the bottom of the band.
 
@@ -292,11 +292,13 @@ with a time-out of 8 cycles and then reads zero.
      -
      -
 
-The longer settling of the last search lets a code only just past threshold
+The times follow from the cycle counts at 26 MHz, with the quench and 2 to 8
+cycles for the count to come back added to every trial. The longer settling
+of the last search lets a code only just past threshold
 grow to the prescaler's level, so that the threshold is read within a code.
-A full calibration took 59.9 to 87.3 us over the three channels and four
+A full calibration took 59.5 to 87.3 us over the three channels and four
 corners (tuned bench, behavioural master fitted to the transistor master,
-sign-off run at commit db538e3), and at most 87.6 us in the tuner's
+sign-off run at commit 634e46c), and at most 87.6 us in the tuner's
 testbench over 26 channels and four corners.
 
 Track
@@ -390,16 +392,188 @@ Power during calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The master and the prescaler draw 2.72 to 4.76 mA together one code past
-threshold at the three channels and four corners, and up to about 5.4 mA at
-Q code 63 before the master oscillates (master bench, sign-off run at
-commit db538e3). With ``cal_en`` low they draw 0.002 to 0.29 uA. The mean
-over a whole calibration has not been measured yet. The filter's own power
-row (12.00 mW at tt) is taken with ``cal_en`` low.
+threshold at the three channels and four corners (master bench, sign-off run
+at commit 634e46c). Their current at Q code 63, where the coarse search
+runs, is not printed by any bench. With ``cal_en`` low they draw 0.002 to
+0.29 uA. The mean over a whole calibration has not been measured yet. The
+filter's power row (12.00 mW at tt) is taken on the filter alone, without
+the master, which adds at most 0.29 uA outside calibration.
 
 Calibration performance
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-{{CALTABLE}}
+The figures below come from the sign-off run of ``.ci/run`` on a clean
+clone at commit 634e46c (``signoff run signoff/juleq.toml``). The
+master's figures are on transistors with the drawn core extracted and the
+prescaler schematic. The tuned rows run the tuner's RTL in Icarus inside
+ngspice against a behavioural master fitted to the transistor master at the
+corner, then measure the filter on transistors at the codes that the tuner
+wrote, at the corner's temperature and 2 K either side, for 825, 850 and
+875 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - Master start-up, ``cal_en`` to the first divided edge at Q code 63
+       (master)
+     - at most 1000
+     - 169
+     - 529
+     - 197
+     - 100
+     - ns
+   * - Master's threshold at 825 / 850 / 875 MHz (master)
+     -
+     - 30 / 26 / 23
+     - 57 / 51 / 47
+     - 22 / 19 / 16
+     - 14 / 12 / 9
+     - Q code
+   * - Q codes to spare above the threshold at 825 MHz (master)
+     - at least 4
+     - 33
+     - 6
+     - 41
+     - 49
+     - codes
+   * - Threshold less ``q_back`` at 875 MHz (master)
+     - at least 0
+     - 17
+     - 41
+     - 10
+     - 3
+     - codes
+   * - Master frequency less the filter's centre, one code past threshold,
+       825 / 850 / 875 MHz (master)
+     -
+     - -1.35 / -1.53 / -1.62
+     - -2.16 / -2.22 / -2.36
+     - -1.33 / -1.47 / -1.51
+     - -0.92 / -0.98 / -0.97
+     - MHz
+   * - Master's frequency over ``osc_div``'s, departure from 8 (master)
+     - at most 0.1
+     - 0.003
+     - 0.008
+     - 0.006
+     - 0.004
+     - %
+   * - Master and prescaler current one code past threshold (master)
+     -
+     - 4.02 / 3.80 / 3.64
+     - 4.76 / 4.48 / 4.30
+     - 2.99 / 2.86 / 2.72
+     - 3.51 / 3.39 / 3.22
+     - mA
+   * - Master and prescaler current with ``cal_en`` low (master)
+     -
+     - 0.116
+     - 0.291
+     - 0.002
+     - 0.059
+     - uA
+   * - Tuner's codes, frequency / Q, at 825 / 850 / 875 MHz (tuned)
+     -
+     - 37 / 23, 26 / 21, 16 / 17
+     - 19 / 50, 9 / 46, 0 / 41
+     - 22 / 16, 12 / 13, 2 / 10
+     - 59 / 8, 46 / 6, 34 / 4
+     -
+   * - Tuned centre, largest distance from the channel (tuned)
+     - at most 3
+     - 0.88
+     - 0.63
+     - 1.13
+     - 1.10
+     - MHz
+   * - Tuned 3 dB bandwidth, narrowest and widest (tuned)
+     - 16 to 20
+     - 17.65 to 19.72
+     - 17.94 to 19.80
+     - 17.62 to 19.96
+     - 16.46 to 18.28
+     - MHz
+   * - Tuned ripple, largest (tuned)
+     - at most 2
+     - 0.89
+     - 1.999
+     - 0.77
+     - 0.00
+     - dB
+   * - Tuned kick decay, 20-40 against 80-100 ns, smallest (tuned)
+     - at least 10
+     - 19.3
+     - 14.7
+     - 18.6
+     - 21.5
+     - dB
+   * - Full calibration, start to ``done``, longest of three channels
+       (tuned)
+     - at most 100
+     - 87.3
+     - 73.6
+     - 86.8
+     - 87.0
+     - us
+
+The tuned ripple at ss_hot is 1.999 dB, at 875 MHz and 2 K below the
+calibration temperature, where only Q code 41 keeps both the ripple and
+the bandwidth within their rows from 2 K below to 2 K above (see the design
+notes). The tuner's own checks do not depend on a corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - Value
+   * - Failed checks of the self-checking testbench, of 1585 (tuner)
+     - 0
+     - 0
+   * - Unknown output bits after reset and after a reset in mid-calibration,
+       of 28,822 sampled (tuner)
+     - 0
+     - 0
+   * - Worst setup slack at the slow / fast corner, 5 % derate (flow)
+     - at least 0
+     - 3.51 / 5.51 ns
+   * - Worst hold slack at the slow / fast corner, 5 % derate (flow)
+     - at least 0
+     - 0.310 / 0.100 ns
+   * - Detailed-routing violations (flow)
+     - 0
+     - 0
+   * - KLayout DRC violations of the GDS, main rule deck (flow)
+     - 0
+     - 0
+   * - Standard cells and their area (flow)
+     -
+     - 1,741 cells, 21,698 um2
+   * - Die (flow)
+     -
+     - 67,265 um2
+
+The testbench covers 26 channels from 825 to 875 MHz at each of the four
+corners' tables, ``track`` after threshold moves of 0 to 3 codes either
+way, ``manual`` in both directions, the three error causes keeping the
+previous codes, both codes changing on one edge, counts over the whole
+``osc_div`` range from 75 to 140 MHz with its phase against ``ref_clk``
+varied, and no register changing while idle. Its frequency acceptance
+allows the chosen code two counts more miss than the nearest code's,
+because each of the two counts compared is good to one edge. The DRC run
+leaves out the kit's extra rules, which add about four CPU minutes (one run
+by hand on an earlier, denser placement of the same RTL found no marker;
+they were not run on this one), and its density rules, which need metal fill
+that the block does not have yet.
+
+.. image:: tuner_layout.png
 
 Testbench fixture
 -----------------
@@ -420,12 +594,11 @@ Performance
 -----------
 
 The figures below come from one sign-off run of ``.ci/run`` on a clean clone
-at commit 31d82c9 (``signoff run signoff/juleq.toml``, SIGNOFF PASS), and
-the dynamic range, compression, blocker and selectivity rows from the run at
-commit db538e3, after the compression and blocker searches were shortened
-(fewer transients, the same settling) and the selectivity run moved to
-50 ps steps. Every other figure of that run is equal to the printed digits.
-The figures were taken with
+at commit 634e46c (``signoff run signoff/juleq.toml``, SIGNOFF PASS). The
+block decks' figures that the bench does not print as rows (noise,
+compression points, the blocker's level) are those of the run at commit
+db538e3, whose rows were equal to the printed digits. The figures were
+taken with
 the tank core extracted in both tanks and the other leaves schematic, and
 the bench named in each row. The trimmed codes (frequency code, Q code) were 26 and 21 at tt,
 9 and 46 at ss_hot, 12 and 14 at ss_cold, and 46 and 6 at ff_cold.
@@ -639,12 +812,24 @@ sign-off run (extracted core, other blocks schematic).
      - 137
      - 134
      - mV
-   * - gm_in transconductance at 850 MHz, short-circuit (gm_in)
-     - 1.87
+   * - gm_in forward transadmittance at 850 MHz, from its two-port (gm_in)
+     - 1.90
      - 1.79
-     - 1.85
-     - 2.07
+     - 1.84
+     - 2.08
      - mS
+   * - gm_in input conductance and capacitance a side (gm_in)
+     - 99 / 15.5
+     - 89 / 15.2
+     - 90 / 15.1
+     - 110 / 16.0
+     - uS / fF
+   * - Coupler's load to ground a node at frequency code 0 (coupler)
+     - 16 / 22.3
+     - 11 / 22.6
+     - 16 / 22.7
+     - 20 / 22.0
+     - uS / fF
    * - gm_out transconductance into the mixer load (gm_out)
      - 1.06
      - 0.97
@@ -734,7 +919,7 @@ conductance moved the bandwidth by 9.0 to 9.8 % at tt (design review, row
 15).
 
 The table comes from the model bench of the same sign-off run (commit
-31d82c9), with the transistors on the extracted core and the model fitted
+634e46c), with the transistors on the extracted core and the model fitted
 from the block decks of each corner.
 
 .. list-table::
@@ -754,21 +939,21 @@ from the block decks of each corner.
      -
    * - Model's own trimmed codes (model)
      - 26 / 21
-     - 10 / 46
-     - 12 / 13
+     - 9 / 46
+     - 12 / 14
      - 46 / 6
      -
    * - 3 dB bandwidth at the transistors' codes, transistors / model (MHz)
-     - 18.32 / 18.41
-     - 18.70 / 18.42
-     - 18.36 / 18.34
-     - 17.19 / 17.39
+     - 18.32 / 18.36
+     - 18.70 / 18.63
+     - 18.36 / 18.39
+     - 17.19 / 17.23
      -
    * - Bandwidth error at the transistors' codes, model_agreement (%)
-     - 0.47
-     - 1.45
-     - 0.12
-     - 1.17
+     - 0.21
+     - 0.35
+     - 0.15
+     - 0.23
      - at most 10
    * - Q code below the trim
      - 13
@@ -777,35 +962,55 @@ from the block decks of each corner.
      - 0
      -
    * - 3 dB bandwidth there, transistors / model (MHz)
-     - 22.91 / 22.65
-     - 21.86 / 21.63
-     - 22.28 / 22.08
-     - 22.09 / 21.80
+     - 22.91 / 22.88
+     - 21.86 / 21.82
+     - 22.28 / 22.25
+     - 22.09 / 22.06
      -
    * - Bandwidth error there, model_agreement_below_trim (%)
-     - 1.14
-     - 1.06
-     - 0.88
-     - 1.32
+     - 0.13
+     - 0.15
+     - 0.11
+     - 0.13
      - at most 10
    * - Centre at the transistors' codes, transistors / model (MHz)
-     - 849.4 / 850.5
-     - 850.5 / 851.5
-     - 848.9 / 849.9
-     - 849.5 / 850.8
+     - 849.41 / 849.39
+     - 850.48 / 850.50
+     - 848.92 / 848.91
+     - 849.52 / 849.53
      -
+   * - Model's centre less the transistors', model_centre_agreement (MHz)
+     - -0.018
+     - +0.025
+     - -0.001
+     - +0.011
+     - -0.5 to 0.5
    * - Peak gain at the transistors' codes, transistors / model (dB)
-     - 8.70 / 9.20
-     - 9.07 / 10.12
-     - 10.03 / 10.74
-     - 7.19 / 7.77
+     - 8.70 / 8.70
+     - 9.07 / 9.15
+     - 10.03 / 10.04
+     - 7.19 / 7.21
      -
+   * - Model's peak gain less the transistors', model_gain_agreement (dB)
+     - +0.003
+     - +0.081
+     - +0.019
+     - +0.021
+     - -0.5 to 0.5
    * - Bandwidth at the model's own trim (MHz)
-     - 18.41
-     - 18.58
-     - 18.74
-     - 17.39
+     - 18.36
+     - 18.63
+     - 18.39
+     - 17.23
      -
+
+Before the coupler's load to ground, gm_in's input admittance and the
+array's common-mode term were added, the model's centre lay 1.0 to 1.3 MHz
+and its gain 0.5 to 1.05 dB above the transistors', and its own trim was one
+code away at ss_hot and ss_cold (model bench, sign-off run at commit
+31d82c9; see the design notes). At the four corner crossings the centre
+agrees within 0.06 MHz and the gain within 0.03 dB (model bench, signoff sim
+of the crossings configuration).
 
 The model's admittances are taken at 850 MHz and held over frequency. It has no noise sources, so it gives no dynamic range, and
 no supply path, so it gives no supply rejection. Its transconductors are
@@ -1036,7 +1241,9 @@ Open items
 
 Every row of the specification, the master's start-up and the tuner's
 bench and flow rows are met, and ``signoff/pending`` holds no row
-({{SIGNOFF_RUN}}). The dynamic range misses its 70 dB stretch at {{STRETCH}},
+(sign-off run of ``.ci/run`` on a clean clone at commit 634e46c, SIGNOFF PASS
+on both configurations). The dynamic range misses its 70 dB stretch at tt, ss_hot and ss_cold
+(68.85, 67.63 and 69.99 dB),
 which gates nothing.
 
 The calibration holds at the four corners, with these known limits:

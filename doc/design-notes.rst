@@ -785,4 +785,7 @@ only steps a code down when the ringing does not die, which has not
 happened at any corner (the passband bench's kick falls by 46 to 64 dB
 against the 10 dB row), so those benches get the same codes without the
 150 ns transient, about 25 CPU seconds a run (power bench, tt: fcode 26,
-Q code 21 and 12.00 mW either way).
+Q code 21 and 12.00 mW either way). The clean-clone run at commit 634e46c
+then took 23 minutes and 142 CPU minutes, with every row at the same figure
+but the master's start-up at ss_hot (529 against 538 ns), the bias start-up
+and the flow's slack.

@@ -57,14 +57,15 @@ extracted from its layout in both filter tanks and in the master
 (capacitance only, parallel fingers merged), the other leaves from their
 xschem schematics, the levels above them in SPICE and the coil as a lumped
 model. They come from one run of `.ci/run` on a clean clone at commit
-db538e3, which runs `signoff run` on `signoff/tank_core.toml` (SIGNOFF PASS)
-and on `signoff/juleq.toml` (SIGNOFF OPEN, with only the tuner's own bench,
-reset test and flow rows open). Each figure names its bench in parentheses
-and its corner in the column heading. The two model rows compare the
-Verilog-A model, fitted from the block decks at each corner, with the
-transistors. The tuned rows run the tuner's RTL (Icarus, inside ngspice)
-against a behavioural master fitted to the transistor master at that corner,
-and then measure the filter on transistors at the codes the tuner wrote.
+634e46c, which runs `signoff run` on `signoff/tank_core.toml` and on
+`signoff/juleq.toml`, both SIGNOFF PASS with nothing pending and the four
+planted faults caught. Each figure names its bench in parentheses and its
+corner in the column heading. The model rows compare the Verilog-A model,
+fitted from the block decks at each corner, with the transistors. The tuned
+rows run the tuner's RTL (Icarus, inside ngspice) against a behavioural
+master fitted to the transistor master at that corner, and then measure the
+filter on transistors at the codes the tuner wrote. The tuner and flow rows
+do not depend on a corner and stand in the tt column.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|---|
@@ -78,7 +79,12 @@ and then measure the filter on transistors at the codes the tuner wrote.
 | blocker margin at 100 MHz offset (blocker) | at least 18 | 19.84 | 19.88 | 21.94 | 18.80 | dB |
 | supply power at the trimmed codes (power) | at most 14 | 12.00 |  |  |  | mW |
 | selectivity after a supply ramp (function) | at least 30 | 41.9 | 42.9 | 42.5 | 40.0 | dB |
-| master start-up, `cal_en` to the first divided edge at Q code 63 (master: extracted core, prescaler schematic) | at most 1000 | 169 | 557 | 197 | 100 | ns |
+| master start-up, `cal_en` to the first divided edge at Q code 63 (master: extracted core, prescaler schematic) | at most 1000 | 169 | 529 | 197 | 100 | ns |
+| tuner testbench, failed checks (tuner: RTL in Icarus against the behavioural master's tables at all four corners) | 0 | 0 |  |  |  |  |
+| tuner reset test, unknown output bits (tuner: RTL in Icarus) | 0 | 0 |  |  |  |  |
+| tuner worst setup slack, slow / fast corner, 5 % derate (flow: routed, OpenSTA) | at least 0 | 3.51 / 5.51 |  |  |  | ns |
+| tuner worst hold slack, slow / fast corner, 5 % derate (flow) | at least 0 | 0.310 / 0.100 |  |  |  | ns |
+| tuner routing and KLayout DRC violations (flow) | 0 and 0 | 0 and 0 |  |  |  |  |
 | bandwidth trimmed for 825 MHz (edges, own row) | 16 to 20 | 17.04 | 17.76 | 17.34 | 16.73 | MHz |
 | bandwidth trimmed for 875 MHz (edges, own row) | 16 to 20 | 19.25 | 19.44 | 19.07 | 18.02 | MHz |
 | centre trimmed for 825 MHz (edges, own row) | at most 826.5 | 824.4 | 825.0 | 824.2 | 825.8 | MHz |
@@ -87,8 +93,10 @@ and then measure the filter on transistors at the codes the tuner wrote.
 | dynamic range kept by the design (dr, own row) | at least 66 | 68.85 | 67.63 | 69.99 | 70.83 | dB |
 | tp less tn capacitance to ground (tank_core deck, own row) | -2 to 2 | -0.09 | 0.02 | 0.00 | -0.21 | fF |
 | largest step on the tank_core configuration (tune) | at most 3 | 2.48 | 2.72 | 2.79 | 2.22 | MHz |
-| model's bandwidth error at the transistors' trimmed codes (model) | at most 10 | 0.47 | 1.45 | 0.12 | 1.17 | % |
-| model's bandwidth error 8 Q codes below the trim, Q code 0 at ff_cold (model, own row) | at most 10 | 1.14 | 1.06 | 0.88 | 1.32 | % |
+| model's bandwidth error at the transistors' trimmed codes (model) | at most 10 | 0.21 | 0.35 | 0.15 | 0.23 | % |
+| model's bandwidth error 8 Q codes below the trim, Q code 0 at ff_cold (model, own row) | at most 10 | 0.13 | 0.15 | 0.11 | 0.13 | % |
+| model's centre less the transistors' at their trimmed codes (model, own row) | -0.5 to 0.5 | -0.018 | +0.025 | -0.001 | +0.011 | MHz |
+| model's peak gain less the transistors' at their trimmed codes (model, own row) | -0.5 to 0.5 | +0.003 | +0.081 | +0.019 | +0.021 | dB |
 | master's Q codes to spare above its threshold at 825 MHz (master: extracted core, AC, own row) | at least 4 | 33 | 6 | 41 | 49 | codes |
 | master's threshold less the back-off at 875 MHz (master: extracted core, AC, own row) | at least 0 | 17 | 41 | 10 | 3 | codes |
 | master's frequency over the divided frequency, departure from 8 (master: extracted core, prescaler schematic, own row) | at most 0.1 | 0.003 | 0.008 | 0.006 | 0.004 | % |
@@ -106,21 +114,29 @@ both the ripple and the 20 MHz bandwidth 2 K either side (see the design
 notes), and the tuner wrote it. The prescaler divides by exactly 8 at 600 MHz
 and 1.1 GHz with 80 mV and 1.2 V differential peak at every corner, and
 draws at most 0.04 uA with `cal_en` low (prescaler deck). The master with
-its prescaler draws 3.2 to 4.8 mA one code past threshold, 3.8 mA at 850 MHz
-at tt, and 0.3 uA at most with `cal_en` low (master).
+its prescaler draws 2.7 to 4.8 mA one code past threshold, 3.8 mA at 850 MHz
+at tt, and 0.3 uA at most with `cal_en` low (master). The tuner's testbench
+ran 1,585 checks and its reset test sampled 28,822 output bits, and the
+routed tuner has 1,741 cells of 21,698 um2 on a die of 67,265 um2 (flow).
 
 Over ten fixed-seed mismatch samples at tt, each trimmed, the bandwidth lies
 between 17.99 and 18.49 MHz, the ripple is at most 0.96 dB (passband), and
 the supply rejection is at least 38.5 dB against a limit of 30 dB (psr), all
 on the extracted core. Those samples are trimmed on AC alone, because their
 rows judge AC figures, and the kick is checked at the corners. The dynamic
-range misses its 70 dB stretch at tt, ss_hot and ss_cold. The model's own trim finds the transistors' codes at tt
-and ff_cold, and one frequency or Q code away at ss_hot and ss_cold (model).
-From the model at tt, `make codemap` gives centres of 773.8 to 921.9 MHz over
-the stable codes, and `make blocker-curve` a blocker margin of 2.50 dB at its
-worst offset (+20 MHz) and 19.77 dB at +100 MHz, against 19.91 dB on the
-transistors in the same run (see the datasheet; that run predates the
-blocker search that starts at 18 dB and was not repeated).
+range misses its 70 dB stretch at tt, ss_hot and ss_cold. The model's own
+trim finds the transistors' codes at every corner (model). From the model at
+tt, `make codemap` gives centres of 767.0 to 920.8 MHz over the stable codes,
+and `make blocker-curve` a blocker margin of 2.82 dB at its worst offset
+(+20 MHz) and 19.28 dB at +100 MHz, against 19.84 dB on the transistors in
+the same run (see the datasheet).
+
+`make drift CORNER=tt` shows why the filter tracks: codes trimmed at 27 C
+keep every row only from 22 to 43 C, and the filter oscillates at 5 C and
+below, while `track` at each 5 K step kept it at 17.95 to 19.03 MHz with at
+most 0.77 dB of ripple from -20 to 85 C, each update taking 15.2 to 15.4 us
+(behavioural loop, then the filter on transistors; see the datasheet's
+calibration chapter).
 
 The drawn core is 236 um by 209 um (49,431 um2 by the sign-off run) and passes the kit's DRC and
 LVS. Its extraction holds 67 MOS and 128 MIM devices against 65 MOS and
@@ -187,7 +203,25 @@ tuner through the kit's stock OpenROAD flow into `build/flow/run/`, times it
 at the slow and fast corners and counts routing and DRC markers (about 13
 minutes on one core), and `make flow-plot` draws `doc/tuner_layout.png`.
 
-{{CI_TIMES}}
+The whole `.ci/run` above took 23 minutes on eight cores and 142 CPU
+minutes (user and system). Its longest bench run was the flow (10.6 minutes
+on one core), and the longest simulation the blocker bench at ss_cold (about
+7 minutes). The CPU minutes of each bench in that run, summed over its
+corners and samples, read from each run's wall time with every core busy:
+
+| bench | CPU min | bench | CPU min |
+|---|---|---|---|
+| blocker | 26.9 | prescaler | 6.2 |
+| tuned | 22.5 | edges | 5.7 |
+| master | 17.2 | model | 4.3 |
+| dr | 15.4 | psr (10 samples) | 3.3 |
+| flow | 10.6 | tune | 2.6 |
+| function | 9.9 | block decks, power, tuner | 3.9 |
+| passband (with 10 samples) | 6.9 | | |
+
+An earlier run of the same work, before the bias deck, the flow's placement
+and the trims of the benches without a kick row gave time back, took 28
+minutes and 159 CPU minutes (commit 26a60e3, see the design notes).
 
 `make crossings` runs the block decks, the model bench and the tune,
 passband, edges, dr and blocker benches at the corner crossings (about 25
