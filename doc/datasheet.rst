@@ -405,11 +405,11 @@ Calibration performance
 The figures below come from the sign-off run of ``.ci/run`` on a clean
 clone at commit 634e46c (``signoff run signoff/juleq.toml``). The
 master's figures are on transistors with the drawn core extracted and the
-prescaler schematic. The tuned rows run the tuner's RTL in Icarus inside
-ngspice against a behavioural master fitted to the transistor master at the
-corner, then measure the filter on transistors at the codes that the tuner
-wrote, at the corner's temperature and 2 K either side, for 825, 850 and
-875 MHz.
+prescaler schematic, and the prescaler's own deck runs its schematic alone.
+The tuned rows run the tuner's RTL in Icarus inside ngspice against a
+behavioural master fitted to the transistor master at the corner, then
+measure the filter on transistors at the codes that the tuner wrote, at the
+corner's temperature and 2 K either side, for 825, 850 and 875 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -479,6 +479,35 @@ wrote, at the corner's temperature and 2 K either side, for 825, 850 and
      - 0.002
      - 0.059
      - uA
+   * - Prescaler load on each master tank node at 850 MHz (prescaler)
+     - at most 30
+     - 21.0
+     - 20.8
+     - 21.2
+     - 21.3
+     - fF
+   * - Prescaler conductance on each master tank node at 850 MHz (prescaler)
+     - at most 20
+     - 7.6
+     - 6.9
+     - 7.8
+     - 8.7
+     - uS
+   * - Prescaler ratio at 600 MHz and 1.1 GHz, 80 mV and 1.2 V differential
+       peak (prescaler)
+     - 7.999 to 8.001
+     - 8
+     - 8
+     - 8
+     - 8
+     -
+   * - Prescaler current dividing, and with ``cal_en`` low (prescaler)
+     - at most 1 mA, at most 1 uA
+     - 0.60 mA, 0.016 uA
+     - 0.48 mA, 0.039 uA
+     - 0.42 mA, 0.000 uA
+     - 0.74 mA, 0.010 uA
+     -
    * - Tuner's codes, frequency / Q, at 825 / 850 / 875 MHz (tuned)
      -
      - 37 / 23, 26 / 21, 16 / 17
