@@ -770,7 +770,9 @@ operating point at the end, ff_cold). The tanks now sit at frequency code 26
 and Q code 4, which is stable at every corner. The array's tail gates load
 ``vtail`` alike at every Q code, so the bias outputs are the same to four
 digits, and the start-up reads 622 against 596 ns at ff_cold and 698 against
-689 ns at tt. The run takes 14 s at ff_cold.
+689 ns at tt. The run takes 14 s at ff_cold. At the four crossings the
+outputs start in 609 to 793 ns and end within 2.6 mV of their operating
+points (bias deck, signoff sim of the crossings configuration).
 
 CI over its CPU budget with the flow
 ------------------------------------
