@@ -791,3 +791,13 @@ Q code 21 and 12.00 mW either way). The clean-clone run at commit 634e46c
 then took 23 minutes and 142 CPU minutes, with every row at the same figure
 but the master's start-up at ss_hot (529 against 538 ns), the bias start-up
 and the flow's slack.
+
+Prescaler schematic written by a script
+---------------------------------------
+
+The prescaler's schematic was written by a Python script from a device list,
+while every other leaf is drawn in xschem and is its own source. The
+schematic already carried each device's reason as text beside it, so the
+script is gone and the schematic is edited in xschem from now on. The line
+that sent readers to the script was taken out, and the netlist is the same
+as before.

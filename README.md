@@ -239,7 +239,7 @@ against `track` at each 5 K step (`build/drift_CORNER.csv` and
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: `qarray`, `capbank`, `coupler`, `gm_in`, `gm_out`, `bias`, `prescaler` (with the script that writes it) |
+| `xschem/` | leaf cells: `qarray`, `capbank`, `coupler`, `gm_in`, `gm_out`, `bias`, `prescaler`, each with the reasons for its sizes beside the devices |
 | `spice/` | levels above the leaves: `coil`, `tank_core`, `tank`, `juleq`, `master` |
 | `rtl/` | the tuner, synthesisable SystemVerilog |
 | `flow/` | the tuner's flow configuration, SDC, the flow's hooks and its timing script |
