@@ -1292,3 +1292,8 @@ The calibration holds at the four corners, with these known limits:
   neighbours, and have not been run at the corner crossings or under
   mismatch between the master and the filter.
 * The mean power during a calibration has not been measured.
+
+Two clean-clone runs of ``.ci/run`` on the same work took 142.2 CPU minutes
+(commit 634e46c) and 152.8 CPU minutes (commit 001577a), so CI keeps to its
+budget of 150 CPU minutes on one run and misses it on the other. More time
+must be given back before CI holds its budget on every run.

@@ -790,7 +790,13 @@ against the 10 dB row), so those benches get the same codes without the
 Q code 21 and 12.00 mW either way). The clean-clone run at commit 634e46c
 then took 23 minutes and 142 CPU minutes, with every row at the same figure
 but the master's start-up at ss_hot (529 against 538 ns), the bias start-up
-and the flow's slack.
+and the flow's slack. A repeat of the same work at commit 001577a took 24.5
+minutes and 152.8 CPU minutes, with every bench about 8 % slower than in the
+run before, so the budget is still missed on some runs. It stays open. The
+next give-backs in reach are the edges bench's two confirming kicks (about
+3 CPU minutes) and the tuned bench's rows 2 K either side on AC with the
+phase test (about 6 CPU minutes), which changes what its kick row judges and
+needs its own review.
 
 Prescaler schematic written by a script
 ---------------------------------------

@@ -219,9 +219,15 @@ corners and samples, read from each run's wall time with every core busy:
 | function | 9.9 | block decks, power, tuner | 3.9 |
 | passband (with 10 samples) | 6.9 | | |
 
-An earlier run of the same work, before the bias deck, the flow's placement
-and the trims of the benches without a kick row gave time back, took 28
-minutes and 159 CPU minutes (commit 26a60e3, see the design notes).
+An earlier run, before the bias deck, the flow's placement and the trims of
+the benches without a kick row gave time back, took 28 minutes and 159 CPU
+minutes (commit 26a60e3, see the design notes). A repeat of the same work as
+the run above, at commit 001577a after the prescaler's writer script was
+removed, passed with the same verdicts and figures (but for the master's
+start-up at ss_hot, 543 ns) and took 24.5 minutes and 152.8 CPU minutes,
+over the 150-minute budget. Every bench ran about 8 % slower in it, which is
+this machine's spread for the same work, so CI's CPU time has no margin
+left and is an open item.
 
 `make crossings` runs the block decks, the model bench and the tune,
 passband, edges, dr and blocker benches at the corner crossings (about 25
