@@ -7,7 +7,7 @@ LEAVES := qarray capbank coupler gm_in gm_out bias prescaler
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tank_core.spice
 CORNER ?= tt
 
-.PHONY: all setup netlist test typical signoff fixture bench plots codemap blocker-curve drift crossings clean
+.PHONY: all setup netlist test typical signoff fixture bench plots codemap blocker-curve drift crossings quiet-window clean
 
 all: netlist
 
@@ -99,7 +99,7 @@ drift: setup netlist extract model
 
 # block decks, filter benches and the model bench at the corner crossings, outside CI, two runs at a time
 # (CROSSING_FLAGS=--schematic keeps the schematic of the core)
-CROSSING_BENCHES := tank_core coupler gm_in gm_out bias tune passband edges dr blocker model
+CROSSING_BENCHES := tank_core coupler gm_in gm_out bias tune passband edges dr blocker model master prescaler prescaler_level tuned
 CROSSING_FLAGS ?=
 
 crossings: netlist extract
@@ -146,3 +146,7 @@ flow:
 flow-plot:
 	@test -f $(FLOW_GDS) || $(MAKE) flow
 	klayout -zz -r layout/snapshot.py -rd gds=$(FLOW_GDS) -rd png=doc/tuner_layout.png -rd layers=8,10,30,50,67,126,134 -rd size=640
+
+# the master one code below threshold with its own noise over a full count window, at the four corners, outside CI
+quiet-window: netlist extract
+	signoff sim long/quiet.toml quiet -j 4 --out build/quiet

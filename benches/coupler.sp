@@ -8,7 +8,7 @@ JULEQ coupler between two tanks
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias 100u
-xbias ibias vtail vbin vbout vdd vss bias
+xbias ibias vtail vbin vbout vdd vss vss vtailm bias
 
 * code pins at Q code 0
 vf0 f0 0 0

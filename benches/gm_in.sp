@@ -8,7 +8,7 @@ JULEQ input transconductor into tank 1
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias 100u
-xbias ibias vtail vbin vbout vdd vss bias
+xbias ibias vtail vbin vbout vdd vss vss vtailm bias
 
 * source, 100 ohm differential, DC-coupled for the transfer sweep
 vin sp sn dc 0 ac 1

@@ -9,7 +9,7 @@ JULEQ output transconductor into the mixer
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias 100u
-xbias ibias vtail vbin vbout vdd vss bias
+xbias ibias vtail vbin vbout vdd vss vss vtailm bias
 
 * source, 100 ohm differential, AC-coupled into tank 2
 vin sp sn dc 0 ac 1 sin(0 0 850e6)

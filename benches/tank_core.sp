@@ -8,7 +8,7 @@ JULEQ tank core in its tank
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias 100u
-xbias ibias vtail vbin vbout vdd vss bias
+xbias ibias vtail vbin vbout vdd vss vss vtailm bias
 
 * code pins
 vq0 q0 0 0

@@ -263,7 +263,7 @@ module tuner_tb;
         int corner, nearest, sure, maybe, written;
         real goal, miss, nearest_miss;
         corner = master.corner;
-        q_back = channel_mhz < 837.5 ? 3'd7 : 3'd6;
+        q_back = channel_mhz < 837.5 ? 3'd7 : channel_mhz < 862.5 ? 3'd6 : 3'd5;
         target = 16'(target_count(channel_mhz * 1e6));
         act(1'b1, finished);
         if (!finished) return;

@@ -113,8 +113,11 @@ radio, and its codes do not hold: the tank loss follows temperature, mostly
 through the coil's copper, and the Q code that gives 18 MHz moves by about a
 quarter of a code a kelvin. JULEQ therefore carries its own calibration. A
 third copy of the drawn tank core, the master, has its own coil, the same
-tank feed and dummy loads that stand for what the filter's tanks see. A
-prescaler divides its oscillation by 8, and the tuner, synthesisable
+tank feed, and transistor copies of the loads that the filter's tanks see.
+Its tail gate comes from a leg of its own in the bias cell, so the filter's
+bias does not move while it runs. A prescaler, whose detection level keeps
+it from counting anything smaller than about 40 mV at the tank, divides its
+oscillation by 8, and the tuner, synthesisable
 SystemVerilog clocked by a 26 MHz reference, counts the divided clock to find
 the master's frequency code for the channel and the lowest Q code at which
 the master oscillates. Both filter tanks carry the same array and nearly the
@@ -132,15 +135,50 @@ code and that Q code on one reference edge.
         | cal_en             | master codes      | osc_div      | fcode, qcode      | busy, done,
         v                    v                   |              v                   v error[1:0]
      master tank (drawn core,  ---------->  prescaler        filter (both tanks)
-     coil, feed, dummy loads;               (limiter, /8)
-     off while cal_en is low)
+     coil, feed, load copies,               (limiter with
+     own bias leg; off while                hysteresis, /8)
+     cal_en is low)
 
-The master oscillates inside the filter's band, about 1.5 MHz below the
+The master oscillates inside the filter's band, about 1.9 MHz below the
 channel, so a calibration must run in a receive gap. ``cal_en`` is high only
 while the tuner runs a trial, and with it low the master and the prescaler
 draw no current and no tuner register changes, so the tuner adds no
 reference harmonics (832 and 858 MHz are the 32nd and 33rd) to the supply
 during reception.
+
+Master and prescaler
+~~~~~~~~~~~~~~~~~~~~
+
+The master's tail gate comes from its own leg in the bias cell. With
+``cal_en`` high, a copy of the reference diode at the reference's current
+density drives the master's tail gates, and a small amplifier holds the
+copy's mirror at the reference's drain voltage, so that the master's tail
+current follows the filter's within about 0.3 mV of gate voltage. With
+``cal_en`` low the leg is off and holds the master's tail gate at ground.
+The filter's own tail-gate net moves by less than 0.1 mV while the leg
+switches, and the leg settles within about 45 ns.
+
+Each master tank node carries the average load of the two filter tanks:
+half a gm_in drain and half a gm_out input. Transistor copies at the
+filter's current density carry part of it (an eighth of the gm_in half, half
+of the gm_out half), so that the master's loss follows the filter's over
+process, supply and temperature, idle drain fingers carry the rest of the
+gm_in drain's capacitance and MIM the rest of the gm_out input's. The copies
+draw 0.375 mA during calibration. The master's threshold then lies 4 or 5 Q
+codes above the filter's trimmed Q code at every channel and corner, with
+the spread set mostly by the filter's own trim (see the design notes).
+
+The prescaler's second limiter stage has hysteresis, from a cross-coupled
+pair whose current against the input pair's transconductance sets where it
+switches. Referred to the tank, it never toggles below about 34 mV
+differential peak and divides exactly by 8 from about 42 mV, which is well
+below the 170 to 220 mV that the master reaches one code past threshold. The
+offset loop closes around the first stage alone, and a hold from a delayed
+``cal_en`` sets the latch's state as its tails start, so that no edge
+comes from the start itself. The master's thermal noise one code below its
+threshold is under 1.1 mV at the tank, so the prescaler does not count a
+master that is not running. The behavioural master of the tuned bench takes
+40 mV as its detection level.
 
 Tuner pins
 ~~~~~~~~~~
@@ -220,13 +258,17 @@ frequency plus its mean offset from the filter's centre:
    \mathrm{target} = \mathrm{round}\left(\frac{(f_{\mathrm{channel}} +
    f_{\mathrm{offset}}) \cdot 312}{8 \cdot f_{\mathrm{ref}}}\right)
 
-with :math:`f_{\mathrm{offset}} = -1.5` MHz and :math:`f_{\mathrm{ref}} =
+with :math:`f_{\mathrm{offset}} = -1.9` MHz and :math:`f_{\mathrm{ref}} =
 26` MHz, which is 0.667 MHz a count. The offset is the mean over the four
 corners of the master's frequency one code past threshold less the filter's
 trimmed centre at the same frequency code (master bench, sign-off run at
-commit 634e46c, -0.92 to -2.36 MHz). ``q_back`` is 7 for channels below
-837.5 MHz and 6 above, because at the same coupling-to-loss product the
-passband is narrower at the bottom of the band.
+commit @RUN@, @OFFSETS@ MHz). ``q_back`` is 7 for channels below
+837.5 MHz, 6 from 837.5 to 862.5 MHz and 5 above. At the same
+coupling-to-loss product the passband is narrower at the bottom of the band,
+so one more code widens it there. At the top of the band the coupling is
+strongest against the tank's Q, and the Q codes that hold both 20 MHz and
+2 dB lie at the trim or one code below it (a single code at the slow
+corners), so one code less keeps the filter there.
 
 .. list-table::
    :header-rows: 1
@@ -237,12 +279,12 @@ passband is narrower at the bottom of the band.
      - 875
    * - ``target``
      - 1235
-     - 1273
+     - 1272
      - 1310
    * - ``q_back``
      - 7
      - 6
-     - 6
+     - 5
 
 Full calibration
 ~~~~~~~~~~~~~~~~

@@ -807,3 +807,144 @@ schematic already carried each device's reason as text beside it, so the
 script is gone and the schematic is edited in xschem from now on. The line
 that sent readers to the script was taken out, and the netlist is the same
 as before.
+
+Master's tail gate on the filter's bias
+---------------------------------------
+
+The first master took its tail gate from the filter's tail-gate net through
+a pass switch. At every trial that net dipped by 202 to 216 mV and took
+about 300 ns to recover, so the filter's own bias moved during calibration
+and the master started in up to 575 ns at ss_hot. The bias cell now has a
+leg of its own for the master, switched by ``cal_en``: a copy of the
+reference diode at its own current density, fed by a PMOS mirror whose
+drain is held at the diode's voltage by a small amplifier. A plain mirror
+put the master's tail gate 9.7 mV below to 8.7 mV above the filter's over
+the corners, about 10 % of tail current, because the copy's drain sat at a
+different voltage, and 1.08 V leaves no room for a cascode. With the
+amplifier the two gates agree within 0.2 to 0.4 mV, the filter's net moves
+by less than 0.1 mV while the leg switches, and the leg settles in 36 to
+43 ns (bias deck, four corners and four crossings).
+
+Start-up read below the detection level
+---------------------------------------
+
+With the master's start-up read from the tank's amplitude, the first
+prescaler's first ``osc_div`` edge at tt came with 6.7 to 7.7 mV at the
+tank, against a start from a 1 mV ring, so the start-up row timed the
+prescaler's gain and not the master. The bench now prints the amplitude
+before the first edge and the spacing of the edges that follow, and own rows
+hold the first at 20 mV or more and the second within 1 % of eight tank
+periods.
+
+Noise source with a breakpoint every 50 ps
+------------------------------------------
+
+The master held one code below threshold first took its thermal noise as
+white current in a PWL with a sample every 50 ps. Each sample is a
+breakpoint, where ngspice shortens its step, so 1 us cost 88,000 points and
+9 CPU minutes. The noise is now two baseband noises in quadrature on a
+carrier at the master's frequency, each a PWL with a sample every 2.5 ns.
+Their density is flat within 10 % over 50 MHz about the carrier, far wider
+than the tank's noise band near threshold, and 100 ns cost 2,100 points and
+18 CPU seconds, with the same tank noise as the white source (0.14 mV rms
+after 100 ns at tt).
+
+Blocker search bracket
+----------------------
+
+The blocker search stepped the blocker in 6 dB steps from the 18 dB margin
+and refined once 3 dB below the first step past 1 dB of desense. At ff_cold
+that bracket ran from 382 to 540 mV, across a desense curve that bends
+upward, and read the 1 dB point at 419.5 mV (18.80 dB of margin). The search
+now steps from the 18 dB point to where the desense would reach 1 dB if it
+grew with the blocker's square, 0.5 dB past it, which brackets it in one
+step. At ff_cold the bracket is 382 to 444 mV and the point 415.7 mV
+(18.73 dB), with two transients fewer. The compression sweeps also skip
+their refining transient when a step already lies within 2 % of the
+interpolated point.
+
+Master's loads against the filter's trim
+----------------------------------------
+
+The master's threshold less the filter's trimmed Q code (the back-off) held
+5 or 6 codes at the four corners with MIM and rppd standing in for the
+gm_in and gm_out halves, and fell to 4 at a crossing. Three loads were
+tried, each measured at the four corners and the four crossings from the
+master's admittance with the trims held (a fractional threshold from the
+conductance either side of its sign change shows the tracking apart from
+the rounding of codes):
+
+#. A quarter of the gm_in half and half of the gm_out half as transistor
+   copies at the filter's current density, MIM for the rest. The back-off at
+   825 MHz ran from 4 to 6 codes, at 850 and 875 MHz from 4 to 5.
+#. The MIM for the gm_in drain replaced by idle drain fingers, whose
+   junction and overlap capacitance follows MOS process and temperature.
+   The offset's spread fell from 1.28 to 1.39 MHz to 1.13 to 1.19 MHz a
+   channel, and the back-off stayed as before.
+#. A 22 kOhm rppd across the tank for the drain conductance that the copies
+   leave out. Every threshold rose by 0.5 to 0.9 code, 825 MHz held 5 to 6,
+   but 850 MHz spread to 4 to 6 and the fractional spread grew, so it was
+   dropped.
+
+The fractional back-off at 825 MHz spans 3.7 to 5.1 codes over the corners
+and crossings, and most of that is the filter's own distance from its trim
+to its instability edge (4.1 to 5.9 codes at 825 MHz), which is largest at
+the hot corners and at ff_cold, where the trim's rounding adds to it. The
+master follows the filter's instability edge within -1.6 to 0 codes. The
+gm_in drain's conductance is a small part of the load: the copies carry 16
+to 20 uS of the filter's 49 to 71 uS, and the part left out moves by about
+0.13 code over the corners. The gm_in copies were then halved to an eighth
+of the half load, which saves 0.25 mA during calibration for that much
+tracking. A back-off within two codes at 825 MHz needs a change on the
+filter's side (its trim margin), so that row stays open with its figures.
+
+Prescaler detection level
+-------------------------
+
+The first prescaler's sensitivity was set only by its gain, so it divided
+20 mV at every corner, and its offset loop, closed around two stages with a
+loop gain of about 9, rang after a 5 mV step (two zero crossings, 22 to 31 %
+overshoot) and toggled ``osc_div`` once from the step alone at seven of the
+eight corners and crossings. An amplitude qualifier was tried first: a peak
+detector on the second stage's output against a reference, gating the
+divider. The gain to that stage spreads 2.1 times over corners and
+frequency, the stage compresses at ss_hot, and the comparator lacked
+headroom at 1.08 V, so its level ran from 38 mV to above 80 mV and it never
+enabled at the slow corners. The gain to the first stage's output spreads
+only 1.3 times (1.57 to 2.03), so the level is now set there. The second
+stage has a cross-coupled pair whose current against the input pair's
+transconductance gives it hysteresis, and the offset loop closes around the
+first stage alone. The level is 34 to 42 mV at the corners and crossings and
+35 to 59 mV over four mismatch samples at ss_hot and ff_cold. The latch
+settles to one state as the tails start, and one of its states holds the
+divider's clock high, which gave one edge with no input. A hold from a
+delayed ``en`` forces the other state for about 12 ns after ``en``, and the
+first edge now comes 13 to 20 ns after ``en``. The offset loop still swings
+7 to 9 % past its settled value once after a step.
+
+Calibration power over its budget
+---------------------------------
+
+With the copies at a quarter of the gm_in half and the master's own bias
+leg, the master side drew 6.10 mW averaged over a calibration at 825 MHz at
+tt, against 5.30 mW for the first cut, because the copies draw 0.625 mA, the
+leg 0.185 mA, and the master's tail no longer sags through a pass switch.
+Most of a calibration runs at the fine search's Q code, four codes above the
+threshold, and the coarse trials at Q code 63 set the peak (7.8 mW). The
+gm_in copies were halved (above), which took the mean to 5.83 mW.
+
+Tuned bench at a crossing and its run time
+------------------------------------------
+
+The tuned bench read the supply and temperature of its loop from the
+project's corner table by name, so it stopped with an unknown corner at any
+crossing. The loop now takes them from the sign-off command's run. The
+bench also trimmed the filter at each channel only to print the trim's
+codes beside the tuner's, which the master bench prints at the same corner,
+and kicked the filter at each channel 2 K either side of the calibration
+temperature. Those points are now judged on AC, with the trim's phase test
+for stability as its own row, and one kick a channel stays at the
+calibration temperature. The card's middle frequency code now comes from
+the card itself. At tt and ss_hot the tuner's codes and every AC figure
+were unchanged, and the bench's CPU time fell from 384 to 254 s at tt and
+from 331 to 179 s at ss_hot.

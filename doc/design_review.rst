@@ -6,8 +6,10 @@ Each row below is a case that broke the plan, worked through with the plan's
 own numbers, and the change that was made. A second reading of the plan gave
 rows 9 and 10, and a reading of the plan revised for the drawn core and the
 model gave rows 11 to 15. The plan for the tuning loop (master tank,
-prescaler and tuner) was read the same way and gave rows 16 to 21. No limit
-of the specification was eased.
+prescaler and tuner) was read the same way and gave rows 16 to 21. The
+first-cut loop's netlists and waveforms, and runs of it at crossings and
+under mismatch, gave rows 22 to 27. No limit of the specification was
+eased.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +225,71 @@ of the specification was eased.
        codes to spare.
      - ``master_headroom_825`` (at least 4) and ``master_headroom_875`` (at
        least 0) at every corner.
+   * - 22
+     - The master's tail gate was the filter's tail-gate net. It dipped by
+       202 to 216 mV at every trial and took about 300 ns to recover, so
+       the filter's bias moved during calibration and the master started in
+       up to 575 ns at ss_hot.
+     - high
+     - The bias cell has a leg of its own for the master, switched by
+       ``cal_en``, whose copy of the reference diode is held at the
+       reference's drain voltage by a small amplifier.
+     - ``master_leg_tail_move`` (at most 5 mV), ``master_leg_settle``,
+       ``master_leg_offset`` and ``master_leg_off`` of the bias deck, and
+       ``master_tail_dip`` and ``master_startup`` of the master bench, at
+       every corner; the same rows at the four crossings (``make
+       crossings``).
+   * - 23
+     - MIM and rppd stand-ins for the gm_in and gm_out halves do not follow
+       the transistors. The master's threshold less the filter's trim was 5
+       or 6 codes at the corners and 4 at a crossing.
+     - high
+     - Transistor copies at the filter's current density (an eighth of the
+       gm_in half, half of the gm_out half), idle drain fingers for the rest
+       of the gm_in drain and MIM for the rest of the gm_out input. The
+       spread that remains at 825 MHz comes from the filter's own trim (see
+       the design notes), and that row is open.
+     - ``master_back_off_825``, ``_850`` and ``_875`` at every corner and
+       crossing; the tuned rows at the crossings.
+   * - 24
+     - The prescaler's sensitivity was only its gain. It divided the 1 mV
+       ring left by the start-up kick, and could count a master just below
+       threshold.
+     - high
+     - The second limiter stage has hysteresis, and the offset loop closes
+       around the first stage alone, so that the detection level is about
+       40 mV at the tank. The master's start-up is read from the tank's
+       amplitude, and the behavioural master's detection level is 40 mV.
+     - ``prescaler_quiet_20mv``, ``prescaler_level_low`` and
+       ``prescaler_level_high``, with four mismatch samples at ss_hot and
+       ff_cold; ``master_startup_detected``; ``master_quiet_below_threshold``
+       (400 ns in CI, the full 12 us window outside CI by ``make
+       quiet-window``).
+   * - 25
+     - The power during calibration was not measured. The master draws
+       5.2 to 7 mA at Q code 63, and copies of the loads at full density
+       would add 2.25 mA.
+     - high
+     - The calibration power is the mean over a calibration of the
+       behavioural loop's time at each code pair times the transistor
+       master's current there, with the copies at a fraction of the load.
+     - ``calibration_power`` (at most 6 mW at tt), with the mean and the
+       peak printed at every corner and the whole IP's power during
+       calibration.
+   * - 26
+     - The tuned bench read its supply and temperature from the corner
+       table by name, so it could not run at a crossing.
+     - medium
+     - The loop takes the supply and temperature of the sign-off command's
+       run.
+     - the tuned rows at the four crossings (``make crossings``).
+   * - 27
+     - CI took 154 CPU minutes in one run, and the loop's new runs add more.
+     - medium
+     - The rows 2 K either side of the calibration temperature are judged
+       on AC with the trim's phase test, with one kick at the calibration
+       temperature; the tuned bench no longer trims for comparison; the
+       blocker search brackets its point in one step; the edges bench trims
+       on AC alone; the full noise window runs outside CI.
+     - CI's CPU time on two clean-clone runs, recorded in the README.
+

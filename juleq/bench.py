@@ -18,6 +18,7 @@ DWELL = 200e-9
 WINDOW = 40e-9
 STEP = 40e-12
 POINTS = 6
+REFINE_NEAR = 1.02
 
 
 # Tone transients
@@ -63,9 +64,11 @@ def compression_sweep(setup, fcode, qcode, centre, first_amplitude, name, passes
             break
         amplitude *= min(max(math.sqrt(1.0 / max(drop, 1e-3)), 10 ** (1 / 20)), 10 ** (6 / 20))
 
-    # refine once at the interpolated point, since gain falls faster than linearly in dB
+    # refine once at the interpolated point, since gain falls faster than linearly in dB, unless a step already
+    # lies within 2 % of it
     estimate, _ = measure.compression_point(inputs, [level[0] for level in levels])
-    step(estimate)
+    if min(abs(math.log(estimate / amplitude)) for amplitude in inputs) > math.log(REFINE_NEAR):
+        step(estimate)
     order = np.argsort(inputs)
     inputs = list(np.array(inputs)[order])
     levels = np.array(levels)[order]
@@ -125,7 +128,7 @@ def passband(setup):
 def edges(setup):
     with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
         for target in CHANNEL:
-            result, _ = trimmed(setup, filt, target=target)
+            result, _ = trimmed(setup, filt, None, target=target)
             label = f"{target / 1e6:.0f}"
             figure(f"centre_{label}_mhz", result.centre / 1e6)
             figure(f"bw_{label}_mhz", result.bandwidth / 1e6)
@@ -166,23 +169,29 @@ def blocker(setup):
     (input_1db, _), _ = compression_sweep(setup, result.fcode, result.qcode, centre, 8e-3, "inband")
     wanted = input_1db / 10
 
-    # reference with a blocker at the in-band 1 dB point, then 6 dB steps from the specification's 18 dB margin
-    def wanted_out(level, step):
+    def wanted_out(level):
         out = tones(setup, result.fcode, result.qcode, [(centre, wanted), (centre + BLOCKER_OFFSET, level)],
-                    f"blocker_{step}", DWELL)[0, 0]
+                    f"blocker_{len(points)}", DWELL)[0, 0]
         say(f"blocker: {level * 1e3:.1f} mV peak blocker leaves the wanted tone at {out * 1e3:.3f} mV peak")
+        points[level] = out
         return out
 
-    points = {input_1db: wanted_out(input_1db, 0)}
-    reference = points[input_1db]
-    for step in range(2, POINTS + 1):
-        level = input_1db * 10 ** ((6 + 6 * step) / 20)
-        points[level] = wanted_out(level, step)
-        if measure.db(points[level] / reference) < -1.0:
-            # refine the bracket once, 3 dB below the first desensed level
-            middle = level * 10 ** (-3 / 20)
-            points[middle] = wanted_out(middle, POINTS + 1)
-            break
+    # reference with a blocker at the in-band 1 dB point, then the specification's 18 dB margin
+    points = {}
+    reference = wanted_out(input_1db)
+    level = input_1db * 10 ** (18 / 20)
+    wanted_out(level)
+
+    # Step to where the desense reaches 1 dB if it grows with the blocker's square, aiming 0.5 dB past it so
+    # that one step usually brackets it.
+    while measure.db(points[level] / reference) > -1.0 and len(points) < POINTS + 1:
+        drop = max(-measure.db(points[level] / reference), 0.05)
+        level *= min(max(math.sqrt(1.0 / drop) * 10 ** (0.5 / 20), 10 ** (1 / 20)), 10 ** (12 / 20))
+        wanted_out(level)
+
+    # a desense past 1 dB at the first step gets a point 3 dB below it, to keep the bracket narrow
+    if len(points) == 2 and measure.db(points[level] / reference) <= -1.0:
+        wanted_out(level * 10 ** (-3 / 20))
     levels = sorted(points)
     desense = measure.desense_point(levels, [points[level] for level in levels])
     figure("inband_1db_mv", input_1db * 1e3)
@@ -247,7 +256,8 @@ def model(setup):
     behavioural.run(setup)
 
 
-BENCHES = {"master": master.run, "tuned": tuned.run, "model": model, "tune": tune, "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "psr": psr, "power": power,
+BENCHES = {"master": master.run, "quiet": master.quiet_window, "tuned": tuned.run, "model": model, "tune": tune,
+           "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "psr": psr, "power": power,
            "function": function}
 
 

@@ -97,18 +97,17 @@ def previous(temp):
 
 def fit_card(base, temp, fcode):
     setup = tuned.at_temperature(base, temp - base.temp)
-    card, _ = tuned.fit_master(setup, fcode)
-    return temp, card
+    with master.Admittance(setup, log=say) as admittance:
+        return temp, tuned.fit_master(setup, admittance, fcode).card
 
 
 def track_at(base, temp, cards, held):
     """A full calibration with the master fitted one step nearer 27 C, then track with the master fitted at
     temp, and the filter at temp at the codes held from the trim and at the codes that track wrote."""
     setup = tuned.at_temperature(base, temp - base.temp)
-    result = loop.run(setup.folder / "loop", corner=base.corner, master=cards[previous(temp)],
+    result = loop.run(setup.folder / "loop", setup.vdd, setup.temp, master=cards[previous(temp)],
                       target=tuned.target(CHANNEL), q_back=master.q_back(CHANNEL),
-                      actions=(("start", START), ("track", TRACK)), later=(HANDOVER, cards[temp]), temp=temp,
-                      log=say)
+                      actions=(("start", START), ("track", TRACK)), later=(HANDOVER, cards[temp]), log=say)
     if result.error:
         raise measure.MeasureError(f"track at {temp:g} C ended with error {result.error}")
     with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:

@@ -57,9 +57,19 @@ class Trial:
 
 
 @dataclasses.dataclass
+class Dwell:
+    """Time of one search at each master code pair with cal_en high, and with cal_en low, in seconds."""
+    running: dict
+    quenched: float
+
+    def span(self):
+        return sum(self.running.values()) + self.quenched
+
+
+@dataclasses.dataclass
 class Result:
     """The tuner's outputs at the end of a run. time_us runs from the last action to done, and searches_us holds
-    that time for every action."""
+    that time for every action, as dwells holds the master's codes over it."""
     fcode: int
     qcode: int
     master_fcode: int
@@ -70,6 +80,7 @@ class Result:
     searches_us: list
     trials: list
     cpu_s: float
+    dwells: list
 
 
 # Master parameters
@@ -288,7 +299,7 @@ def collect(changes, actions, end, cpu):
     period = 1 / REFERENCE
 
     # one search for each action, finished by done before the next
-    searches = []
+    searches, dwells = [], []
     for index, (name, time) in enumerate(actions):
         following = actions[index + 1][1] if index + 1 < len(actions) else math.inf
         finished = [edge for edge in rising(changes, "done", time + IGNORE_CYCLES * period) if edge < following]
@@ -297,28 +308,65 @@ def collect(changes, actions, end, cpu):
             raise ngspice.SimulationError(f"done never rose after the {name} at {time * 1e6:.3f} us, up to {limit} "
                                           f"(run ended at {end * 1e6:.3f} us)")
         searches.append((finished[0] - time) * 1e6)
+        dwells.append(dwell(changes, time, finished[0]))
 
     trials = [Trial(time_us=edge * 1e6, master_fcode=word_at(changes, bus("mf"), edge),
                     master_qcode=word_at(changes, bus("mq"), edge)) for edge in rising(changes, "cal_en")]
     return Result(fcode=word_at(changes, bus("fc"), end), qcode=word_at(changes, bus("qc"), end),
                   master_fcode=word_at(changes, bus("mf"), end), master_qcode=word_at(changes, bus("mq"), end),
                   error=word_at(changes, ("error1", "error0"), end), done=value_at(changes, "done", end) == "1",
-                  time_us=searches[-1], searches_us=searches, trials=trials, cpu_s=cpu)
+                  time_us=searches[-1], searches_us=searches, trials=trials, cpu_s=cpu, dwells=dwells)
+
+
+def dwell(changes, start, stop):
+    """Time between start and stop at each master code pair with cal_en high, and with cal_en low."""
+    if not stop > start:
+        raise ValueError(f"the search ends at {stop * 1e6:.3f} us, not after its start at {start * 1e6:.3f} us")
+    names = ("cal_en", *bus("mf"), *bus("mq"))
+    times = sorted({when for name in names for when, _ in changes[name] if start < when < stop})
+    bounds = [start, *times, stop]
+    running, quenched = {}, 0.0
+    for left, right in zip(bounds, bounds[1:]):
+        level = value_at(changes, "cal_en", left)
+        if level == "0":
+            quenched += right - left
+        elif level == "1":
+            pair = (word_at(changes, bus("mf"), left), word_at(changes, bus("mq"), left))
+            running[pair] = running.get(pair, 0.0) + right - left
+        else:
+            raise ngspice.SimulationError(f"cal_en unknown at {left * 1e6:.3f} us")
+    return Dwell(running=running, quenched=quenched)
+
+
+def calibration_power(dwell, power, peak=None, quenched=0.0):
+    """Mean and peak supply power over one search. power and peak map each master code pair to its power while
+    cal_en is high (peak defaults to power), and quenched is the power with cal_en low."""
+    peak = power if peak is None else peak
+    span = dwell.span()
+    if not span > 0:
+        raise ValueError("the search has no duration")
+    missing = sorted(pair for pair in dwell.running if pair not in power or pair not in peak)
+    if missing:
+        raise KeyError(f"no power for master codes {', '.join(f'{f}/{q}' for f, q in missing)}")
+    energy = sum(time * power[pair] for pair, time in dwell.running.items()) + dwell.quenched * quenched
+    highest = max([peak[pair] for pair in dwell.running] + [quenched])
+    return energy / span, highest
 
 
 # Run
 
-def setup_for(corner, folder, temp=None):
-    table = ngspice.corners()
-    if corner not in table:
-        raise ngspice.SimulationError(f"unknown corner {corner}; the corners are {', '.join(table)}")
+def setup_for(folder, vdd, temp):
+    """A loop run at this supply and temperature. The behavioural master needs no kit models."""
+    vdd, temp = float(vdd), float(temp)
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply {vdd} V is not a positive voltage")
+    if not (math.isfinite(temp) and temp > -273.15):
+        raise ValueError(f"temperature {temp} C is not a finite one above absolute zero")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(table[corner]["vdd"])
-    temp = float(table[corner]["temp"] if temp is None else temp)
-    header = f".option {ngspice.OPTIONS}\n.temp {temp}"
-    return ngspice.Setup(folder=folder, header=header, netlist=folder / "master_card.spice", corner=corner,
-                         vdd=vdd, temp=temp)
+    header = f".option {ngspice.OPTIONS}\n.temp {temp:g}"
+    return ngspice.Setup(folder=folder, header=header, netlist=folder / "master_card.spice",
+                         corner=f"{vdd:g} V {temp:g} C", vdd=vdd, temp=temp)
 
 
 def check_master_library():
@@ -329,10 +377,11 @@ def check_master_library():
         raise ngspice.SimulationError(f"{MASTER_OSDI} is missing or older than {MASTER_SOURCE.name}; run make model")
 
 
-def run(folder, corner="tt", master=None, target=None, frequency=850e6, actions=(("start", 0.5e-6),), q_back=0,
+def run(folder, vdd, temp, master=None, target=None, frequency=850e6, actions=(("start", 0.5e-6),), q_back=0,
         manual=False, fcode_pin=0, qcode_pin=0, timing=None, tuner=TUNER, timeout=TIMEOUT, probes=False, log=say,
-        temp=None, later=None):
-    """Run the tuner against the behavioural master at one corner until done rises after the last action.
+        later=None):
+    """Run the tuner against the behavioural master at a supply and temperature until done rises after the last
+    action. A bench passes its own corner's vdd and temp, so that the loop runs at any corner or crossing.
 
     The target defaults to the count for frequency in the tuner's full window. later, a (time, card) pair, hands
     osc_div over to a second master with that card at that time, as if the part had moved to another
@@ -342,7 +391,7 @@ def run(folder, corner="tt", master=None, target=None, frequency=850e6, actions=
         raise ngspice.SimulationError("ngspice is not installed")
     check_master_library()
     actions = check_actions(actions)
-    setup = setup_for(corner, folder, temp)
+    setup = setup_for(folder, vdd, temp)
     pins = {"vth": setup.vdd / 2, "vhigh": setup.vdd}
     master = pins | (master_parameters() if master is None else dict(master))
     target = target_count(frequency) if target is None else int(target)
@@ -356,7 +405,7 @@ def run(folder, corner="tt", master=None, target=None, frequency=850e6, actions=
         cards += card_lines(pins | dict(later[1]), "later_card")
     setup.netlist.write_text("\n".join(cards) + "\n")
     (setup.folder / "loop.vcd").unlink(missing_ok=True)
-    log(f"loop: {Path(tuner).name} at {corner}, target {target}, "
+    log(f"loop: {Path(tuner).name} at {setup.corner}, target {target}, "
         + ", ".join(f"{name} at {time * 1e6:.2f} us" for name, time in actions))
 
     # run ngspice and time it
@@ -364,7 +413,7 @@ def run(folder, corner="tt", master=None, target=None, frequency=850e6, actions=
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     handover = None if later is None else later[0]
     output = ngspice.run(setup, "loop", deck_body(vvp, setup.vdd, actions, manual, stop, probes, handover),
-                         upper_levels=False, title=f"* tuner loop at {corner}")
+                         upper_levels=False, title=f"* tuner loop at {setup.corner}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     warned = WARNINGS.search(output)
@@ -396,9 +445,15 @@ def main(argv=None):
     parser.add_argument("--q-back", type=int, default=0)
     parser.add_argument("--threshold", type=float, default=26.0, help="first Q code at which the master oscillates")
     args = parser.parse_args(argv)
+
+    # look the corner up for a run by hand
+    table = ngspice.corners()
+    if args.corner not in table:
+        parser.error(f"unknown corner {args.corner}; the corners are {', '.join(table)}")
+    corner = table[args.corner]
     master = master_parameters(threshold=args.threshold)
-    result = run(f"{args.folder}/{args.corner}", corner=args.corner, master=master, frequency=args.frequency,
-                 q_back=args.q_back)
+    result = run(f"{args.folder}/{args.corner}", corner["vdd"], corner["temp"], master=master,
+                 frequency=args.frequency, q_back=args.q_back)
     for trial in result.trials:
         say(f"loop: {trial.time_us:8.3f} us master fcode {trial.master_fcode:2d} qcode {trial.master_qcode:2d}")
     found = master_frequency(master, result.fcode, result.qcode)

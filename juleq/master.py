@@ -12,9 +12,13 @@ CHANNELS = (825e6, 850e6, 875e6)
 SWEEP = (600e6, 1100e6, 501)
 
 # Q codes between the master's threshold and the filter's code, as the tuner is set for each channel. Below
-# 837.5 MHz the passband is narrower at the same coupling-to-loss product, so one more code widens it.
+# 837.5 MHz the passband is narrower at the same coupling-to-loss product, so one more code widens it. Above
+# 862.5 MHz the coupling is strongest against the tank's Q, and the codes that hold 20 MHz and 2 dB lie at the
+# trim or one below it, so one code less keeps the filter there.
 def q_back(channel):
-    return 7 if channel < 837.5e6 else 6
+    if channel < 837.5e6:
+        return 7
+    return 6 if channel < 862.5e6 else 5
 
 
 # The frequency run steps at 10 ps, where trapezoidal steps shorten the period by (2 pi f h)^2 / 12, about 0.03 %.
@@ -27,6 +31,21 @@ KICK_WIDTH = 100e-12
 START_STEP = 50e-12
 START_STOP = 1100e-9
 CAL_EDGE = 5e-9
+
+# The prescaler's designed detection level, differential peak at the tank (prescaler_level deck)
+DETECT = 0.040
+
+# The start-up run carries on this long past the first osc_div edge, to see the edges that follow at f/8
+START_AFTER = 60e-9
+START_EDGES = 4
+
+# Seeded noise one code below threshold: the tank's own thermal noise as a current across it, over a span that
+# the bench can afford, and over the tuner's full window outside CI
+NOISE_SAMPLE = 2.5e-9
+NOISE_STEP = 50e-12
+NOISE_SPAN = 400e-9
+NOISE_SETTLE = 20e-9
+FULL_WINDOW = 312 / 26e6
 
 
 def codes(prefix, code):
@@ -47,12 +66,12 @@ def deck(fcode, qcode, cal_en="dc {vdd}", probe="dc 0 ac 1"):
         "vddm vddm 0 {vdd}",
         "vss vss 0 0",
         "iref vdd ibias 100u",
-        "xbias ibias vtail vbin vbout vdd vss bias",
+        "xbias ibias vtail vbin vbout vdd vss cal_en vtailm bias",
         f"vcal dcal 0 {cal_en}",
         "rcal dcal cal_en 1k",
         *codes("f", fcode),
         *codes("q", qcode),
-        "xm tp tn cal_en vtail q0 q1 q2 q3 q4 q5 f0 f1 f2 f3 f4 f5 osc_div vddm vss master",
+        "xm tp tn cal_en vtailm vbin vbout q0 q1 q2 q3 q4 q5 f0 f1 f2 f3 f4 f5 osc_div vddm vss master",
         "cdiv osc_div vss 30f",
         f"iprobe tn tp {probe}"])
 
@@ -65,8 +84,8 @@ class Resonance:
     capacitance: float
 
 
-class Admittance(ngspice.Sessions):
-    """AC admittance of the master tank across tp and tn, by code pair, in one ngspice session."""
+class MasterSession(ngspice.Sessions):
+    """One ngspice session of the master deck, whose results are kept by code pair and cal_en."""
 
     def __init__(self, setup, log=None):
         self.setup = setup
@@ -74,14 +93,21 @@ class Admittance(ngspice.Sessions):
         self.session = None
         self.cache = {}
 
-    def summary(self):
-        return f"master: {len(self.cache)} admittance sweeps in one ngspice session"
-
-    def resonance(self, fcode, qcode, cal_en=True):
+    def cached(self, fcode, qcode, cal_en):
         key = (fcode, qcode, cal_en)
         if key not in self.cache:
             self.cache[key] = self.run(fcode, qcode, cal_en)
         return self.cache[key]
+
+
+class Admittance(MasterSession):
+    """AC admittance of the master tank across tp and tn, by code pair, in one ngspice session."""
+
+    def summary(self):
+        return f"master: {len(self.cache)} admittance sweeps in one ngspice session"
+
+    def resonance(self, fcode, qcode, cal_en=True):
+        return self.cached(fcode, qcode, cal_en)
 
     def run(self, fcode, qcode, cal_en):
         if self.session is None:
@@ -207,34 +233,132 @@ def division_error(oscillations):
     return 100 * max(abs(found.freq / found.divided / 8 - 1) for found in oscillations)
 
 
-def startup(setup, fcode, capacitance, log):
-    """Time from the cal_en edge to the first rising osc_div edge at Q code 63, from a 1 mV differential ring
-    started at that edge, with the current drawn before the edge and the dip of the bias cell's tail gate.
+def noise_density(setup, fcode, qcode, freq):
+    """Noise current density across the master's tank at freq in A/sqrt(Hz), from .noise with the probe between
+    the tank nodes as the input, so that ngspice refers the tank's output noise to it."""
+    body = deck(fcode, qcode) + "\n" + "\n".join([
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"noise v(tp,tn) iprobe lin 3 {freq - 1e6:g} {freq + 1e6:g}",
+        "setplot noise1", "wrdata noise_in.txt inoise_spectrum", ".endc"])
+    ngspice.run(setup, "noise_in", body)
+    _, data = ngspice.read_table(setup.folder / "noise_in.txt", 2)
+    density = float(np.interp(freq, data[:, 0], data[:, 1]))
+    if not density > 0:
+        raise measure.MeasureError(f"noise current density {density} at {freq / 1e6:.1f} MHz is not positive")
+    return density
+
+
+def noise_source(density, freq, span, seed):
+    """Seeded current noise across the tank with the given one-sided density about freq: two baseband noises in
+    quadrature on a carrier at freq. Each is a PWL of samples NOISE_SAMPLE apart, which puts a breakpoint only
+    every NOISE_SAMPLE, where white noise at the carrier would need one every 50 ps. Samples of sigma joined by
+    straight lines have a two-sided density of sigma^2 T, flat to 10 % within 50 MHz of the carrier, which is
+    far wider than the tank's noise band near threshold."""
+    generator = np.random.default_rng(seed)
+    count = int(math.ceil(span / NOISE_SAMPLE)) + 2
+    sigma = density / math.sqrt(NOISE_SAMPLE)
+    lines = []
+    for name in ("inphase", "quadrature"):
+        values = generator.normal(0.0, sigma, count)
+        points = [f"{index * NOISE_SAMPLE:.6g} {value:.4e}" for index, value in enumerate(values)]
+        lines.append(f"vnoise_{name} noise_{name} 0 pwl(")
+        lines += ["+ " + " ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+        lines.append("+ )")
+    lines.append(f"bnoise tn tp i = v(noise_inphase) * cos({2 * math.pi * freq:.9g} * time) + "
+                 f"v(noise_quadrature) * sin({2 * math.pi * freq:.9g} * time)")
+    return "\n".join(lines)
+
+
+@dataclasses.dataclass
+class Quiet:
+    edges: int
+    rms: float
+    peak: float
+
+
+def below_threshold(setup, fcode, qcode, freq, span, name, log):
+    """The master held one code below its threshold with its thermal noise, seeded by the corner's sample:
+    osc_div edges and the tank's rms and peak after the first NOISE_SETTLE."""
+    density = noise_density(setup, fcode, qcode, freq)
+    seed = 1000 + 97 * setup.seed + fcode
+    body = deck(fcode, qcode) + "\n" + noise_source(density, freq, span, seed) + "\n" + "\n".join([
+        ".save v(tp) v(tn) v(osc_div)", f".tran {NOISE_STEP:g} {span:g} 0 {NOISE_STEP:g}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {name}.txt v(tp)-v(tn) v(osc_div)", ".endc"])
+    ngspice.run(setup, name, body)
+    _, data = ngspice.read_table(setup.folder / f"{name}.txt", 3)
+    time, tank, divided = data[:, 0], data[:, 1], data[:, 2]
+    after = time >= NOISE_SETTLE
+    if np.count_nonzero(after) < 100:
+        raise measure.MeasureError(f"the noise run {name} has too few samples")
+    found = Quiet(edges=len(crossings(time[after], divided[after], setup.vdd / 2)),
+                  rms=float(np.sqrt(np.mean(tank[after] ** 2))), peak=float(np.abs(tank[after]).max()))
+    log(f"master: fcode {fcode} qcode {qcode} with {density * 1e12:.2f} pA/rtHz of noise for {span * 1e9:.0f} ns: "
+        f"tank {found.rms * 1e3:.3f} mV rms, {found.peak * 1e3:.3f} mV peak, {found.edges} osc_div edges")
+    return found
+
+
+@dataclasses.dataclass
+class Startup:
+    time: float
+    detect_time: float
+    amplitude: float
+    period_error: float
+    idle: float
+    dip: float
+
+
+def startup(setup, fcode, capacitance, freq, log):
+    """Start-up at Q code 63 from a 1 mV differential ring started at the cal_en edge: the first rising osc_div
+    edge, the time at which the tank's amplitude first reaches the detection level, the amplitude at the first
+    edge, and the spacing of the edges that follow against 8 tank periods, with the current drawn before the edge
+    and the largest move of the filter's tail-gate net.
 
     The ring is a short current pulse rather than an initial condition, because an initial condition across
-    the coil also leaves a current in it, which rings at several times the amplitude. The ring decays while
-    the tail gate charges, so the oscillation grows from far below the thermal amplitude, and the time is an
-    upper bound on a start from noise."""
+    the coil also leaves a current in it, which rings at several times the amplitude. 1 mV is far below the
+    detection level, so the first edge must come from the master's own growth."""
     edge = f"pwl(0 0 {CAL_EDGE:g} 0 {CAL_EDGE + 100e-12:g} {{vdd}})"
     kick = (f"dc 0 pulse(0 {kick_current(1e-3, capacitance):g} {CAL_EDGE:g} 20p 20p "
             f"{KICK_WIDTH - 20e-12:g} 1)")
     body = deck(fcode, 63, cal_en=f"dc 0 {edge}", probe=kick) + "\n" + "\n".join([
-        ".save v(osc_div) i(vddm) v(vtail)", f".tran {START_STEP:g} {START_STOP:g} 0 {START_STEP:g}",
-        ".control", "set wr_singlescale", "set wr_vecnames", f"stop when v(osc_div) > {setup.vdd / 2:g}", "run",
-        "wrdata startup.txt v(osc_div) i(vddm) v(vtail)", ".endc"])
+        ".save v(tp) v(tn) v(osc_div) i(vddm) v(vtail)", f".tran {START_STEP:g} {START_STOP:g} 0 {START_STEP:g}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"stop when v(osc_div) > {setup.vdd / 2:g}", "run",
+        "let carry_on = time[length(time) - 1] + " + f"{START_AFTER:g}",
+        "delete all", "stop when time > $&carry_on", "resume",
+        "wrdata startup.txt v(tp)-v(tn) v(osc_div) i(vddm) v(vtail)", ".endc"])
     ngspice.run(setup, "startup", body)
-    _, data = ngspice.read_table(setup.folder / "startup.txt", 4)
-    time, divided, current, tail = data[:, 0], data[:, 1], -data[:, 2], data[:, 3]
-    edges = crossings(time, divided, setup.vdd / 2)
+    _, data = ngspice.read_table(setup.folder / "startup.txt", 5)
+    time, tank, divided, current, tail = data[:, 0], data[:, 1], data[:, 2], -data[:, 3], data[:, 4]
+    return read_startup(time, tank, divided, current, tail, freq, setup.vdd, log)
+
+
+def read_startup(time, tank, divided, current, tail, freq, vdd, log):
+    edges = crossings(time, divided, vdd / 2)
     edges = edges[edges > CAL_EDGE]
-    if not len(edges):
-        raise measure.MeasureError(f"no osc_div edge within {START_STOP * 1e9:.0f} ns of cal_en")
-    before = time < CAL_EDGE
-    idle = float(np.trapezoid(current[before], time[before]) / (time[before][-1] - time[before][0]))
-    dip = float(tail[time < CAL_EDGE].mean() - tail[time >= CAL_EDGE].min())
-    log(f"master: first osc_div edge {(edges[0] - CAL_EDGE) * 1e9:.1f} ns after cal_en, idle current "
-        f"{idle * 1e6:.3f} uA, tail gate dip {dip * 1e3:.1f} mV")
-    return edges[0] - CAL_EDGE, idle, dip
+    if len(edges) < START_EDGES:
+        raise measure.MeasureError(f"{len(edges)} osc_div edges within {time[-1] * 1e9:.0f} ns of the start, "
+                                   f"{START_EDGES} needed")
+    reached = time[(time > CAL_EDGE) & (np.abs(tank) >= DETECT)]
+    if not len(reached):
+        raise measure.MeasureError(f"the tank never reaches the detection level of {DETECT * 1e3:.0f} mV")
+
+    # amplitude over the tank period before the first edge
+    before = (time > edges[0] - 1.5 / freq) & (time <= edges[0])
+    amplitude = float(np.abs(tank[before]).max())
+    spacing = np.diff(edges[1:START_EDGES])
+    period_error = float(np.abs(spacing * freq / 8 - 1).max())
+    idle_window = time < CAL_EDGE
+    idle = float(np.trapezoid(current[idle_window], time[idle_window]) /
+                 (time[idle_window][-1] - time[idle_window][0]))
+    dip = float(tail[idle_window].mean() - tail[time >= CAL_EDGE].min())
+    found = Startup(time=edges[0] - CAL_EDGE, detect_time=reached[0] - CAL_EDGE, amplitude=amplitude,
+                    period_error=period_error, idle=idle, dip=dip)
+    log(f"master: tank reaches {DETECT * 1e3:.0f} mV {found.detect_time * 1e9:.1f} ns after cal_en, first osc_div "
+        f"edge at {found.time * 1e9:.1f} ns with {found.amplitude * 1e3:.1f} mV at the tank, the next edges "
+        f"within {found.period_error * 100:.2f} % of 8 periods, idle current {found.idle * 1e6:.3f} uA, "
+        f"filter tail gate move {found.dip * 1e3:.1f} mV")
+    return found
 
 
 def run(setup):
@@ -279,7 +403,37 @@ def run(setup):
     trimming.figure("headroom_825", 63 - thresholds[825e6])
     trimming.figure("headroom_875", thresholds[875e6] - q_back(875e6))
 
-    time, idle, dip = startup(setup, trims[850e6].fcode, resonances[850e6].capacitance, say)
-    trimming.figure("startup_ns", time * 1e9)
-    trimming.figure("idle_ua", idle * 1e6)
-    trimming.figure("tail_dip_mv", dip * 1e3)
+    started = startup(setup, trims[850e6].fcode, resonances[850e6].capacitance, resonances[850e6].freq, say)
+    trimming.figure("startup_ns", started.time * 1e9)
+    trimming.figure("startup_detect_ns", started.detect_time * 1e9)
+    trimming.figure("startup_amplitude_mv", started.amplitude * 1e3)
+    trimming.figure("startup_period_error_pct", started.period_error * 100)
+    trimming.figure("idle_ua", started.idle * 1e6)
+    trimming.figure("tail_dip_mv", started.dip * 1e3)
+
+    # one code below threshold with its own noise, over the span that CI affords
+    below = max(thresholds[850e6] - 1, 0)
+    quiet = below_threshold(setup, trims[850e6].fcode, below, resonances[850e6].freq, NOISE_SPAN, "quiet", say)
+    trimming.figure("noise_edges", quiet.edges)
+    trimming.figure("noise_rms_mv", quiet.rms * 1e3)
+    trimming.figure("noise_peak_mv", quiet.peak * 1e3)
+
+
+def quiet_window(setup):
+    """The master one code below its threshold at the frequency code for 850 MHz with its own noise, over the
+    tuner's full window. This runs outside CI, because a full window costs about 25 CPU minutes a corner."""
+    say = trimming.say
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        trim, _ = trimming.trimmed(setup, filt, None)
+    with Admittance(setup, log=say) as master:
+        threshold = master.threshold(trim.fcode)
+        if threshold > 63:
+            raise measure.MeasureError(f"the master does not oscillate at fcode {trim.fcode}")
+        below = max(threshold - 1, 0)
+        freq = master.resonance(trim.fcode, below).freq
+    quiet = below_threshold(setup, trim.fcode, below, freq, FULL_WINDOW, "quiet_window", say)
+    trimming.figure("threshold", threshold)
+    trimming.figure("window_us", FULL_WINDOW * 1e6)
+    trimming.figure("edges", quiet.edges)
+    trimming.figure("rms_mv", quiet.rms * 1e3)
+    trimming.figure("peak_mv", quiet.peak * 1e3)

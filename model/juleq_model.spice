@@ -22,6 +22,6 @@ rbn inn vbias 1meg
 ngm tp tn outp outn vss gm_out_model
 .ends gm_out
 
-.subckt bias ibias vtail vbin vbout vdd vss
-nbias ibias vtail vbin vbout vdd vss bias_model
+.subckt bias ibias vtail vbin vbout vdd vss cal_en vtailm
+nbias ibias vtail vbin vbout vdd vss cal_en vtailm bias_model
 .ends bias

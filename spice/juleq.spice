@@ -3,7 +3,8 @@
 .include tank.spice
 .subckt juleq in_p in_n out_p out_n ibias fcode0 fcode1 fcode2 fcode3 fcode4 fcode5
 + qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 vdd vss
-xbias ibias vtail vbin vbout vdd vss bias
+* the master's leg stays off in the filter
+xbias ibias vtail vbin vbout vdd vss vss vtailm bias
 xin in_p in_n t1p t1n vbin vtail vss gm_in
 xt1 t1p t1n vtail qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 vdd vss tank
 xt2 t2p t2n vtail qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 vdd vss tank

@@ -35,9 +35,14 @@ def master_library(tmp_path_factory):
         yield folder
 
 
-def standin(folder, **options):
+# stand-in runs at the typical supply and temperature
+VDD = 1.2
+TEMP = 27.0
+
+
+def standin(folder, vdd=VDD, temp=TEMP, **options):
     options = {"tuner": STANDIN, "timeout": 5e-6, "log": print} | options
-    return loop.run(folder, **options)
+    return loop.run(folder, vdd, temp, **options)
 
 
 def expected_count(window=WINDOW):
@@ -75,6 +80,21 @@ def test_master_parameters_span_the_range_and_threshold():
 def test_bad_actions_are_refused(actions):
     with pytest.raises(ValueError):
         loop.check_actions(actions)
+
+
+@pytest.mark.parametrize("vdd, temp", [(0.0, 27.0), (-1.2, 27.0), (float("nan"), 27.0), (1.2, -300.0),
+                                       (1.2, float("inf"))])
+def test_bad_supply_or_temperature_is_refused(tmp_path, vdd, temp):
+    with pytest.raises(ValueError):
+        loop.setup_for(tmp_path, vdd, temp)
+
+
+def test_setup_takes_any_supply_and_temperature(tmp_path):
+    # a crossing that the corner table does not hold
+    setup = loop.setup_for(tmp_path, 1.32, -20)
+    print(f"loop setup: {setup.corner}, header {setup.header!r}")
+    assert (setup.vdd, setup.temp) == (1.32, -20.0)
+    assert ".temp -20\n" in setup.header + "\n" and "1.32 V" in setup.corner
 
 
 def test_broken_tuner_fails_to_compile(tmp_path):
@@ -131,8 +151,30 @@ def test_handover_counts_the_second_master(master_library, tmp_path):
 
 def test_handover_outside_the_actions_is_refused(master_library, tmp_path):
     with pytest.raises(ValueError, match="handover"):
-        loop.run(tmp_path, tuner=STANDIN, actions=[("start", 0.5e-6), ("start", 4e-6)],
+        loop.run(tmp_path, VDD, TEMP, tuner=STANDIN, actions=[("start", 0.5e-6), ("start", 4e-6)],
                  later=(5e-6, loop.master_parameters()))
+
+
+def test_run_uses_the_given_supply_and_temperature(master_library, tmp_path):
+    # 1.32 V and -20 C are a crossing outside the corner table
+    result = standin(tmp_path, vdd=1.32, temp=-20.0)
+    deck = (tmp_path / "loop.sp").read_text()
+    count = result.fcode * 64 + result.qcode
+    print(f"count {count} against {expected_count():.2f} at 1.32 V and -20 C")
+    assert "vdd vdd 0 1.32\n" in deck and "\n.temp -20\n" in deck
+    assert f"in_low={1.32 / 2}" in deck
+    assert abs(count - expected_count()) <= 1
+
+
+def test_standin_dwell_covers_the_search(master_library, tmp_path):
+    # the stand-in runs one trial at its own codes, so all the running time is at that pair
+    result = standin(tmp_path)
+    dwell = result.dwells[-1]
+    print(f"dwell {dwell.running} running, {dwell.quenched * 1e6:.3f} us quenched, "
+          f"search {result.time_us:.3f} us")
+    assert list(dwell.running) == [(MASTER_FCODE, MASTER_QCODE)]
+    assert dwell.span() * 1e6 == pytest.approx(result.time_us, abs=1e-6)
+    assert dwell.running[(MASTER_FCODE, MASTER_QCODE)] >= (SETTLE + WINDOW) * PERIOD
 
 
 def test_timeout_is_a_failure(master_library, tmp_path):
@@ -143,3 +185,94 @@ def test_timeout_is_a_failure(master_library, tmp_path):
 def test_unknown_master_parameter_is_a_failure(master_library, tmp_path):
     with pytest.raises(ngspice.SimulationError, match="alimit"):
         standin(tmp_path, master=loop.master_parameters() | {"alimit": 0.1})
+
+
+# Time at each master code pair
+
+US = 1e-6
+
+
+def changes_of(cal_en, fcodes, qcodes):
+    """VCD changes of cal_en and the master's code bits, from (time, value) lists."""
+    changes = {"cal_en": [(time, str(level)) for time, level in cal_en]}
+    for prefix, words in (("mf", fcodes), ("mq", qcodes)):
+        for name in loop.bus(prefix):
+            changes[name] = []
+        for time, word in words:
+            for bit, name in zip(reversed(range(6)), loop.bus(prefix)):
+                changes[name].append((time, "x" if word is None else str((word >> bit) & 1)))
+    return changes
+
+
+def calibration_changes():
+    # running 1-4 us at 37/63, 5-7 us at 37/20 and 7-9 us at 37/21; the Q code moves once in a quench
+    return changes_of(cal_en=[(0, 0), (1 * US, 1), (4 * US, 0), (5 * US, 1), (9 * US, 0)],
+                      fcodes=[(0, 37)], qcodes=[(0, 63), (4.5 * US, 20), (7 * US, 21)])
+
+
+def test_dwell_splits_the_search_by_code_pair():
+    dwell = loop.dwell(calibration_changes(), 0.0, 10 * US)
+    print(f"dwell {dwell}")
+    assert set(dwell.running) == {(37, 63), (37, 20), (37, 21)}
+    assert dwell.running[(37, 63)] == pytest.approx(3 * US)
+    assert dwell.running[(37, 20)] == pytest.approx(2 * US)
+    assert dwell.running[(37, 21)] == pytest.approx(2 * US)
+    assert dwell.quenched == pytest.approx(3 * US)
+    assert dwell.span() == pytest.approx(10 * US)
+
+
+def test_dwell_counts_only_inside_the_search():
+    dwell = loop.dwell(calibration_changes(), 2 * US, 6 * US)
+    assert dwell.running == pytest.approx({(37, 63): 2 * US, (37, 20): 1 * US})
+    assert dwell.quenched == pytest.approx(1 * US)
+
+
+def test_dwell_ignores_unknown_codes_in_a_quench():
+    changes = changes_of(cal_en=[(0, 0), (2 * US, 1)], fcodes=[(0, None), (1 * US, 12)],
+                         qcodes=[(0, None), (1 * US, 5)])
+    dwell = loop.dwell(changes, 0.0, 3 * US)
+    assert dwell.running == pytest.approx({(12, 5): 1 * US}) and dwell.quenched == pytest.approx(2 * US)
+
+
+def test_dwell_refuses_unknown_codes_while_running():
+    changes = changes_of(cal_en=[(0, 1)], fcodes=[(0, None)], qcodes=[(0, 5)])
+    with pytest.raises(ngspice.SimulationError, match="unknown"):
+        loop.dwell(changes, 0.0, 1 * US)
+
+
+def test_dwell_refuses_an_unknown_cal_en_and_an_empty_search():
+    changes = changes_of(cal_en=[(0, "x")], fcodes=[(0, 1)], qcodes=[(0, 5)])
+    with pytest.raises(ngspice.SimulationError, match="cal_en"):
+        loop.dwell(changes, 0.0, 1 * US)
+    with pytest.raises(ValueError):
+        loop.dwell(calibration_changes(), 3 * US, 3 * US)
+
+
+def test_calibration_power_weights_each_pair_by_its_time():
+    dwell = loop.dwell(calibration_changes(), 0.0, 10 * US)
+    power = {(37, 63): 5e-3, (37, 20): 3e-3, (37, 21): 4e-3}
+    mean, peak = loop.calibration_power(dwell, power, quenched=1e-6)
+
+    # (3 x 5 + 2 x 3 + 2 x 4) mW us over 10 us, and 3 us at 1 uW
+    print(f"mean {mean * 1e3:.4f} mW, peak {peak * 1e3:.3f} mW")
+    assert mean == pytest.approx(2.9e-3 + 0.3e-6, rel=1e-9)
+    assert peak == pytest.approx(5e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_calibration_peak_is_the_largest_visited(order):
+    dwell = loop.dwell(calibration_changes(), 0.0, 10 * US)
+    pairs = [(37, 63), (37, 20), (37, 21)]
+    values = [2e-3, 6e-3, 4e-3][::order]
+    power = dict(zip(pairs, values))
+    peak = {pair: value + 1e-3 for pair, value in power.items()}
+    _, highest = loop.calibration_power(dwell, power, peak)
+    assert highest == pytest.approx(max(values) + 1e-3)
+
+
+def test_calibration_power_without_a_visited_pair_fails():
+    dwell = loop.dwell(calibration_changes(), 0.0, 10 * US)
+    with pytest.raises(KeyError, match="37/21"):
+        loop.calibration_power(dwell, {(37, 63): 5e-3, (37, 20): 3e-3})
+    with pytest.raises(ValueError):
+        loop.calibration_power(loop.Dwell(running={}, quenched=0.0), {})

@@ -97,7 +97,80 @@ def test_division_error_of_a_divider_by_4_is_large():
         master.division_error([])
 
 
-def test_back_off_is_one_code_more_in_the_lower_band():
+def test_back_off_is_one_code_more_in_the_lower_band_and_one_less_in_the_upper():
     assert master.q_back(825e6) == 7
+    assert master.q_back(837.4e6) == 7
     assert master.q_back(850e6) == 6
-    assert master.q_back(875e6) == 6
+    assert master.q_back(862.4e6) == 6
+    assert master.q_back(875e6) == 5
+
+
+def startup_waveform(growth_at=100e-9, freq=850e6, early_edge=None, divide=8):
+    """A tank that starts at 1 mV and grows to 200 mV from growth_at, with osc_div toggling at f/divide once the
+    tank passes 30 mV, or from early_edge if given."""
+    time = np.arange(0, 400e-9, 20e-12)
+    envelope = np.where(time < growth_at, 1e-3, np.minimum(1e-3 * np.exp((time - growth_at) / 10e-9), 0.2))
+    tank = envelope * np.sin(2 * math.pi * freq * time)
+    start = early_edge if early_edge is not None else time[np.argmax(envelope >= 0.03)]
+    phase = np.where(time >= start, (time - start) * freq / divide, 0.0)
+    divided = np.where((time >= start) & ((phase % 1.0) < 0.5), 1.2, 0.0)
+    current = np.where(time < master.CAL_EDGE, 1e-7, 5e-3)
+    tail = np.where((time > 50e-9) & (time < 60e-9), 0.398, 0.4)
+    return time, tank, divided, current, tail
+
+
+def test_startup_is_read_from_the_grown_tank():
+    found = master.read_startup(*startup_waveform(), 850e6, 1.2, lambda message: None)
+    assert found.detect_time == pytest.approx(100e-9 + 10e-9 * math.log(master.DETECT / 1e-3) - master.CAL_EDGE,
+                                              abs=2e-9)
+    assert found.time == pytest.approx(100e-9 + 10e-9 * math.log(30) - master.CAL_EDGE, abs=2e-9)
+    assert 0.025 < found.amplitude < 0.04
+    assert found.period_error < 0.01
+    assert found.idle == pytest.approx(1e-7)
+    assert found.dip == pytest.approx(2e-3, rel=0.05)
+
+
+def test_an_edge_from_the_kick_shows_a_small_amplitude():
+    found = master.read_startup(*startup_waveform(early_edge=20e-9), 850e6, 1.2, lambda message: None)
+    assert found.time == pytest.approx(15e-9, abs=1e-9)
+    assert found.amplitude < 2e-3
+
+
+def test_a_divider_by_4_shows_in_the_edge_spacing():
+    found = master.read_startup(*startup_waveform(divide=4), 850e6, 1.2, lambda message: None)
+    assert found.period_error == pytest.approx(0.5, abs=0.01)
+
+
+def test_startup_without_enough_edges_fails():
+    time, tank, divided, current, tail = startup_waveform()
+    divided = np.zeros_like(divided)
+    with pytest.raises(measure.MeasureError):
+        master.read_startup(time, tank, divided, current, tail, 850e6, 1.2, lambda message: None)
+
+
+def test_startup_below_the_detection_level_fails():
+    time, tank, divided, current, tail = startup_waveform()
+    with pytest.raises(measure.MeasureError):
+        master.read_startup(time, tank * 0.01, divided, current, tail, 850e6, 1.2, lambda message: None)
+
+
+def test_noise_source_has_the_density_at_the_carrier():
+    density, freq = 10e-12, 850e6
+    text = master.noise_source(density, freq, 20e-6, seed=3)
+    values = {}
+    for name in ("inphase", "quadrature"):
+        block = text.split(f"vnoise_{name} ")[1].split("+ )")[0]
+        numbers = [float(word) for word in " ".join(line.lstrip("+ ") for line in block.splitlines()[1:]).split()]
+        values[name] = np.array(numbers[1::2])
+        assert np.allclose(np.diff(numbers[0::2]), master.NOISE_SAMPLE)
+    sigma = density / math.sqrt(master.NOISE_SAMPLE)
+    for name in values:
+        assert np.std(values[name]) == pytest.approx(sigma, rel=0.05)
+    assert abs(np.corrcoef(values["inphase"], values["quadrature"])[0, 1]) < 0.1
+    assert f"{2 * math.pi * freq:.9g}" in text
+
+
+def test_noise_source_repeats_with_its_seed():
+    first = master.noise_source(1e-11, 850e6, 1e-6, seed=5)
+    assert master.noise_source(1e-11, 850e6, 1e-6, seed=5) == first
+    assert master.noise_source(1e-11, 850e6, 1e-6, seed=6) != first

@@ -30,7 +30,7 @@ def test_fit_recovers_every_bit():
     assert card["gf2"] == pytest.approx(4 * 2.0e-6, rel=1e-6)
     assert card["gq4"] == pytest.approx(16 * -6.7e-5, rel=1e-6)
     assert card["goff"] == 4e-3
-    assert card["adet"] == tuned.DETECT and card["alim"] == 0.18 and card["ttail"] == 90e-9
+    assert card["adet"] == master.DETECT and card["alim"] == 0.18 and card["ttail"] == 90e-9
 
 
 def test_fit_refuses_a_master_that_grows_with_its_tail_off():

@@ -166,5 +166,5 @@ endmodule
     assert value["growth"] == pytest.approx(1e9 * 2 * 5e-12 / 1e-4 * math.log(0.08 / floor), rel=1e-9)
     assert value["growth"] == pytest.approx(793.0, abs=0.1)
     assert value["silent"] >= 1e29
-    assert value["target"] == tuned.target(850e6) == 1273
+    assert value["target"] == tuned.target(850e6) == 1272
     assert value["count"] == pytest.approx(8 * 26e6 / 312, rel=1e-12)

@@ -21,12 +21,14 @@ IEEE Transactions on Microwave Theory and Techniques, 1998, Sections V and VI).
      | cal_en             | master codes     | osc_div    | fcode, qcode (held)
      v                    v                  |            v
   master tank (third drawn core,  ---->  prescaler      juleq, the filter:
-  coil, dummy loads, tail gate           (limiter, /8)
-  from the bias cell while cal_en)
+  coil, copies of the filter's           (limiter with
+  loads, tail gate from its own          hysteresis, /8)
+  bias leg while cal_en)
 
             ibias   fcode[5:0]  qcode[5:0]        (codes shared by both tanks)
               |        |            |
-            bias ------+------------+--- tail gate, input and output gate bias
+            bias ------+------------+--- tail gate, input and output gate bias,
+              |        |            |    and the master's tail gate while cal_en
               |        |            |
  in_p/in_n -> gm_in -> tank 1 == coupler == tank 2 -> gm_out -> out_p/out_n -> mixer input
                        coil + core   (fcode3-5)  coil + core
