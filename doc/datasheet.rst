@@ -176,9 +176,11 @@ below the 170 to 220 mV that the master reaches one code past threshold. The
 offset loop closes around the first stage alone, and a hold from a delayed
 ``cal_en`` sets the latch's state as its tails start, so that no edge
 comes from the start itself. The master's thermal noise one code below its
-threshold is under 1.1 mV at the tank, so the prescaler does not count a
-master that is not running. The behavioural master of the tuned bench takes
-40 mV as its detection level.
+threshold peaks at 1.0 to 3.0 mV at the tank over a whole 12 us count
+window (``make quiet-window``, four corners, on the work of commit
+4b4720f), so the prescaler does not count a master that is not running.
+The behavioural master of the tuned bench takes 40 mV as its detection
+level.
 
 Tuner pins
 ~~~~~~~~~~
@@ -433,25 +435,33 @@ A failed calibration or update keeps the filter's previous codes, raises
 Power during calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The master and the prescaler draw 2.72 to 4.76 mA together one code past
-threshold at the three channels and four corners (master bench, sign-off run
-at commit 634e46c). Their current at Q code 63, where the coarse search
-runs, is not printed by any bench. With ``cal_en`` low they draw 0.002 to
-0.29 uA. The mean over a whole calibration has not been measured yet. The
-filter's power row (12.00 mW at tt) is taken on the filter alone, without
-the master, which adds at most 0.29 uA outside calibration.
+The master side (the master with its load copies, its bias leg and the
+prescaler) averages 5.85 mW over a full calibration at 825 MHz at tt, the
+worst of the three channels, against a budget of 6 mW at tt (tuned bench,
+sign-off run at commit 4b4720f). The average is the behavioural loop's time
+at each code pair times the transistor master's current there, and it is
+set by the fine search, which counts its 12 us windows four codes above the
+threshold. The coarse trials at Q code 63 set the peak, 7.6 mW at tt and 9.2
+mW at ff_cold. Over the four corners the mean runs from 4.2 mW (ss_cold) to
+6.3 mW (ff_cold), and over the corner crossings from 5.8 to 6.2 mW. The
+whole IP draws 18.0 mW at tt while it calibrates. With ``cal_en`` low the
+master and the prescaler draw at most 0.31 uA and the leg is off, so the
+filter's power row (12.00 mW at tt) holds outside calibration.
 
 Calibration performance
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from the sign-off run of ``.ci/run`` on a clean
-clone at commit 634e46c (``signoff run signoff/juleq.toml``). The
+clone at commit 4b4720f (``signoff run signoff/juleq.toml``). The
 master's figures are on transistors with the drawn core extracted and the
-prescaler schematic, and the prescaler's own deck runs its schematic alone.
-The tuned rows run the tuner's RTL in Icarus inside ngspice against a
-behavioural master fitted to the transistor master at the corner, then
-measure the filter on transistors at the codes that the tuner wrote, at the
-corner's temperature and 2 K either side, for 825, 850 and 875 MHz.
+other leaves from their schematics, and the prescaler's own decks run its
+schematic alone. The tuned rows run the tuner's RTL in Icarus inside ngspice
+against a behavioural master fitted to the transistor master at the corner,
+then measure the filter on transistors at the codes that the tuner wrote,
+on AC at the corner's temperature and 2 K either side and with a kick at the
+corner's temperature, for 825, 850 and 875 MHz. The master side's power is
+the loop's time at each code pair times the transistor master's current
+there, with its loads, bias leg and prescaler.
 
 .. list-table::
    :header-rows: 1
@@ -463,80 +473,182 @@ corner's temperature and 2 K either side, for 825, 850 and 875 MHz.
      - ss_cold
      - ff_cold
      - Unit
-   * - Master start-up, ``cal_en`` to the first divided edge at Q code 63
-       (master)
+   * - Master start-up, ``cal_en`` to the first divided edge at Q code 63 (master)
      - at most 1000
-     - 169
-     - 529
-     - 197
-     - 100
+     - 67
+     - 237
+     - 67
+     - 42
      - ns
+   * - Tank amplitude over the period before that edge (master)
+     - at least 20
+     - 54.0
+     - 40.0
+     - 56.2
+     - 62.1
+     - mV
+   * - Spacing of the following edges, departure from 8 tank periods (master)
+     - at most 1
+     - 0.16
+     - 0.23
+     - 0.05
+     - 0.05
+     - %
+   * - Filter's tail-gate net, largest dip during the master's start-up (master)
+     - at most 5
+     - 0.10
+     - 0.09
+     - 0.08
+     - 0.10
+     - mV
+   * - Filter's tail-gate net, largest move while the master's leg switches (bias)
+     - at most 5
+     - 0.023
+     - 0.022
+     - 0.017
+     - 0.023
+     - mV
+   * - Master's leg, settling to 1 % after ``cal_en`` rises (bias)
+     - at most 100
+     - 36
+     - 41
+     - 40
+     - 38
+     - ns
+   * - Master's tail gate less the filter's (bias)
+     - -1 to 1
+     - 0.28
+     - 0.25
+     - 0.20
+     - 0.28
+     - mV
+   * - Master's leg current with ``cal_en`` high (bias)
+     -
+     - 185
+     - 177
+     - 182
+     - 191
+     - uA
    * - Master's threshold at 825 / 850 / 875 MHz (master)
      -
-     - 30 / 26 / 23
-     - 57 / 51 / 47
-     - 22 / 19 / 16
-     - 14 / 12 / 9
+     - 29 / 26 / 23
+     - 56 / 51 / 46
+     - 22 / 18 / 15
+     - 13 / 11 / 9
      - Q code
+   * - Threshold less the filter's trimmed Q code, 825 / 850 / 875 MHz (master)
+     - 4 to 5
+     - 4 / 5 / 5
+     - 5 / 5 / 5
+     - 5 / 4 / 4
+     - 5 / 5 / 5
+     - codes
    * - Q codes to spare above the threshold at 825 MHz (master)
      - at least 4
-     - 33
-     - 6
+     - 34
+     - 7
      - 41
-     - 49
+     - 50
      - codes
    * - Threshold less ``q_back`` at 875 MHz (master)
      - at least 0
-     - 17
+     - 18
      - 41
      - 10
-     - 3
+     - 4
      - codes
-   * - Master frequency less the filter's centre, one code past threshold,
-       825 / 850 / 875 MHz (master)
+   * - Master frequency less the filter's centre, one code past threshold, 825 / 850 / 875 MHz (master)
      -
-     - -1.35 / -1.53 / -1.62
-     - -2.16 / -2.22 / -2.36
-     - -1.33 / -1.47 / -1.51
-     - -0.92 / -0.98 / -0.97
+     - -1.67 / -1.93 / -2.05
+     - -2.46 / -2.60 / -2.70
+     - -1.65 / -1.79 / -1.86
+     - -1.29 / -1.39 / -1.44
      - MHz
    * - Master's frequency over ``osc_div``'s, departure from 8 (master)
      - at most 0.1
-     - 0.003
+     - 0.011
+     - 0.007
      - 0.008
-     - 0.006
-     - 0.004
+     - 0.012
      - %
-   * - Master and prescaler current one code past threshold (master)
+   * - Master, loads and prescaler one code past threshold, 825 / 850 / 875 MHz (master)
      -
-     - 4.02 / 3.80 / 3.64
-     - 4.76 / 4.48 / 4.30
-     - 2.99 / 2.86 / 2.72
-     - 3.51 / 3.39 / 3.22
+     - 4.35 / 4.20 / 4.04
+     - 5.08 / 4.84 / 4.61
+     - 3.33 / 3.15 / 3.01
+     - 3.86 / 3.75 / 3.64
      - mA
-   * - Master and prescaler current with ``cal_en`` low (master)
+   * - Master and prescaler with ``cal_en`` low (master)
      -
-     - 0.116
-     - 0.291
+     - 0.124
+     - 0.312
      - 0.002
-     - 0.059
+     - 0.063
      - uA
+   * - Master one code below threshold with its own noise for 400 ns, tank peak (master)
+     -
+     - 0.96
+     - 1.04
+     - 1.02
+     - 0.50
+     - mV
+   * - The same, ``osc_div`` edges (master)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - Prescaler, ``osc_div`` edges with 20 mV at the tank (prescaler_level)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - Prescaler, largest amplitude with no edge / smallest that divides by 8 (prescaler_level)
+     - at least 20 / at most 80
+     - 41.1 / 41.1
+     - 40.0 / 40.0
+     - 38.5 / 38.5
+     - 40.9 / 40.9
+     - mV
+   * - Prescaler, amplitude at which division stops on the way down (prescaler_level)
+     -
+     - 42.5
+     - 44.8
+     - 22.8
+     - 43.0
+     - mV
+   * - Prescaler bias, settled within 1 % after ``cal_en`` (prescaler_level)
+     - at most 30
+     - 13.5
+     - 17.7
+     - 16.3
+     - 10.9
+     - ns
+   * - Prescaler offset loop, swing past its settled value after a 5 mV step (prescaler_level)
+     - at most 15
+     - 7.9
+     - 7.0
+     - 7.1
+     - 9.0
+     - %
    * - Prescaler load on each master tank node at 850 MHz (prescaler)
      - at most 30
-     - 21.0
+     - 21.1
      - 20.8
-     - 21.2
-     - 21.3
+     - 20.9
+     - 21.6
      - fF
-   * - Prescaler conductance on each master tank node at 850 MHz (prescaler)
+   * - Prescaler conductance on the more loaded master tank node at 850 MHz (prescaler)
      - at most 20
-     - 7.6
-     - 6.9
-     - 7.8
-     - 8.7
+     - 12.6
+     - 11.1
+     - 11.1
+     - 14.9
      - uS
-   * - Prescaler ratio at 600 MHz and 1.1 GHz, 80 mV and 1.2 V differential
-       peak (prescaler)
+   * - Prescaler ratio at 600 MHz and 1.1 GHz, 80 mV and 1.2 V differential peak (prescaler)
      - 7.999 to 8.001
      - 8
      - 8
@@ -545,59 +657,115 @@ corner's temperature and 2 K either side, for 825, 850 and 875 MHz.
      -
    * - Prescaler current dividing, and with ``cal_en`` low (prescaler)
      - at most 1 mA, at most 1 uA
-     - 0.60 mA, 0.016 uA
-     - 0.48 mA, 0.039 uA
-     - 0.42 mA, 0.000 uA
-     - 0.74 mA, 0.010 uA
+     - 0.65 mA, 0.017 uA
+     - 0.53 mA, 0.043 uA
+     - 0.45 mA, 0.000 uA
+     - 0.81 mA, 0.011 uA
+     -
+   * - Bench trim's codes, frequency / Q, at 825 / 850 / 875 MHz (master)
+     -
+     - 37 / 25, 26 / 21, 16 / 18
+     - 19 / 51, 9 / 46, 0 / 41
+     - 22 / 17, 12 / 14, 2 / 11
+     - 58 / 8, 46 / 6, 34 / 4
      -
    * - Tuner's codes, frequency / Q, at 825 / 850 / 875 MHz (tuned)
      -
-     - 37 / 23, 26 / 21, 16 / 17
-     - 19 / 50, 9 / 46, 0 / 41
-     - 22 / 16, 12 / 13, 2 / 10
-     - 59 / 8, 46 / 6, 34 / 4
+     - 37 / 22, 26 / 20, 15 / 18
+     - 19 / 50, 9 / 45, 0 / 41
+     - 22 / 15, 12 / 13, 2 / 10
+     - 59 / 7, 46 / 5, 34 / 4
      -
    * - Tuned centre, largest distance from the channel (tuned)
      - at most 3
-     - 0.88
+     - 1.45
      - 0.63
      - 1.13
-     - 1.10
+     - 0.92
      - MHz
    * - Tuned 3 dB bandwidth, narrowest and widest (tuned)
      - 16 to 20
-     - 17.65 to 19.72
+     - 17.90 to 18.91
      - 17.94 to 19.80
-     - 17.62 to 19.96
-     - 16.46 to 18.28
+     - 17.97 to 19.96
+     - 16.98 to 18.28
      - MHz
    * - Tuned ripple, largest (tuned)
      - at most 2
-     - 0.89
+     - 1.14
      - 1.999
      - 0.77
      - 0.00
      - dB
-   * - Tuned kick decay, 20-40 against 80-100 ns, smallest (tuned)
+   * - Tuned kick decay at the calibration temperature, 20-40 against 80-100 ns, smallest (tuned)
      - at least 10
-     - 19.3
-     - 14.7
-     - 18.6
-     - 21.5
+     - 19.8
+     - 16.9
+     - 20.3
+     - 23.2
      - dB
-   * - Full calibration, start to ``done``, longest of three channels
-       (tuned)
+   * - Tuner's codes past the filter's stability limit, calibration temperature and 2 K either side (tuned)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - Full calibration, start to ``done``, longest of three channels (tuned)
      - at most 100
-     - 87.3
-     - 73.6
-     - 86.8
-     - 87.0
+     - 87.2
+     - 73.8
+     - 73.4
+     - 73.4
      - us
+   * - Master side's power over a calibration, mean at 825 / 850 / 875 MHz (tuned)
+     - at most 6 at tt (worst channel)
+     - 5.85 / 5.77 / 5.58
+     - 5.63 / 5.47 / 5.25
+     - 4.22 / 4.13 / 4.05
+     - 6.27 / 6.12 / 6.04
+     - mW
+   * - Master side's power, peak (tuned)
+     -
+     - 7.62
+     - 5.98
+     - 5.81
+     - 9.16
+     - mW
+   * - Whole IP during a calibration, worst channel (tuned)
+     -
+     - 17.98
+     - 18.33
+     - 13.09
+     - 18.20
+     - mW
 
 The tuned ripple at ss_hot is 1.999 dB, at 875 MHz and 2 K below the
 calibration temperature, where only Q code 41 keeps both the ripple and
 the bandwidth within their rows from 2 K below to 2 K above (see the design
-notes). The tuner's own checks do not depend on a corner:
+notes). Over four fixed-seed mismatch samples each at ss_hot and ff_cold in
+the same run, the prescaler gave no edge at 20 mV or with no input, its
+largest amplitude with no edge was 35.3 to 58.8 mV and its smallest that
+divides 39.2 to 58.8 mV (CI now runs the four samples at ss_hot, which hold
+both extremes). Held one code below its threshold for a whole 12 us count
+window, the master's tank peaked at 1.0 to 3.0 mV and ``osc_div`` never
+toggled at any corner (``make quiet-window`` on the work of commit 4b4720f,
+129 CPU minutes).
+
+At the corner crossings (``make crossings`` benches master, prescaler,
+prescaler_level, tuned and bias on the work of commit 4b4720f) the master's
+threshold less the trim is 4 or 5 at every channel, its start-up takes 44 to
+247 ns with 35 to 69 mV at the tank before the first edge, the filter's
+tail-gate net moves by at most 0.03 mV while the leg switches, the
+prescaler's level is 33.7 to 42.5 mV, and the calibration power's mean is
+5.78 to 6.17 mW. The tuned rows hold at three crossings. At ff_slowpass (fast
+devices, slow passives, 1.32 V, -20 C) the tuner writes Q code 3 at 875 MHz,
+one below the trim, and the bandwidth reaches 20.06 MHz at the calibration
+temperature and 20.19 MHz 2 K above it. The window of good codes at the top
+of the band is a single code there, which the next change to the coupling
+law at the top of the band is to open.
+
+The tuner's own checks do not depend on a corner:
 
 .. list-table::
    :header-rows: 1

@@ -948,3 +948,26 @@ calibration temperature. The card's middle frequency code now comes from
 the card itself. At tt and ss_hot the tuner's codes and every AC figure
 were unchanged, and the bench's CPU time fell from 384 to 254 s at tt and
 from 331 to 179 s at ss_hot.
+
+Back-off at 875 MHz after the master's repair
+---------------------------------------------
+
+With its loads tracking, the master's threshold lies 4 or 5 codes above the
+filter's trim at 875 MHz, where the first cut's stand-ins gave 5 or 6. The
+tuner, still set to a back-off of 6 there, then wrote Q code 40 at ss_hot
+and 9 at ss_cold, one code below the only code that holds both 20 MHz and
+2 dB at those corners, and the tuned bandwidth reached 20.26 and 20.18 MHz
+2 K above the calibration temperature (tuned bench at each corner). At the
+top of the band the window of good codes sits at the trim or one code below
+it, while at 850 MHz it reaches four codes below the trim, so the back-off
+for channels above 862.5 MHz is now 5. The tuner then writes 41 at ss_hot and
+10 at ss_cold, the first cut's codes, and 18 at tt and 4 at ff_cold, where
+the ripple stays at 1.14 dB and 0 dB 2 K below the calibration temperature.
+
+At the crossing ff_slowpass (fast devices, slow passives, 1.32 V, -20 C) the
+master's back-off at 875 MHz is 4 and the trim is Q code 4, so the tuner
+writes 3, and the bandwidth reaches 20.06 MHz at the calibration temperature
+and 20.19 MHz 2 K above it (tuned bench at the crossings). No back-off keeps
+every corner and crossing inside a window of one code, so this case stays a
+miss until the window at the top of the band is opened by less coupling
+there. It is kept as the crossings configuration's tuned_bandwidth_high row.

@@ -9,7 +9,7 @@ from . import circuit, measure, ngspice, trimming
 
 MASTER = ngspice.ROOT / "spice" / "master.spice"
 CHANNELS = (825e6, 850e6, 875e6)
-SWEEP = (600e6, 1100e6, 501)
+SWEEP = (680e6, 1020e6, 341)
 
 # Q codes between the master's threshold and the filter's code, as the tuner is set for each channel. Below
 # 837.5 MHz the passband is narrower at the same coupling-to-loss product, so one more code widens it. Above
@@ -124,8 +124,13 @@ class Admittance(MasterSession):
         _, data = ngspice.read_table(path, 3)
         return resonance(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
-    def threshold(self, fcode):
-        """Lowest Q code at which the master's tank has a negative conductance at its resonance, or 64 for none."""
+    def threshold(self, fcode, guess=None):
+        """Lowest Q code at which the master's tank has a negative conductance at its resonance, or 64 for none.
+
+        A guess starts a walk from that code, which takes two or three sweeps where the guess is near, in place of
+        a bisection over the whole range."""
+        if guess is not None:
+            return self.walk(fcode, min(max(int(guess), 0), 63))
         if self.resonance(fcode, 63).conductance >= 0:
             return 64
         if self.resonance(fcode, 0).conductance < 0:
@@ -138,6 +143,19 @@ class Admittance(MasterSession):
             else:
                 low = middle
         return high
+
+    def walk(self, fcode, code):
+        negative = self.resonance(fcode, code).conductance < 0
+        step = -1 if negative else 1
+        while True:
+            following = code + step
+            if following < 0:
+                return 0
+            if following > 63:
+                return 64
+            if (self.resonance(fcode, following).conductance < 0) != negative:
+                return code if negative else following
+            code = following
 
 
 def resonance(freq, admittance):
@@ -370,9 +388,11 @@ def run(setup):
 
     thresholds, resonances = {}, {}
     with Admittance(setup, log=say) as master:
+        guess = None
         for channel in CHANNELS:
             fcode = trims[channel].fcode
-            thresholds[channel] = master.threshold(fcode)
+            thresholds[channel] = master.threshold(fcode, guess)
+            guess = thresholds[channel] - 3
             code = min(thresholds[channel] + 1, 63)
             resonances[channel] = master.resonance(fcode, code)
             say(f"master: {channel / 1e6:.0f} MHz channel, fcode {fcode}: threshold at Q code {thresholds[channel]}, "

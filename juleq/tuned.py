@@ -185,7 +185,7 @@ def fit_master(setup, admittance, middle=None):
     card = fit(admittance, alim=0.0, ttail=0.0)
     if middle is None:
         middle = middle_code(card)
-    past = min(admittance.threshold(middle) + 1, 63)
+    past = min(admittance.threshold(middle, card_threshold(card, middle)) + 1, 63)
     capacitance = admittance.resonance(middle, past).capacitance
     ttail, quiet = tail_time(setup, middle)
     alim, oscillating = amplitude(setup, middle, past, capacitance)
@@ -279,7 +279,7 @@ def run(setup):
 
         # the card against the transistor master at the tuner's frequency codes
         for channel, result in found.items():
-            threshold = admittance.threshold(result.fcode)
+            threshold = admittance.threshold(result.fcode, card_threshold(card, result.fcode))
             say(f"tuned: {label(channel)} MHz fcode {result.fcode}: threshold {threshold} on transistors, "
                 f"{card_threshold(card, result.fcode)} from the card")
             trimming.figure(f"threshold_{label(channel)}", threshold)

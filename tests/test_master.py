@@ -174,3 +174,31 @@ def test_noise_source_repeats_with_its_seed():
     first = master.noise_source(1e-11, 850e6, 1e-6, seed=5)
     assert master.noise_source(1e-11, 850e6, 1e-6, seed=5) == first
     assert master.noise_source(1e-11, 850e6, 1e-6, seed=6) != first
+
+
+class LinearMaster(master.Admittance):
+    """A master whose conductance falls by 10 uS a Q code and crosses zero between codes 20 and 21."""
+
+    def __init__(self, crossing=20.5):
+        super().__init__(setup=None)
+        self.crossing = crossing
+
+    def run(self, fcode, qcode, cal_en):
+        return master.Resonance(freq=850e6, conductance=1e-5 * (self.crossing - qcode), capacitance=5e-12)
+
+
+@pytest.mark.parametrize("guess", [None, 0, 17, 20, 21, 24, 63])
+def test_threshold_walk_agrees_with_the_bisection(guess):
+    assert LinearMaster().threshold(26, guess) == 21
+
+
+def test_threshold_walk_from_a_near_guess_takes_few_sweeps():
+    found = LinearMaster()
+    assert found.threshold(26, 22) == 21
+    assert len(found.cache) <= 3
+
+
+@pytest.mark.parametrize("guess", [None, 5, 63])
+def test_threshold_at_the_ends_of_the_range(guess):
+    assert LinearMaster(crossing=70).threshold(26, guess) == 64
+    assert LinearMaster(crossing=-3).threshold(26, guess) == 0
