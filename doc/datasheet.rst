@@ -156,7 +156,8 @@ copy's mirror at the reference's drain voltage, so that the master's tail
 current follows the filter's within about 0.3 mV of gate voltage. With
 ``cal_en`` low the leg is off and holds the master's tail gate at ground.
 The filter's own tail-gate net moves by less than 0.1 mV while the leg
-switches, and the leg settles within about 45 ns.
+switches, and the leg settles within 42 ns (bias deck, corners and
+crossings, on the work of commit 4b4720f).
 
 Each master tank node carries the average load of the two filter tanks:
 half a gm_in drain and half a gm_out input. Transistor copies at the
@@ -170,9 +171,11 @@ the spread set mostly by the filter's own trim (see the design notes).
 
 The prescaler's second limiter stage has hysteresis, from a cross-coupled
 pair whose current against the input pair's transconductance sets where it
-switches. Referred to the tank, it never toggles below about 34 mV
-differential peak and divides exactly by 8 from about 42 mV, which is well
-below the 170 to 220 mV that the master reaches one code past threshold. The
+switches. Referred to the tank, it starts to toggle at 33.7 to 42.5 mV
+differential peak over the corners and crossings, and divides exactly by 8
+from there (35.3 to 58.8 mV over eight mismatch samples), well below the 170
+to 220 mV that the master reaches one code past threshold (prescaler_level
+and master benches on the work of commit 4b4720f). The
 offset loop closes around the first stage alone, and a hold from a delayed
 ``cal_en`` sets the latch's state as its tails start, so that no edge
 comes from the start itself. The master's thermal noise one code below its
@@ -340,9 +343,9 @@ The times follow from the cycle counts at 26 MHz, with the quench and 2 to 8
 cycles for the count to come back added to every trial. The longer settling
 of the last search lets a code only just past threshold
 grow to the prescaler's level, so that the threshold is read within a code.
-A full calibration took 59.5 to 87.3 us over the three channels and four
+A full calibration took 60.1 to 87.2 us over the three channels and four
 corners (tuned bench, behavioural master fitted to the transistor master,
-sign-off run at commit 634e46c), and at most 87.6 us in the tuner's
+sign-off run at commit 4b4720f), and at most 87.6 us in the tuner's
 testbench over 26 channels and four corners.
 
 Track
@@ -936,33 +939,35 @@ the bench named in each row. The trimmed codes (frequency code, Q code) were 26 
      - 104.8
      - 90.7
      - mV
-   * - Dynamic range in 1 MHz (dr)
+   * - Dynamic range in 1 MHz (dr, run at 4b4720f)
      - at least 65 (70 stretch)
      - 68.85
-     - 67.63
+     - 67.62
      - 69.99
-     - 70.83
+     - 70.82
      - dB
-   * - In-band input 1 dB compression, source EMF peak (blocker)
+   * - In-band input 1 dB compression, source EMF peak (blocker, run at
+       4b4720f)
      -
      - 41.3
      - 40.2
-     - 39.8
-     - 48.2
+     - 39.7
+     - 48.1
      - mV
-   * - Blocker 100 MHz above that desenses by 1 dB, source EMF peak (blocker)
+   * - Blocker 100 MHz above that desenses by 1 dB, source EMF peak
+       (blocker, run at 4b4720f)
      -
-     - 405
-     - 396
-     - 497
-     - 419
+     - 413
+     - 409
+     - 476
+     - 416
      - mV
-   * - Blocker margin (blocker)
+   * - Blocker margin (blocker, run at 4b4720f)
      - at least 18
-     - 19.84
-     - 19.88
-     - 21.94
-     - 18.80
+     - 20.00
+     - 20.15
+     - 21.57
+     - 18.73
      - dB
    * - Centre tone over a tone 100 MHz above it, after a supply ramp (function)
      - at least 30
@@ -1480,30 +1485,41 @@ Open items
 
 Every row of the specification, the master's start-up and the tuner's
 bench and flow rows are met, and ``signoff/pending`` holds no row
-(sign-off run of ``.ci/run`` on a clean clone at commit 634e46c, SIGNOFF PASS
-on both configurations). The dynamic range misses its 70 dB stretch at tt, ss_hot and ss_cold
-(68.85, 67.63 and 69.99 dB),
-which gates nothing.
+(sign-off run of ``.ci/run`` on a clean clone at commit 4b4720f, SIGNOFF
+PASS on both configurations). The dynamic range misses its 70 dB stretch at
+tt, ss_hot and ss_cold (68.85, 67.62 and 69.99 dB), which gates nothing.
 
 The calibration holds at the four corners, with these known limits:
 
-* The master's dummy loads are MIM and rppd stand-ins for the transistors of
-  gm_in and gm_out, so its threshold less the filter's trimmed Q code is 5
-  or 6 codes at the corners and may differ at other supplies and
-  temperatures (master bench).
-* The master's tail gate is the bias cell's tail-gate net, which dips by
-  about 210 mV at every trial, so the filter's bias moves during a
-  calibration (master bench).
-* The prescaler's sensitivity is set by its gain alone, so it has no
-  designed detection level.
+* At the crossing ff_slowpass the tuner writes a Q code one below the only
+  code that holds 20 MHz at 875 MHz, and the bandwidth reaches 20.19 MHz 2 K
+  above the calibration temperature (crossings run on the work of commit
+  4b4720f). The window of good codes at the top of the band is a single
+  code at the slow corners and at that crossing, so the coupling at the top
+  of the band has to fall before every case holds.
+* The master's threshold less the filter's trim is 4 or 5 codes at every
+  channel, corner and crossing, but at 825 MHz its fractional value spans
+  1.3 codes, mostly from the filter's own trim, so it sits near a rounding
+  edge at ss_hot.
+* The master's frequency offset spreads 1.4 MHz over the corners, against
+  the 1 MHz of the accuracy budget. The tuned centre stays within 1.5 MHz
+  of the channel.
+* The master side's power averages 6.27 mW at ff_cold and 6.17 mW at the
+  crossing ff_hot_lv, over the 6 mW that the budget sets at tt.
+* The prescaler's offset loop swings 7 to 9 % past its settled value once
+  after a step, and in one of eight mismatch samples it had not settled
+  80 ns after the step, so that figure read 100 %. Its input conductance
+  differs between the two tank nodes by up to 10 uS at the corners and
+  13.4 uS at a crossing, with 15.9 uS on the more loaded node (row: 20 uS).
 * ``track`` does not search again over the whole Q range when the threshold
-  lands on the edge of its window, and it takes 15.2 to 15.4 us.
+  lands on the edge of its window, and it takes 15.2 to 15.4 us against a
+  budget of 10 us.
 * The tuned rows are judged at the written code alone, not at its
-  neighbours, and have not been run at the corner crossings or under
-  mismatch between the master and the filter.
-* The mean power during a calibration has not been measured.
+  neighbours, and have not been run under mismatch between the master and
+  the filter.
+* The drift record predates the master's repair.
 
-Two clean-clone runs of ``.ci/run`` on the same work took 142.2 CPU minutes
-(commit 634e46c) and 152.8 CPU minutes (commit 001577a), so CI keeps to its
-budget of 150 CPU minutes on one run and misses it on the other. More time
-must be given back before CI holds its budget on every run.
+Two clean-clone runs of ``.ci/run`` passed in 27.9 and 25.2 minutes on
+eight cores but took 177.0 and 166.5 CPU minutes (commits 4b4720f and
+6109b92), over CI's budget of 150 CPU minutes, so that budget is open (see
+the README and the design notes).

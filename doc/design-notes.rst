@@ -822,8 +822,12 @@ put the master's tail gate 9.7 mV below to 8.7 mV above the filter's over
 the corners, about 10 % of tail current, because the copy's drain sat at a
 different voltage, and 1.08 V leaves no room for a cascode. With the
 amplifier the two gates agree within 0.2 to 0.4 mV, the filter's net moves
-by less than 0.1 mV while the leg switches, and the leg settles in 36 to
-43 ns (bias deck, four corners and four crossings).
+by less than 0.03 mV while the leg switches, and the leg settles in 36 to
+42 ns (bias deck at the four corners in the sign-off run at commit 4b4720f,
+and at the four crossings on the same work). The bias deck loads the leg
+with the master's tail gates as a tank at Q code 0 and the copies' tails,
+not with the master itself, because the model bench runs the block decks
+without the prescaler.
 
 Start-up read below the detection level
 ---------------------------------------
@@ -895,8 +899,12 @@ gm_in drain's conductance is a small part of the load: the copies carry 16
 to 20 uS of the filter's 49 to 71 uS, and the part left out moves by about
 0.13 code over the corners. The gm_in copies were then halved to an eighth
 of the half load, which saves 0.25 mA during calibration for that much
-tracking. A back-off within two codes at 825 MHz needs a change on the
-filter's side (its trim margin), so that row stays open with its figures.
+tracking, and lowers every threshold by about a tenth of a code. The
+back-off is then 4 or 5 at every channel, corner and crossing (master bench,
+sign-off run at commit 4b4720f and the crossings on the same work), but at
+825 MHz the fractional back-off still spans about 1.3 codes and ss_hot sits
+just below a rounding edge, so a back-off that holds within two codes by a
+margin needs a change on the filter's side (its trim margin).
 
 Prescaler detection level
 -------------------------
@@ -915,7 +923,8 @@ only 1.3 times (1.57 to 2.03), so the level is now set there. The second
 stage has a cross-coupled pair whose current against the input pair's
 transconductance gives it hysteresis, and the offset loop closes around the
 first stage alone. The level is 34 to 42 mV at the corners and crossings and
-35 to 59 mV over four mismatch samples at ss_hot and ff_cold. The latch
+35 to 59 mV over four mismatch samples each at ss_hot and ff_cold (sign-off
+run at commit 4b4720f). The latch
 settles to one state as the tails start, and one of its states holds the
 divider's clock high, which gave one edge with no input. A hold from a
 delayed ``en`` forces the other state for about 12 ns after ``en``, and the
@@ -931,7 +940,8 @@ tt, against 5.30 mW for the first cut, because the copies draw 0.625 mA, the
 leg 0.185 mA, and the master's tail no longer sags through a pass switch.
 Most of a calibration runs at the fine search's Q code, four codes above the
 threshold, and the coarse trials at Q code 63 set the peak (7.8 mW). The
-gm_in copies were halved (above), which took the mean to 5.83 mW.
+gm_in copies were halved (above), which took the mean to 5.85 mW (sign-off
+run at commit 4b4720f).
 
 Tuned bench at a crossing and its run time
 ------------------------------------------
@@ -971,3 +981,28 @@ and 20.19 MHz 2 K above it (tuned bench at the crossings). No back-off keeps
 every corner and crossing inside a window of one code, so this case stays a
 miss until the window at the top of the band is opened by less coupling
 there. It is kept as the crossings configuration's tuned_bandwidth_high row.
+
+CI over its budget with the calibration's runs
+----------------------------------------------
+
+The clean-clone run at commit 4b4720f passed (SIGNOFF PASS on both
+configurations) in 27.9 minutes and 177.0 CPU minutes against 150. The
+master bench took 32.1 CPU minutes over the four corners against 17.2 before:
+its noise run, its longer start-up run and the larger master (load copies,
+idle fingers, the prescaler's latch and hold) cost about 4 minutes a
+corner, and its 26 admittance sweeps from 600 to 1100 MHz, each about 5
+seconds, another 2. The tuned bench took 27.6, of which about 4 minutes a
+corner went to bisections of the transistor master's threshold at the
+tuner's codes and to the calibration power's operating points. The sweep now
+runs from 680 to 1020 MHz at the same 1 MHz points, and a threshold search
+walks from a guess (the card's threshold, or the previous channel's less 3),
+which gave the same thresholds in 16 sweeps instead of 26 in the master
+bench at ss_hot. The prescaler's mismatch samples run at ss_hot alone, where
+the four samples at ss_hot held both extremes of the eight. The run at
+commit 6109b92 then took 25.2 minutes and 166.5 CPU minutes with the same
+figures but for the start-up's fourth digits. The off state of the
+calibration power's operating points is now taken once a bench, because the
+master and its leg draw nothing with ``cal_en`` low whatever the codes,
+which was not in a timed clean-clone run. The budget stays open. The next
+give-backs are the master bench's three 10 ps oscillation runs (about 3 CPU
+minutes a corner) and the blocker and compression transients.

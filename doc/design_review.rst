@@ -247,8 +247,10 @@ eased.
      - Transistor copies at the filter's current density (an eighth of the
        gm_in half, half of the gm_out half), idle drain fingers for the rest
        of the gm_in drain and MIM for the rest of the gm_out input. The
-       spread that remains at 825 MHz comes from the filter's own trim (see
-       the design notes), and that row is open.
+       back-off is then 4 or 5 codes at every channel, corner and crossing,
+       and the tuner's back-off above 862.5 MHz is one code less. The spread
+       that remains at 825 MHz comes mostly from the filter's own trim (see
+       the design notes).
      - ``master_back_off_825``, ``_850`` and ``_875`` at every corner and
        crossing; the tuned rows at the crossings.
    * - 24

@@ -218,15 +218,19 @@ class Supply(master.MasterSession):
             raise ngspice.SimulationError(f"no operating point at fcode {fcode} qcode {qcode}")
         return float(found.group(1)), float(found.group(2))
 
+    def idle(self):
+        """Currents with cal_en low. The master's tails and its bias leg are off then, so the codes do not matter
+        and one operating point serves every code pair."""
+        return self.currents(0, 0, cal_en=False)
+
     def master_power(self, fcode, qcode):
         """Power of the master and its prescaler on vddm, and of the master's bias leg, which is the bias cell's
         current with cal_en high less that with it low."""
         running, bench = self.currents(fcode, qcode)
-        _, bench_off = self.currents(fcode, qcode, cal_en=False)
-        return self.setup.vdd * (running + bench - bench_off)
+        return self.setup.vdd * (running + bench - self.idle()[1])
 
-    def quenched_power(self, fcode, qcode):
-        return self.setup.vdd * self.currents(fcode, qcode, cal_en=False)[0]
+    def quenched_power(self):
+        return self.setup.vdd * self.idle()[0]
 
 
 def calibration_power(fitted, supply, dwell):
@@ -243,8 +247,7 @@ def calibration_power(fitted, supply, dwell):
         running = card_conductance(fitted.card, fcode, qcode) < 0
         power[(fcode, qcode)] = quiet + offset if running else quiet
         peak[(fcode, qcode)] = max(quiet, power[(fcode, qcode)])
-    first = next(iter(dwell.running), (fitted.middle, 0))
-    return loop.calibration_power(dwell, power, peak, supply.quenched_power(*first))
+    return loop.calibration_power(dwell, power, peak, supply.quenched_power())
 
 
 def label(value):
@@ -262,7 +265,7 @@ def run(setup):
         fitted = fit_master(setup, admittance)
         card = fitted.card
         op_current = supply.currents(fitted.middle, fitted.past)[0]
-        leg = supply.currents(fitted.middle, 0)[1] - supply.currents(fitted.middle, 0, cal_en=False)[1]
+        leg = supply.currents(fitted.middle, 0)[1] - supply.idle()[1]
         say(f"tuned: master at fcode {fitted.middle}: {fitted.quiet_current * 1e3:.3f} mA at Q code 0 after "
             f"a cal_en edge against {supply.currents(fitted.middle, 0)[0] * 1e3:.3f} mA at its operating point; "
             f"{fitted.oscillating_current * 1e3:.3f} mA oscillating at Q code {fitted.past} against "

@@ -59,7 +59,7 @@ extracted from its layout in both filter tanks and in the master
 (capacitance only, parallel fingers merged), the other leaves from their
 xschem schematics, the levels above them in SPICE and the coil as a lumped
 model. They come from one run of `.ci/run` on a clean clone at commit
-634e46c, which runs `signoff run` on `signoff/tank_core.toml` and on
+4b4720f, which runs `signoff run` on `signoff/tank_core.toml` and on
 `signoff/juleq.toml`, both SIGNOFF PASS with nothing pending and the four
 planted faults caught. Each figure names its bench in parentheses and its
 corner in the column heading. The model rows compare the Verilog-A model,
@@ -77,11 +77,11 @@ do not depend on a corner and stand in the tt column.
 | 3 dB bandwidth at the trimmed codes (passband) | 16 to 20 | 18.32 | 18.70 | 18.36 | 17.19 | MHz |
 | passband ripple (passband) | at most 2 | 0.50 | 0.92 | 0.85 | 0.00 | dB |
 | fall of the ringing after a kick (passband) | at least 10 | 51.4 | 47.7 | 46.0 | 64.0 | dB |
-| dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.85 | 67.63 | 69.99 | 70.83 | dB |
-| blocker margin at 100 MHz offset (blocker) | at least 18 | 19.84 | 19.88 | 21.94 | 18.80 | dB |
+| dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.85 | 67.62 | 69.99 | 70.82 | dB |
+| blocker margin at 100 MHz offset (blocker) | at least 18 | 20.00 | 20.15 | 21.57 | 18.73 | dB |
 | supply power at the trimmed codes (power) | at most 14 | 12.00 |  |  |  | mW |
 | selectivity after a supply ramp (function) | at least 30 | 41.9 | 42.9 | 42.5 | 40.0 | dB |
-| master start-up, `cal_en` to the first divided edge at Q code 63 (master: extracted core, prescaler schematic) | at most 1000 | 169 | 529 | 197 | 100 | ns |
+| master start-up, `cal_en` to the first divided edge at Q code 63 (master: extracted core, prescaler schematic) | at most 1000 | 67 | 237 | 67 | 42 | ns |
 | tuner testbench, failed checks (tuner: RTL in Icarus against the behavioural master's tables at all four corners) | 0 | 0 |  |  |  |  |
 | tuner reset test, unknown output bits (tuner: RTL in Icarus) | 0 | 0 |  |  |  |  |
 | tuner worst setup slack, slow / fast corner, 5 % derate (flow: routed, OpenSTA) | at least 0 | 3.51 / 5.51 |  |  |  | ns |
@@ -91,35 +91,64 @@ do not depend on a corner and stand in the tt column.
 | bandwidth trimmed for 875 MHz (edges, own row) | 16 to 20 | 19.25 | 19.44 | 19.07 | 18.02 | MHz |
 | centre trimmed for 825 MHz (edges, own row) | at most 826.5 | 824.4 | 825.0 | 824.2 | 825.8 | MHz |
 | centre trimmed for 875 MHz (edges, own row) | at least 873.5 | 874.0 | 875.6 | 875.9 | 875.5 | MHz |
-| blocker margin kept by the design (blocker, own row) | at least 18.5 | 19.84 | 19.88 | 21.94 | 18.80 | dB |
-| dynamic range kept by the design (dr, own row) | at least 66 | 68.85 | 67.63 | 69.99 | 70.83 | dB |
+| blocker margin kept by the design (blocker, own row) | at least 18.5 | 20.00 | 20.15 | 21.57 | 18.73 | dB |
+| dynamic range kept by the design (dr, own row) | at least 66 | 68.85 | 67.62 | 69.99 | 70.82 | dB |
 | tp less tn capacitance to ground (tank_core deck, own row) | -2 to 2 | -0.09 | 0.02 | 0.00 | -0.21 | fF |
 | largest step on the tank_core configuration (tune) | at most 3 | 2.48 | 2.72 | 2.79 | 2.22 | MHz |
 | model's bandwidth error at the transistors' trimmed codes (model) | at most 10 | 0.21 | 0.35 | 0.15 | 0.23 | % |
 | model's bandwidth error 8 Q codes below the trim, Q code 0 at ff_cold (model, own row) | at most 10 | 0.13 | 0.15 | 0.11 | 0.13 | % |
 | model's centre less the transistors' at their trimmed codes (model, own row) | -0.5 to 0.5 | -0.018 | +0.025 | -0.001 | +0.011 | MHz |
-| model's peak gain less the transistors' at their trimmed codes (model, own row) | -0.5 to 0.5 | +0.003 | +0.081 | +0.019 | +0.021 | dB |
-| master's Q codes to spare above its threshold at 825 MHz (master: extracted core, AC, own row) | at least 4 | 33 | 6 | 41 | 49 | codes |
-| master's threshold less the back-off at 875 MHz (master: extracted core, AC, own row) | at least 0 | 17 | 41 | 10 | 3 | codes |
-| master's frequency over the divided frequency, departure from 8 (master: extracted core, prescaler schematic, own row) | at most 0.1 | 0.003 | 0.008 | 0.006 | 0.004 | % |
-| tuned centre, largest distance from 825, 850 and 875 MHz (tuned: RTL and behavioural master, then the filter on transistors, own row) | at most 3 | 0.88 | 0.63 | 1.13 | 1.10 | MHz |
-| tuned bandwidth, narrowest and widest at the calibration temperature and 2 K either side (tuned, as above, own rows) | 16 to 20 | 17.65 to 19.72 | 17.94 to 19.80 | 17.62 to 19.96 | 16.46 to 18.28 | MHz |
-| tuned ripple, largest (tuned, as above, own row) | at most 2 | 0.89 | 2.00 | 0.77 | 0.00 | dB |
-| tuned kick decay, 20-40 ns against 80-100 ns, smallest (tuned, as above, own row) | at least 10 | 19.3 | 14.7 | 18.6 | 21.5 | dB |
-| full calibration time, start to done, longest of three channels (tuned: RTL and behavioural master, own row) | at most 100 | 87.3 | 73.6 | 86.8 | 87.0 | us |
-| prescaler load on each master tank node at 850 MHz (prescaler deck, schematic, own row) | at most 30 | 21.0 | 20.8 | 21.2 | 21.3 | fF |
-| prescaler current, dividing (prescaler deck, schematic, own row) | at most 1 | 0.60 | 0.48 | 0.42 | 0.74 | mA |
+| model's peak gain less the transistors' at their trimmed codes (model, own row) | -0.5 to 0.5 | +0.004 | +0.082 | +0.020 | +0.021 | dB |
+| filter's tail-gate net, largest move while the master's bias leg switches (bias deck, own row) | at most 5 | 0.023 | 0.022 | 0.017 | 0.023 | mV |
+| master's bias leg, settling to 1 % after `cal_en` rises (bias deck, own row) | at most 100 | 36 | 41 | 40 | 38 | ns |
+| master's tail gate less the filter's (bias deck, own row) | -1 to 1 | 0.28 | 0.25 | 0.20 | 0.28 | mV |
+| filter's tail-gate net, largest dip during the master's start-up (master, own row) | at most 5 | 0.10 | 0.09 | 0.08 | 0.10 | mV |
+| tank amplitude before the master's first divided edge (master, own row) | at least 20 | 54.0 | 40.0 | 56.2 | 62.1 | mV |
+| master's threshold less the filter's trimmed Q code at 825 / 850 / 875 MHz (master: extracted core, AC, own rows) | 4 to 5 | 4 / 5 / 5 | 5 / 5 / 5 | 5 / 4 / 4 | 5 / 5 / 5 | codes |
+| master's Q codes to spare above its threshold at 825 MHz (master, own row) | at least 4 | 34 | 7 | 41 | 50 | codes |
+| master's threshold less the back-off at 875 MHz (master, own row) | at least 0 | 18 | 41 | 10 | 4 | codes |
+| master's frequency over the divided frequency, departure from 8 (master: extracted core, prescaler schematic, own row) | at most 0.1 | 0.011 | 0.007 | 0.008 | 0.012 | % |
+| `osc_div` edges with the master one code below threshold and its own noise, 400 ns (master, own row) | 0 | 0 | 0 | 0 | 0 |  |
+| prescaler, `osc_div` edges with 20 mV at the tank (prescaler_level deck, own row, and 4 mismatch samples at ss_hot) | 0 | 0 | 0 | 0 | 0 |  |
+| prescaler, largest amplitude with no edge and smallest that divides by 8 (prescaler_level deck, own rows) | at least 20, at most 80 | 41.1 | 40.0 | 38.5 | 40.9 | mV |
+| prescaler load on each master tank node at 850 MHz (prescaler deck, schematic, own row) | at most 30 | 21.1 | 20.8 | 20.9 | 21.6 | fF |
+| prescaler current, dividing (prescaler deck, schematic, own row) | at most 1 | 0.65 | 0.53 | 0.45 | 0.81 | mA |
+| tuned centre, largest distance from 825, 850 and 875 MHz (tuned: RTL and behavioural master, then the filter on transistors, own row) | at most 3 | 1.45 | 0.63 | 1.13 | 0.92 | MHz |
+| tuned bandwidth, narrowest and widest on AC at the calibration temperature and 2 K either side (tuned, as above, own rows) | 16 to 20 | 17.90 to 18.91 | 17.94 to 19.80 | 17.97 to 19.96 | 16.98 to 18.28 | MHz |
+| tuned ripple, largest (tuned, as above, own row) | at most 2 | 1.14 | 2.00 | 0.77 | 0.00 | dB |
+| tuned kick decay at the calibration temperature, 20-40 ns against 80-100 ns, smallest (tuned, as above, own row) | at least 10 | 19.8 | 16.9 | 20.3 | 23.2 | dB |
+| tuner's codes past the filter's stability limit, by the trim's phase test (tuned, own row) | 0 | 0 | 0 | 0 | 0 |  |
+| full calibration time, start to done, longest of three channels (tuned: RTL and behavioural master, own row) | at most 100 | 87.2 | 73.8 | 73.4 | 73.4 | us |
+| master side's power averaged over a calibration, worst channel (tuned, own row at tt) | at most 6 at tt | 5.85 | 5.63 | 4.22 | 6.27 | mW |
 
 The tuned ripple at ss_hot is 1.999 dB, at 875 MHz and 2 K below the
 calibration temperature. There the filter has a single Q code that keeps
 both the ripple and the 20 MHz bandwidth 2 K either side (see the design
 notes), and the tuner wrote it. The prescaler divides by exactly 8 at 600 MHz
 and 1.1 GHz with 80 mV and 1.2 V differential peak at every corner, and
-draws at most 0.04 uA with `cal_en` low (prescaler deck). The master with
-its prescaler draws 2.7 to 4.8 mA one code past threshold, 3.8 mA at 850 MHz
-at tt, and 0.3 uA at most with `cal_en` low (master). The tuner's testbench
-ran 1,585 checks and its reset test sampled 28,822 output bits, and the
-routed tuner has 1,741 cells of 21,698 um2 on a die of 67,265 um2 (flow).
+draws at most 0.04 uA with `cal_en` low (prescaler deck). Over four
+fixed-seed mismatch samples each at ss_hot and ff_cold its level without an
+edge was 35.3 to 58.8 mV and the level from which it divides 39.2 to 58.8 mV
+(prescaler_level). The master with its load copies and prescaler draws 3.0
+to 5.1 mA one code past threshold, 4.2 mA at 850 MHz at tt, the master's
+bias leg 177 to 191 uA more, and at most 0.31 uA with `cal_en` low (master,
+bias). Its frequency one code past threshold lies 1.29 to 2.70 MHz below the
+filter's centre (master), and `target` carries the mean of -1.9 MHz. The
+whole IP draws 18.0 mW at tt while it calibrates (tuned). The tuner's
+testbench ran 1,585 checks and its reset test sampled 26,980 output bits,
+and the routed tuner has 1,741 cells of 21,698 um2 on a die of 67,265 um2
+(flow).
+
+Held one code below its threshold with its own noise for the tuner's whole
+12 us count window, the master's tank peaked at 1.0 to 3.0 mV and `osc_div`
+never toggled at any corner (`make quiet-window` on the work of commit
+4b4720f, 129 CPU minutes). At the four corner crossings (master, prescaler,
+prescaler_level, tuned and bias benches of `make crossings` on the same
+work) every calibration row holds but one: at ff_slowpass the tuner writes
+Q code 3 at 875 MHz and the bandwidth reaches 20.06 MHz at the calibration
+temperature and 20.19 MHz 2 K above it, because the window of good codes at
+the top of the band is a single code there (see the datasheet's open
+items).
 
 Over ten fixed-seed mismatch samples at tt, each trimmed, the bandwidth lies
 between 17.99 and 18.49 MHz, the ripple is at most 0.96 dB (passband), and
@@ -133,7 +162,7 @@ and `make blocker-curve` a blocker margin of 2.82 dB at its worst offset
 (+20 MHz) and 19.28 dB at +100 MHz, against 19.84 dB on the transistors in
 the same run (see the datasheet).
 
-`make drift CORNER=tt` shows why the filter tracks: codes trimmed at 27 C
+`make drift CORNER=tt`, run on the first-cut master (work of commit 634e46c) and not run again since, shows why the filter tracks: codes trimmed at 27 C
 keep every row only from 22 to 43 C, and the filter oscillates at 5 C and
 below, while `track` at each 5 K step kept it at 17.95 to 19.03 MHz with at
 most 0.77 dB of ripple from -20 to 85 C, each update taking 15.2 to 15.4 us
@@ -205,31 +234,34 @@ tuner through the kit's stock OpenROAD flow into `build/flow/run/`, times it
 at the slow and fast corners and counts routing and DRC markers (about 13
 minutes on one core), and `make flow-plot` draws `doc/tuner_layout.png`.
 
-The whole `.ci/run` above took 23 minutes on eight cores and 142 CPU
-minutes (user and system). Its longest bench run was the flow (10.6 minutes
-on one core), and the longest simulation the blocker bench at ss_cold (about
-7 minutes). The CPU minutes of each bench in that run, summed over its
-corners and samples, read from each run's wall time with every core busy:
+The whole `.ci/run` on a clean clone at commit 6109b92 took 25.2 minutes
+on eight cores and 166.5 CPU minutes (user and system), over the budget of
+150 CPU minutes. Its longest bench run was the flow (11.7 minutes on one
+core), and the longest simulation the master bench at tt (8.1 minutes). The
+CPU minutes of each bench in that run, summed over its corners and samples,
+read from each run's wall time with every core busy:
 
 | bench | CPU min | bench | CPU min |
 |---|---|---|---|
-| blocker | 26.9 | prescaler | 6.2 |
-| tuned | 22.5 | edges | 5.7 |
-| master | 17.2 | model | 4.3 |
-| dr | 15.4 | psr (10 samples) | 3.3 |
-| flow | 10.6 | tune | 2.6 |
-| function | 9.9 | block decks, power, tuner | 3.9 |
-| passband (with 10 samples) | 6.9 | | |
+| master | 29.8 | model | 7.8 |
+| tuned | 23.7 | prescaler | 6.6 |
+| blocker | 23.7 | psr (10 samples) | 4.8 |
+| dr | 13.7 | prescaler_level (4 samples) | 4.6 |
+| flow | 11.7 | edges | 3.7 |
+| function | 10.9 | bias | 3.5 |
+| passband (with 10 samples) | 9.1 | tune, block decks, power, tuner | 6.9 |
 
-An earlier run, before the bias deck, the flow's placement and the trims of
-the benches without a kick row gave time back, took 28 minutes and 159 CPU
-minutes (commit 26a60e3, see the design notes). A repeat of the same work as
-the run above, at commit 001577a after the prescaler's writer script was
-removed, passed with the same verdicts and figures (but for the master's
-start-up at ss_hot, 543 ns) and took 24.5 minutes and 152.8 CPU minutes,
-over the 150-minute budget. Every bench ran about 8 % slower in it, which is
-this machine's spread for the same work, so CI's CPU time has no margin
-left and is an open item.
+The run before it, at commit 4b4720f, with the same figures, took 27.9
+minutes and 177.0 CPU minutes, of which the master bench took 32.1 and the
+tuned bench 27.6 CPU minutes. The two runs differ by the master's narrower
+admittance sweep and its threshold walk, and by the prescaler's mismatch
+samples at ss_hot alone; the first also shared the machine with the last two
+runs of `make quiet-window` for its first minutes. The master and tuned
+benches now do more than in the first cut (the noise run, the start-up read
+from the tank, the calibration power's operating points, a larger master),
+and the give-backs of the blocker search, the edges bench and the tuned
+bench's rows 2 K either side did not cover it, so CI's CPU budget is an open
+item.
 
 `make crossings` runs the block decks, the model bench, the tune,
 passband, edges, dr and blocker benches, and the calibration's master,
