@@ -116,9 +116,8 @@ third copy of the drawn tank core, the master, has its own coil, the same
 tank feed, and transistor copies of the loads that the filter's tanks see.
 Its tail gate comes from a leg of its own in the bias cell, so the filter's
 bias does not move while it runs. A prescaler, whose detection level keeps
-it from counting anything smaller than about 40 mV at the tank, divides its
-oscillation by 8, and the tuner, synthesisable
-SystemVerilog clocked by a 26 MHz reference, counts the divided clock to find
+it from counting anything smaller than about 34 mV at the tank, divides its
+oscillation by 8, and the tuner, synthesisable SystemVerilog clocked by a 26 MHz reference, counts the divided clock to find
 the master's frequency code for the channel and the lowest Q code at which
 the master oscillates. Both filter tanks carry the same array and nearly the
 same loss as the master, so the filter's Q code lies a fixed number of codes,
@@ -155,7 +154,7 @@ density drives the master's tail gates, and a small amplifier holds the
 copy's mirror at the reference's drain voltage, so that the master's tail
 current follows the filter's within about 0.3 mV of gate voltage. With
 ``cal_en`` low the leg is off and holds the master's tail gate at ground.
-The filter's own tail-gate net moves by less than 0.1 mV while the leg
+The filter's own tail-gate net moves by less than 0.03 mV while the leg
 switches, and the leg settles within 42 ns (bias deck, corners and
 crossings, on the work of commit 4b4720f).
 
@@ -173,7 +172,8 @@ The prescaler's second limiter stage has hysteresis, from a cross-coupled
 pair whose current against the input pair's transconductance sets where it
 switches. Referred to the tank, it starts to toggle at 33.7 to 42.5 mV
 differential peak over the corners and crossings, and divides exactly by 8
-from there (35.3 to 58.8 mV over eight mismatch samples), well below the 170
+from 33.7 to 42.5 mV (35.3 to 58.8 mV and 39.2 to 58.8 mV over eight
+mismatch samples), well below the 170
 to 220 mV that the master reaches one code past threshold (prescaler_level
 and master benches on the work of commit 4b4720f). The
 offset loop closes around the first stage alone, and a hold from a delayed
@@ -1519,7 +1519,7 @@ The calibration holds at the four corners, with these known limits:
   the filter.
 * The drift record predates the master's repair.
 
-Two clean-clone runs of ``.ci/run`` passed in 27.9 and 25.2 minutes on
-eight cores but took 177.0 and 166.5 CPU minutes (commits 4b4720f and
-6109b92), over CI's budget of 150 CPU minutes, so that budget is open (see
-the README and the design notes).
+Three clean-clone runs of ``.ci/run`` passed in 27.9, 25.2 and 25.6
+minutes on eight cores but took 177.0, 166.5 and 166.0 CPU minutes (commits
+4b4720f, 6109b92 and ace4085), over CI's budget of 150 CPU minutes, so that
+budget is open (see the README and the design notes).

@@ -1002,7 +1002,8 @@ the four samples at ss_hot held both extremes of the eight. The run at
 commit 6109b92 then took 25.2 minutes and 166.5 CPU minutes with the same
 figures but for the start-up's fourth digits. The off state of the
 calibration power's operating points is now taken once a bench, because the
-master and its leg draw nothing with ``cal_en`` low whatever the codes,
-which was not in a timed clean-clone run. The budget stays open. The next
+master and its leg draw nothing with ``cal_en`` low whatever the codes, and
+the run at commit ace4085 took 25.6 minutes and 166.0 CPU minutes (tuned
+bench 20.3 against 23.7), with the same figures. The budget stays open. The next
 give-backs are the master bench's three 10 ps oscillation runs (about 3 CPU
 minutes a corner) and the blocker and compression transients.

@@ -234,29 +234,31 @@ tuner through the kit's stock OpenROAD flow into `build/flow/run/`, times it
 at the slow and fast corners and counts routing and DRC markers (about 13
 minutes on one core), and `make flow-plot` draws `doc/tuner_layout.png`.
 
-The whole `.ci/run` on a clean clone at commit 6109b92 took 25.2 minutes
-on eight cores and 166.5 CPU minutes (user and system), over the budget of
-150 CPU minutes. Its longest bench run was the flow (11.7 minutes on one
-core), and the longest simulation the master bench at tt (8.1 minutes). The
-CPU minutes of each bench in that run, summed over its corners and samples,
-read from each run's wall time with every core busy:
+The whole `.ci/run` on a clean clone at commit ace4085 took 25.6 minutes
+on eight cores and 166.0 CPU minutes (user and system), over the budget of
+150 CPU minutes. Its longest bench run was the flow (11.2 minutes on one
+core), and the longest simulation the master bench at tt (about 8
+minutes). The CPU minutes of each bench in that run, summed over its corners
+and samples, read from each run's wall time with every core busy:
 
 | bench | CPU min | bench | CPU min |
 |---|---|---|---|
-| master | 29.8 | model | 7.8 |
-| tuned | 23.7 | prescaler | 6.6 |
-| blocker | 23.7 | psr (10 samples) | 4.8 |
-| dr | 13.7 | prescaler_level (4 samples) | 4.6 |
-| flow | 11.7 | edges | 3.7 |
-| function | 10.9 | bias | 3.5 |
-| passband (with 10 samples) | 9.1 | tune, block decks, power, tuner | 6.9 |
+| master | 27.6 | model | 7.6 |
+| blocker | 25.4 | prescaler | 6.2 |
+| tuned | 20.3 | psr (10 samples) | 5.2 |
+| dr | 15.0 | prescaler_level (4 samples) | 4.9 |
+| flow | 11.2 | edges | 3.6 |
+| passband (with 10 samples) | 10.6 | tune | 3.6 |
+| function | 10.2 | bias, block decks, power, tuner | 6.8 |
 
-The run before it, at commit 4b4720f, with the same figures, took 27.9
-minutes and 177.0 CPU minutes, of which the master bench took 32.1 and the
-tuned bench 27.6 CPU minutes. The two runs differ by the master's narrower
-admittance sweep and its threshold walk, and by the prescaler's mismatch
-samples at ss_hot alone; the first also shared the machine with the last two
-runs of `make quiet-window` for its first minutes. The master and tuned
+Two runs before it gave the same figures but for the fourth digits of the
+master's start-up: at commit 6109b92 (the tuned bench took the `cal_en`-low
+operating point at every code pair) 25.2 minutes and 166.5 CPU minutes, and
+at commit 4b4720f (the master's wider admittance sweep and its bisections,
+and the prescaler's mismatch samples at two corners) 27.9 minutes and 177.0
+CPU minutes, of which the master bench took 32.1 and the tuned bench 27.6;
+that run also shared the machine with the last two runs of `make
+quiet-window` for its first minutes. The master and tuned
 benches now do more than in the first cut (the noise run, the start-up read
 from the tank, the calibration power's operating points, a larger master),
 and the give-backs of the blocker search, the edges bench and the tuned
