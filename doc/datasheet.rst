@@ -62,11 +62,29 @@ Pins
    * - ``qcode0`` to ``qcode5``
      - input
      - Q code, 0 or ``vdd``; a larger code gives more negative conductance
+   * - ``cal_en``
+     - input
+     - 0 or ``vdd`` from the tuner; high switches on the master's bias leg
+   * - ``vtailm``
+     - output
+     - the master's tail gate, to the master's ``vtailm`` pin alone; held at
+       ``vss`` while ``cal_en`` is low
+   * - ``vbin``, ``vbout``
+     - output
+     - the transconductors' gate biases, to the master's pins of the same
+       names alone; they carry no DC current
 
-The code pins are driven by the tuner's ``fcode`` and ``qcode`` outputs, or
-through it from ``fcode_pin`` and ``qcode_pin`` in manual mode. The tuner's
-own pins are listed under Calibration. The master tank and the prescaler
-have no pins of their own outside the IP.
+The subcircuit ``juleq`` (``spice/juleq.spice``) takes its pins in the
+order ``in_p``, ``in_n``, ``out_p``, ``out_n``, ``ibias``, ``fcode0`` to
+``fcode5``, ``qcode0`` to ``qcode5``, ``cal_en``, ``vtailm``, ``vbin``,
+``vbout``, ``vdd``, ``vss``. The code pins are driven by the tuner's
+``fcode`` and ``qcode`` outputs, or through it from ``fcode_pin`` and
+``qcode_pin`` in manual mode. The master (``spice/master.spice``, with the
+prescaler inside it) is a cell of its own, placed beside ``juleq``. It takes
+its tail gate and gate biases from ``juleq``'s ``vtailm``, ``vbin`` and
+``vbout`` pins, so that it runs from the filter's own bias cell, and the
+tuner's ``cal_en`` drives ``juleq``'s ``cal_en`` pin and the master's
+together. The master's and the tuner's pins are listed under Calibration.
 
 Trimming
 --------
@@ -114,8 +132,10 @@ through the coil's copper, and the Q code that gives 18 MHz moves by about a
 quarter of a code a kelvin. JULEQ therefore carries its own calibration. A
 third copy of the drawn tank core, the master, has its own coil, the same
 tank feed, and transistor copies of the loads that the filter's tanks see.
-Its tail gate comes from a leg of its own in the bias cell, so the filter's
-bias does not move while it runs. A prescaler, whose detection level keeps
+Its tail gate comes from a leg of its own in the filter's bias cell, which
+``juleq`` brings out on ``vtailm`` beside the gate biases ``vbin`` and
+``vbout``, so the master follows the filter's bias and the filter's bias
+does not move while the master runs. A prescaler, whose detection level keeps
 it from counting anything smaller than about 34 mV at the tank, divides its
 oscillation by 8, and the tuner, synthesisable SystemVerilog clocked by a 26 MHz reference, counts the divided clock to find
 the master's frequency code for the channel and the lowest Q code at which
@@ -132,11 +152,14 @@ code and that Q code on one reference edge.
      |                               tuner                                            |
      +--+--------------------+-------------------^--------------+------------------+--+
         | cal_en             | master codes      | osc_div      | fcode, qcode      | busy, done,
-        v                    v                   |              v                   v error[1:0]
-     master tank (drawn core,  ---------->  prescaler        filter (both tanks)
-     coil, feed, load copies,               (limiter with
-     own bias leg; off while                hysteresis, /8)
-     cal_en is low)
+        |                    v                   |              |                   v error[1:0]
+        +------------> master: drawn core, ----> prescaler      |
+        |              coil, feed, load          (limiter with  |
+        |              copies; off while         hysteresis,    |
+        |              cal_en is low             /8)            |
+        |                    ^ vtailm, vbin, vbout              |
+        v                    |                                  v
+     juleq: bias cell, with the master's leg on while cal_en is high, and the filter (both tanks)
 
 The master oscillates inside the filter's band, about 1.9 MHz below the
 channel, so a calibration must run in a receive gap. ``cal_en`` is high only
@@ -148,8 +171,8 @@ during reception.
 Master and prescaler
 ~~~~~~~~~~~~~~~~~~~~
 
-The master's tail gate comes from its own leg in the bias cell. With
-``cal_en`` high, a copy of the reference diode at the reference's current
+The master's tail gate comes from its own leg in the filter's bias cell,
+through ``juleq``'s ``vtailm`` pin. With ``cal_en`` high, a copy of the reference diode at the reference's current
 density drives the master's tail gates, and a small amplifier holds the
 copy's mirror at the reference's drain voltage, so that the master's tail
 current follows the filter's within about 0.3 mV of gate voltage. With
@@ -184,6 +207,33 @@ window (``make quiet-window``, four corners, on the work of commit
 4b4720f), so the prescaler does not count a master that is not running.
 The behavioural master of the tuned bench takes 40 mV as its detection
 level.
+
+The master cell (``spice/master.spice``) has these pins, in this order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Connection
+   * - ``tp``, ``tn``
+     - inout
+     - the master's tank nodes, for test only; nothing else may load them
+   * - ``cal_en``
+     - input
+     - the tuner's ``cal_en``, with ``juleq``'s pin of the same name
+   * - ``vtailm``, ``vbin``, ``vbout``
+     - input
+     - ``juleq``'s pins of the same names
+   * - ``q0`` to ``q5``, ``f0`` to ``f5``
+     - input
+     - the tuner's ``master_qcode`` and ``master_fcode``, 0 or ``vdd``
+   * - ``osc_div``
+     - output
+     - the divided clock, to the tuner's ``osc_div``
+   * - ``vdd``, ``vss``
+     - supply
+     - the filter's supply
 
 Tuner pins
 ~~~~~~~~~~
@@ -232,6 +282,18 @@ Tuner pins
      - 6, 6
      - the filter's codes, to its ``fcode0`` to ``fcode5`` and ``qcode0`` to
        ``qcode5`` pins
+   * - ``cal_en``
+     - output
+     - 1
+     - high during a trial, to ``juleq``'s ``cal_en`` and the master's
+   * - ``master_fcode``, ``master_qcode``
+     - output
+     - 6, 6
+     - the master's codes, to its ``f0`` to ``f5`` and ``q0`` to ``q5`` pins
+   * - ``osc_div``
+     - input
+     - 1
+     - the master's divided clock, asynchronous to ``ref_clk``
    * - ``busy``
      - output
      - 1
@@ -245,8 +307,9 @@ Tuner pins
      - 2
      - cause of the last failure, 0 for none (table below)
 
-``cal_en``, ``osc_div`` and the master's codes run between the tuner, the
-master and the prescaler inside the IP. After reset the filter's codes are
+``cal_en`` runs from the tuner to ``juleq`` and to the master, the master's
+codes from the tuner to the master, and ``osc_div`` from the master's
+prescaler back to the tuner. After reset the filter's codes are
 32 and 0, ``busy``, ``done`` and ``error`` are low, and ``cal_en`` is low.
 An edge of ``start`` or ``track`` is seen only while ``busy`` is low, and
 ``start`` wins when both come together.
@@ -823,11 +886,17 @@ Testbench fixture
 Every filter bench wraps the same fixture around ``juleq``, the plain
 ngspice deck ``benches/fixture.sp``. It holds the supply and the 100 uA
 reference, a 100 ohm differential source AC-coupled through 10 pF a side,
-the code drivers (0 or ``vdd`` through 1 kOhm), and the next stage's mixer
-input (``benches/mixer_load.spice``) on ``out_p`` and ``out_n``. The codes
-and the stimulus are parameters (``fcode``, ``qcode``, ``tone1``,
-``freq1``, ``tone2``, ``freq2``, ``kick``, ``supply_ac``, ``ramp``), and the
-Python benches set them and add only their analyses. ``make fixture
+the code drivers (0 or ``vdd`` through 1 kOhm), the ``cal_en`` driver
+(low unless ``cal_level`` is set, rising at ``cal_at``), and the next
+stage's mixer input (``benches/mixer_load.spice``) on ``out_p`` and
+``out_n``. The codes and the stimulus are parameters (``fcode``, ``qcode``,
+``tone1``, ``freq1``, ``tone2``, ``freq2``, ``kick``, ``supply_ac``,
+``ramp``, ``cal_level``, ``cal_at``), and the Python benches set them and
+add only their analyses. The filter's benches leave the master out and hold
+``cal_en`` low, so ``vtailm``, ``vbin`` and ``vbout`` carry only their
+estimated wire loads there. The ip bench places the master beside ``juleq``
+in the same fixture on those pins and raises ``cal_en``, as the pins are
+meant to be used. ``make fixture
 CORNER=tt FCODE=26 QCODE=21`` writes the fixture with the kit's corner, the
 netlists and an AC sweep into ``build/fixture/tt/``, to run by hand in
 ngspice.

@@ -1007,3 +1007,26 @@ the run at commit ace4085 took 25.6 minutes and 166.0 CPU minutes (tuned
 bench 20.3 against 23.7), with the same figures. The budget stays open. The next
 give-backs are the master bench's three 10 ps oscillation runs (about 3 CPU
 minutes a corner) and the blocker and compression transients.
+
+Master's bias inside the top level
+----------------------------------
+
+The top level instantiated the bias cell with its ``cal_en`` pin tied to
+``vss`` and kept ``vtailm``, ``vbin`` and ``vbout`` as internal nets, and
+no cell instantiated the master. The master and tuned benches each built a
+deck of their own with a second bias cell, and the filter benches ran
+``juleq`` with the leg off, so no run ever placed the master on the
+filter's own bias cell. A master built from the shipped cells would have
+needed a bias cell and a reference of its own, and so could not follow the
+filter's mirror. The ip bench, which places the master beside ``juleq`` in
+the filter's fixture on ``juleq``'s pins and drives ``cal_en`` through
+``juleq``, stopped at once on the top level as it was: ngspice reported
+too many parameters for subcircuit ``juleq`` (tt, this work before the
+fix). ``juleq`` now brings out ``cal_en``, ``vtailm``, ``vbin`` and
+``vbout``, each with an estimated 10 fF of route to the master beside it,
+and the fixture drives ``cal_en`` low through 1 kOhm unless a bench raises
+it. The master stays a cell of its own beside ``juleq`` rather than inside
+it, because an idle master with its prescaler in every filter bench
+cost 2.4 times the CPU of a 105 ns kick transient of the filter alone at
+tt (9.7 s against 23.1 s), and the filter's benches run with ``cal_en``
+low, where the master draws no current.

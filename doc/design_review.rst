@@ -294,4 +294,9 @@ eased.
        blocker search brackets its point in one step; the edges bench trims
        on AC alone; the full noise window runs outside CI.
      - CI's CPU time on two clean-clone runs, recorded in the README.
-
+   * - 28
+     - ``juleq`` tied its bias cell's ``cal_en`` to ``vss`` and kept the
+       master's bias nets inside, so a master needed a second bias cell.
+     - medium
+     - ``juleq`` brings out ``cal_en``, ``vtailm``, ``vbin`` and ``vbout``.
+     - ``ip_master_startup``, ``ip_startup_detected``, ``ip_tail_dip``.

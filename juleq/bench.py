@@ -256,7 +256,7 @@ def model(setup):
     behavioural.run(setup)
 
 
-BENCHES = {"master": master.run, "quiet": master.quiet_window, "tuned": tuned.run, "model": model, "tune": tune,
+BENCHES = {"master": master.run, "quiet": master.quiet_window, "ip": master.beside_filter, "tuned": tuned.run, "model": model, "tune": tune,
            "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "psr": psr, "power": power,
            "function": function}
 

@@ -37,6 +37,8 @@ class Stimulus:
     kick_at: float = 5e-9
     supply_ac: float = 0.0
     ramp: float = 0.0
+    cal_level: float = 0.0
+    cal_at: float = 5e-9
 
 
 def fixture(setup, fcode, qcode, stimulus=Stimulus()):
@@ -50,7 +52,8 @@ def fixture(setup, fcode, qcode, stimulus=Stimulus()):
     if lines[-1].strip().lower() != ".end":
         raise ngspice.SimulationError(f"{FIXTURE} does not end with .end")
     values = {"fcode": int(fcode), "qcode": int(qcode), "signal_ac": stimulus.signal_ac, "kick": stimulus.kick,
-              "kick_at": stimulus.kick_at, "supply_ac": stimulus.supply_ac, "ramp": stimulus.ramp}
+              "kick_at": stimulus.kick_at, "supply_ac": stimulus.supply_ac, "ramp": stimulus.ramp,
+              "cal_level": stimulus.cal_level, "cal_at": stimulus.cal_at}
     for index, (frequency, amplitude) in enumerate(stimulus.tones, start=1):
         values[f"tone{index}"] = amplitude
         values[f"freq{index}"] = frequency

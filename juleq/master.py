@@ -76,6 +76,22 @@ def deck(fcode, qcode, cal_en="dc {vdd}", probe="dc 0 ac 1"):
         f"iprobe tn tp {probe}"])
 
 
+def beside_juleq(setup, filter_codes, fcode, qcode, probe):
+    """The master beside juleq in the filter's bench fixture, as the datasheet connects it: its tail gate and gate
+    biases from juleq's vtailm, vbin and vbout pins, cal_en from the fixture's driver (rising at CAL_EDGE) on
+    juleq's pin and the master's, its codes from drivers of their own, the counter's load on osc_div and a current
+    probe across its tank. Both share the fixture's supply, so i(vdd) is the current of the whole IP."""
+    fixture = circuit.fixture(setup, *filter_codes, circuit.Stimulus(cal_level=setup.vdd, cal_at=CAL_EDGE))
+    return "\n".join([
+        fixture,
+        f'.include "{MASTER}"',
+        *codes("mf", fcode),
+        *codes("mq", qcode),
+        "xm tp tn cal_en vtailm vbin vbout mq0 mq1 mq2 mq3 mq4 mq5 mf0 mf1 mf2 mf3 mf4 mf5 osc_div vdd vss master",
+        "cdiv osc_div vss 30f",
+        f"iprobe tn tp {probe}"])
+
+
 @dataclasses.dataclass
 class Resonance:
     """Differential admittance of the master's tank where its imaginary part crosses zero."""
@@ -326,6 +342,28 @@ class Startup:
     dip: float
 
 
+def startup_kick(capacitance):
+    """Current pulse at the cal_en edge that leaves the master's tank ringing at 1 mV."""
+    return f"dc 0 pulse(0 {kick_current(1e-3, capacitance):g} {CAL_EDGE:g} 20p 20p {KICK_WIDTH - 20e-12:g} 1)"
+
+
+def startup_waveforms(setup, top, supply, tail, name):
+    """Run a start-up deck to START_AFTER past the first rising osc_div edge. Returns time, the differential tank
+    voltage, osc_div, the current of the named supply and the filter's tail gate."""
+    probes = f"v(tp)-v(tn) v(osc_div) i({supply}) v({tail})"
+    body = top + "\n" + "\n".join([
+        f".save v(tp) v(tn) v(osc_div) i({supply}) v({tail})",
+        f".tran {START_STEP:g} {START_STOP:g} 0 {START_STEP:g}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"stop when v(osc_div) > {setup.vdd / 2:g}", "run",
+        "let carry_on = time[length(time) - 1] + " + f"{START_AFTER:g}",
+        "delete all", "stop when time > $&carry_on", "resume",
+        f"wrdata {name}.txt {probes}", ".endc"])
+    ngspice.run(setup, name, body)
+    _, data = ngspice.read_table(setup.folder / f"{name}.txt", 5)
+    return data[:, 0], data[:, 1], data[:, 2], -data[:, 3], data[:, 4]
+
+
 def startup(setup, fcode, capacitance, freq, log):
     """Start-up at Q code 63 from a 1 mV differential ring started at the cal_en edge: the first rising osc_div
     edge, the time at which the tank's amplitude first reaches the detection level, the amplitude at the first
@@ -336,18 +374,8 @@ def startup(setup, fcode, capacitance, freq, log):
     the coil also leaves a current in it, which rings at several times the amplitude. 1 mV is far below the
     detection level, so the first edge must come from the master's own growth."""
     edge = f"pwl(0 0 {CAL_EDGE:g} 0 {CAL_EDGE + 100e-12:g} {{vdd}})"
-    kick = (f"dc 0 pulse(0 {kick_current(1e-3, capacitance):g} {CAL_EDGE:g} 20p 20p "
-            f"{KICK_WIDTH - 20e-12:g} 1)")
-    body = deck(fcode, 63, cal_en=f"dc 0 {edge}", probe=kick) + "\n" + "\n".join([
-        ".save v(tp) v(tn) v(osc_div) i(vddm) v(vtail)", f".tran {START_STEP:g} {START_STOP:g} 0 {START_STEP:g}",
-        ".control", "set wr_singlescale", "set wr_vecnames",
-        f"stop when v(osc_div) > {setup.vdd / 2:g}", "run",
-        "let carry_on = time[length(time) - 1] + " + f"{START_AFTER:g}",
-        "delete all", "stop when time > $&carry_on", "resume",
-        "wrdata startup.txt v(tp)-v(tn) v(osc_div) i(vddm) v(vtail)", ".endc"])
-    ngspice.run(setup, "startup", body)
-    _, data = ngspice.read_table(setup.folder / "startup.txt", 5)
-    time, tank, divided, current, tail = data[:, 0], data[:, 1], data[:, 2], -data[:, 3], data[:, 4]
+    top = deck(fcode, 63, cal_en=f"dc 0 {edge}", probe=startup_kick(capacitance))
+    time, tank, divided, current, tail = startup_waveforms(setup, top, "vddm", "vtail", "startup")
     return read_startup(time, tank, divided, current, tail, freq, setup.vdd, log)
 
 
@@ -457,3 +485,22 @@ def quiet_window(setup):
     trimming.figure("edges", quiet.edges)
     trimming.figure("rms_mv", quiet.rms * 1e3)
     trimming.figure("peak_mv", quiet.peak * 1e3)
+
+
+def beside_filter(setup):
+    """The master's start-up beside juleq on juleq's own bias cell, with cal_en driven through juleq's pin and the
+    filter at its trimmed codes for 850 MHz. The master's capacitance and frequency at Q code 63, which size the
+    1 mV kick and the edge spacing, come from the master deck's admittance."""
+    say = trimming.say
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        trim, _ = trimming.trimmed(setup, filt, None)
+    trimming.report_trim(trim)
+    with Admittance(setup, log=say) as admittance:
+        found = admittance.resonance(trim.fcode, 63)
+    top = beside_juleq(setup, (trim.fcode, trim.qcode), trim.fcode, 63, startup_kick(found.capacitance))
+    time, tank, divided, current, tail = startup_waveforms(setup, top, "vdd", "xdut.vtail", "startup_juleq")
+    started = read_startup(time, tank, divided, current, tail, found.freq, setup.vdd, say)
+    trimming.figure("startup_ns", started.time * 1e9)
+    trimming.figure("startup_amplitude_mv", started.amplitude * 1e3)
+    trimming.figure("startup_period_error_pct", started.period_error * 100)
+    trimming.figure("tail_dip_mv", started.dip * 1e3)

@@ -2,9 +2,9 @@
 .include coil.spice
 .include tank.spice
 .subckt juleq in_p in_n out_p out_n ibias fcode0 fcode1 fcode2 fcode3 fcode4 fcode5
-+ qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 vdd vss
-* the master's leg stays off in the filter
-xbias ibias vtail vbin vbout vdd vss vss vtailm bias
++ qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 cal_en vtailm vbin vbout vdd vss
+* the master beside the filter takes its tail gate from vtailm and its gate biases from vbin and vbout
+xbias ibias vtail vbin vbout vdd vss cal_en vtailm bias
 xin in_p in_n t1p t1n vbin vtail vss gm_in
 xt1 t1p t1n vtail qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 vdd vss tank
 xt2 t2p t2n vtail qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 vdd vss tank
@@ -20,4 +20,9 @@ cwc1p t1p vss 10f
 cwc1n t1n vss 10f
 cwc2p t2p vss 10f
 cwc2n t2n vss 10f
+* estimated wire loads of the routes to the master beside the filter
+cwcal cal_en vss 10f
+cwtm vtailm vss 10f
+cwbi vbin vss 10f
+cwbo vbout vss 10f
 .ends juleq

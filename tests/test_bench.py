@@ -48,7 +48,7 @@ def test_fixture_refuses_a_third_tone_and_a_wide_code(tmp_path):
 
 # A stand-in juleq of plain resistors, so the fixture's own levels can be read from an operating point
 STAND_IN = """
-.subckt juleq in_p in_n out_p out_n ibias f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 vdd vss
+.subckt juleq in_p in_n out_p out_n ibias f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 cal_en vtailm vbin vbout vdd vss
 rin in_p in_n 1k
 rbp in_p vss 1g
 rbn in_n vss 1g
@@ -68,6 +68,10 @@ rq2 q2 vss 1g
 rq3 q3 vss 1g
 rq4 q4 vss 1g
 rq5 q5 vss 1g
+rcal cal_en vss 1g
+rtm vtailm vss 1g
+rbi vbin vss 1g
+rbo vbout vss 1g
 .ends
 .subckt mixer_load ip in op on lop lon vdd vss
 rp ip op 1k
@@ -108,6 +112,15 @@ def test_fixture_ramps_supply_and_codes_together(tmp_path, monkeypatch):
     half = np.argmin(abs(time - 50e-9))
     assert supply[half] == pytest.approx(0.6, abs=0.02) and bit0[half] == pytest.approx(0.6, abs=0.02)
     assert supply[-1] == pytest.approx(1.2) and bit0[-1] == pytest.approx(1.2) and bit1[-1] == pytest.approx(0)
+
+
+def test_fixture_holds_cal_en_low_unless_a_level_is_set(tmp_path, monkeypatch):
+    data = run_stand_in(tmp_path, monkeypatch, 0, 0, circuit.Stimulus(), "tran 1n 20n", "v(cal_en)")
+    assert np.abs(data[:, 1]).max() == pytest.approx(0, abs=1e-6)
+    data = run_stand_in(tmp_path, monkeypatch, 0, 0, circuit.Stimulus(cal_level=1.2, cal_at=10e-9), "tran 1n 20n",
+                        "v(cal_en)")
+    time, level = data.T
+    assert level[time < 9.5e-9] == pytest.approx(0, abs=1e-6) and level[-1] == pytest.approx(1.2, abs=1e-3)
 
 
 def test_fixture_tones_reach_the_input(tmp_path, monkeypatch):

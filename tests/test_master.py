@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from juleq import master, measure
+from juleq import master, measure, ngspice
 
 
 def tank(freq, conductance=-1e-4, capacitance=5e-12, inductance=7e-9):
@@ -202,3 +202,38 @@ def test_threshold_walk_from_a_near_guess_takes_few_sweeps():
 def test_threshold_at_the_ends_of_the_range(guess):
     assert LinearMaster(crossing=70).threshold(26, guess) == 64
     assert LinearMaster(crossing=-3).threshold(26, guess) == 0
+
+
+# The master beside juleq
+
+def instance(deck, name):
+    """Nodes of one instance line of a deck, with its continuation lines, without the subcircuit's name."""
+    lines = deck.split("\n")
+    start = next(index for index, line in enumerate(lines) if line.split()[:1] == [name])
+    words = lines[start].split()
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words[1:-1]
+
+
+def test_master_beside_juleq_runs_from_juleqs_own_bias_cell(tmp_path):
+    setup = ngspice.Setup(folder=tmp_path, header="* no models\n", netlist=tmp_path / "cells.spice", corner="tt",
+                          vdd=1.2, temp=27.0)
+    deck = master.beside_juleq(setup, (26, 21), 25, 63, "dc 0")
+    filter_pins = instance(deck, "xdut")
+    master_pins = instance(deck, "xm")
+    assert filter_pins[17:21] == ["cal_en", "vtailm", "vbin", "vbout"]
+    assert master_pins[2:6] == filter_pins[17:21]
+    assert not [line for line in deck.split("\n") if line.split()[-1:] == ["bias"]]
+
+
+def test_master_beside_juleq_takes_its_own_codes(tmp_path):
+    setup = ngspice.Setup(folder=tmp_path, header="* no models\n", netlist=tmp_path / "cells.spice", corner="tt",
+                          vdd=1.2, temp=27.0)
+    deck = master.beside_juleq(setup, (26, 21), 5, 40, "dc 0")
+    levels = {line.split()[0]: line.split(" dc ")[1] for line in deck.split("\n") if line.startswith("vm")}
+    assert [levels[f"vmfcode{bit}"] for bit in range(6)] == ["{vdd * 1}", "{vdd * 0}", "{vdd * 1}"] + ["{vdd * 0}"] * 3
+    assert [levels[f"vmqcode{bit}"] for bit in range(6)] == ["{vdd * 0}"] * 3 + ["{vdd * 1}", "{vdd * 0}", "{vdd * 1}"]
+    assert ".param" in deck and "cal_level=1.2" in deck

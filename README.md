@@ -19,16 +19,20 @@ IEEE Transactions on Microwave Theory and Techniques, 1998, Sections V and VI).
   |                        tuner (rtl/tuner.sv)                             |
   +--+--------------------+------------------^------------+----------------+
      | cal_en             | master codes     | osc_div    | fcode, qcode (held)
-     v                    v                  |            v
-  master tank (third drawn core,  ---->  prescaler      juleq, the filter:
-  coil, copies of the filter's           (limiter with
-  loads, tail gate from its own          hysteresis, /8)
-  bias leg while cal_en)
+     |                    v                  |            |
+     +----------> master (third drawn  ----> prescaler    |
+     |            core, coil, copies of      (limiter     |
+     |            the filter's loads)        with         |
+     |                    ^                  hysteresis,  |
+     |                    | vtailm, vbin,    /8)          |
+     |                    | vbout                         |
+     v                    |                               v
+  juleq, the filter, whose bias cell feeds the master beside it:
 
             ibias   fcode[5:0]  qcode[5:0]        (codes shared by both tanks)
               |        |            |
             bias ------+------------+--- tail gate, input and output gate bias,
-              |        |            |    and the master's tail gate while cal_en
+              |        |            |    and the master's tail gate (vtailm) while cal_en
               |        |            |
  in_p/in_n -> gm_in -> tank 1 == coupler == tank 2 -> gm_out -> out_p/out_n -> mixer input
                        coil + core   (fcode3-5)  coil + core
@@ -42,7 +46,10 @@ extraction in both filter tanks and in the master. The other leaves
 
 The filter's Q code must follow temperature, so the IP tunes itself on the
 chip. A third copy of the tank core, the master, runs only while `cal_en`
-is high, in a receive gap, because it oscillates in band. A prescaler divides
+is high, in a receive gap, because it oscillates in band. It is a cell of
+its own beside `juleq`, which brings out its bias cell's `cal_en` input and
+the master's tail gate and gate biases (`vtailm`, `vbin`, `vbout`), so that
+the master runs from the filter's own bias cell. A prescaler divides
 its oscillation by 8, and the tuner, synthesisable SystemVerilog clocked by a
 26 MHz reference, counts the divided clock in windows to find the master's
 frequency code for the channel and the lowest Q code at which the master
@@ -220,8 +227,9 @@ into `build/pex/`, and `make model` compiles the Verilog-A model into
 sweep into `build/fixture/`, to run by hand in ngspice. `make bench
 BENCH=blocker CORNER=ss_cold` runs one bench at one corner on the extracted
 core (add `--schematic` to the Python command for the core's schematic).
-`make bench BENCH=master` and `make bench BENCH=tuned` run the calibration
-benches the same way, and `python3 -m juleq.loop --corner tt` runs the tuner
+`make bench BENCH=master`, `make bench BENCH=ip` (the master beside `juleq`
+on its bias pins) and `make bench BENCH=tuned` run the calibration benches
+the same way, and `python3 -m juleq.loop --corner tt` runs the tuner
 alone against a behavioural master with plausible cards. `make signoff` runs
 the whole sign-off of both configurations.
 
@@ -266,7 +274,7 @@ bench's rows 2 K either side did not cover it, so CI's CPU budget is an open
 item.
 
 `make crossings` runs the block decks, the model bench, the tune,
-passband, edges, dr and blocker benches, and the calibration's master,
+passband, edges, dr and blocker benches, and the calibration's master, ip,
 prescaler and tuned benches at the corner crossings (outside CI). `make
 quiet-window` holds the master one code below its threshold with its own
 noise for the tuner's whole 12 us count window at the four corners (about
