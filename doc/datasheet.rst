@@ -518,8 +518,11 @@ Calibration performance
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from the sign-off run of ``.ci/run`` on a clean
-clone at commit 4b4720f (``signoff run signoff/juleq.toml``). The
-master's figures are on transistors with the drawn core extracted and the
+clone at commit 4b4720f (``signoff run signoff/juleq.toml``), and those of
+the ip bench from the same run at commit cbedae4. The ip bench places the
+master beside ``juleq`` in the filter's fixture, on ``juleq``'s own bias
+cell, as the pins above are to be used. The master's figures are on
+transistors with the drawn core extracted and the
 other leaves from their schematics, and the prescaler's own decks run its
 schematic alone. The tuned rows run the tuner's RTL in Icarus inside ngspice
 against a behavioural master fitted to the transistor master at the corner,
@@ -566,6 +569,30 @@ there, with its loads, bias leg and prescaler.
      - 0.09
      - 0.08
      - 0.10
+     - mV
+   * - Master start-up beside ``juleq`` on its ``vtailm``, ``vbin`` and
+       ``vbout`` pins, ``cal_en`` through ``juleq``, the filter at its trim
+       (ip, run at cbedae4)
+     - at most 1000
+     - 67
+     - 237
+     - 66
+     - 42
+     - ns
+   * - Tank amplitude over the period before that edge (ip, run at cbedae4)
+     - at least 20
+     - 54.0
+     - 40.3
+     - 55.9
+     - 58.5
+     - mV
+   * - Filter's tail-gate net inside ``juleq``, largest dip during that
+       start-up (ip, run at cbedae4)
+     - at most 5
+     - 0.032
+     - 0.029
+     - 0.030
+     - 0.041
      - mV
    * - Filter's tail-gate net, largest move while the master's leg switches (bias)
      - at most 5
@@ -831,6 +858,11 @@ temperature and 20.19 MHz 2 K above it. The window of good codes at the top
 of the band is a single code there, which the next change to the coupling
 law at the top of the band is to open.
 
+The ip bench at the same crossings (``signoff sim crossings/crossings.toml
+ip`` at commit cbedae4) gives a start-up of 44 to 248 ns through ``juleq``,
+35.5 to 65.1 mV at the tank before the first edge, and a dip of at most
+0.036 mV on the filter's tail-gate net.
+
 The tuner's own checks do not depend on a corner:
 
 .. list-table::
@@ -1016,7 +1048,7 @@ the bench named in each row. The trimmed codes (frequency code, Q code) were 26 
      - 70.82
      - dB
    * - In-band input 1 dB compression, source EMF peak (blocker, run at
-       4b4720f)
+       cbedae4)
      -
      - 41.3
      - 40.2
@@ -1024,18 +1056,18 @@ the bench named in each row. The trimmed codes (frequency code, Q code) were 26 
      - 48.1
      - mV
    * - Blocker 100 MHz above that desenses by 1 dB, source EMF peak
-       (blocker, run at 4b4720f)
+       (blocker, run at cbedae4)
      -
      - 413
      - 409
-     - 476
+     - 488
      - 416
      - mV
-   * - Blocker margin (blocker, run at 4b4720f)
+   * - Blocker margin (blocker, run at cbedae4)
      - at least 18
      - 20.00
-     - 20.15
-     - 21.57
+     - 20.16
+     - 21.78
      - 18.73
      - dB
    * - Centre tone over a tone 100 MHz above it, after a supply ramp (function)
@@ -1054,9 +1086,10 @@ the bench named in each row. The trimmed codes (frequency code, Q code) were 26 
      - mW
 
 Over ten fixed-seed mismatch samples at tt, each trimmed on its own, the
-bandwidth lies between 17.99 and 18.49 MHz and the ripple is at most 0.96 dB
-(passband). The supply rejection, signal gain over the gain from ``vdd`` to
-the differential output at the centre, is at least 38.5 dB (psr). The tank
+bandwidth lies between 18.06 and 18.54 MHz and the ripple is at most 0.87 dB
+(passband, run at cbedae4). The supply rejection, signal gain over the gain
+from ``vdd`` to the differential output at the centre, is at least 34.7 dB
+(psr, same run). The tank
 core's two sides carry the same capacitance to ground within 0.21 fF at every
 corner (tank_core deck), because each fixed MIM half puts its bottom plate on
 one side.
@@ -1553,9 +1586,10 @@ Open items
 ----------
 
 Every row of the specification, the master's start-up and the tuner's
-bench and flow rows are met, and ``signoff/pending`` holds no row
-(sign-off run of ``.ci/run`` on a clean clone at commit 4b4720f, SIGNOFF
-PASS on both configurations). The dynamic range misses its 70 dB stretch at
+bench and flow rows are met, and ``signoff/pending`` holds no row of the
+sign-off configurations (sign-off run of ``.ci/run`` on a clean clone at
+commit cbedae4, SIGNOFF PASS on both configurations). It holds one row of
+the crossings configuration, the first item below. The dynamic range misses its 70 dB stretch at
 tt, ss_hot and ss_cold (68.85, 67.62 and 69.99 dB), which gates nothing.
 
 The calibration holds at the four corners, with these known limits:
@@ -1590,5 +1624,8 @@ The calibration holds at the four corners, with these known limits:
 
 Three clean-clone runs of ``.ci/run`` passed in 27.9, 25.2 and 25.6
 minutes on eight cores but took 177.0, 166.5 and 166.0 CPU minutes (commits
-4b4720f, 6109b92 and ace4085), over CI's budget of 150 CPU minutes, so that
-budget is open (see the README and the design notes).
+4b4720f, 6109b92 and ace4085), over CI's budget of 150 CPU minutes. The run
+at commit cbedae4 took 10.4 minutes and 68.4 CPU minutes on a faster
+machine, where the unchanged flow took 3.3 minutes against 11.2, so the
+budget stays open until a run on a slower machine meets it (see the README
+and the design notes).

@@ -1030,3 +1030,18 @@ it, because an idle master with its prescaler in every filter bench
 cost 2.4 times the CPU of a 105 ns kick transient of the filter alone at
 tt (9.7 s against 23.1 s), and the filter's benches run with ``cal_en``
 low, where the master draws no current.
+
+In the sign-off run at commit cbedae4 the ip bench gave a start-up of 67,
+237, 66 and 42 ns at tt, ss_hot, ss_cold and ff_cold (the master bench's
+own deck: 67, 238, 67 and 42 ns), and at most 0.041 mV of dip on the
+filter's tail-gate net, which the filter's tails load far more heavily than
+in the master deck's bias cell. At the crossings it gave 44 to 248 ns.
+The commit before was run again for the blocker bench at the four corners
+and for the passband (with its ten samples) and psr benches at tt. Against
+it, the new pins and their route loads left the passband figures equal to
+the printed digits, moved the worst supply rejection of the ten samples
+from 34.75 to 34.73 dB and the blocker margin by 0.01 dB or less at tt,
+ss_hot and ff_cold. At ss_cold the margin rose from 21.57 to 21.78 dB,
+because the wanted tone under the 316 mV blocker came out 0.06 % higher,
+which moved the search's next step from 672 to 680 mV, and the margin is
+interpolated across that step.

@@ -66,7 +66,7 @@ extracted from its layout in both filter tanks and in the master
 (capacitance only, parallel fingers merged), the other leaves from their
 xschem schematics, the levels above them in SPICE and the coil as a lumped
 model. They come from one run of `.ci/run` on a clean clone at commit
-4b4720f, which runs `signoff run` on `signoff/tank_core.toml` and on
+cbedae4, which runs `signoff run` on `signoff/tank_core.toml` and on
 `signoff/juleq.toml`, both SIGNOFF PASS with nothing pending and the four
 planted faults caught. Each figure names its bench in parentheses and its
 corner in the column heading. The model rows compare the Verilog-A model,
@@ -85,10 +85,10 @@ do not depend on a corner and stand in the tt column.
 | passband ripple (passband) | at most 2 | 0.50 | 0.92 | 0.85 | 0.00 | dB |
 | fall of the ringing after a kick (passband) | at least 10 | 51.4 | 47.7 | 46.0 | 64.0 | dB |
 | dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.85 | 67.62 | 69.99 | 70.82 | dB |
-| blocker margin at 100 MHz offset (blocker) | at least 18 | 20.00 | 20.15 | 21.57 | 18.73 | dB |
+| blocker margin at 100 MHz offset (blocker) | at least 18 | 20.00 | 20.16 | 21.78 | 18.73 | dB |
 | supply power at the trimmed codes (power) | at most 14 | 12.00 |  |  |  | mW |
 | selectivity after a supply ramp (function) | at least 30 | 41.9 | 42.9 | 42.5 | 40.0 | dB |
-| master start-up, `cal_en` to the first divided edge at Q code 63 (master: extracted core, prescaler schematic) | at most 1000 | 67 | 237 | 67 | 42 | ns |
+| master start-up, `cal_en` to the first divided edge at Q code 63 (master: extracted core, prescaler schematic) | at most 1000 | 67 | 238 | 67 | 42 | ns |
 | tuner testbench, failed checks (tuner: RTL in Icarus against the behavioural master's tables at all four corners) | 0 | 0 |  |  |  |  |
 | tuner reset test, unknown output bits (tuner: RTL in Icarus) | 0 | 0 |  |  |  |  |
 | tuner worst setup slack, slow / fast corner, 5 % derate (flow: routed, OpenSTA) | at least 0 | 3.51 / 5.51 |  |  |  | ns |
@@ -98,7 +98,7 @@ do not depend on a corner and stand in the tt column.
 | bandwidth trimmed for 875 MHz (edges, own row) | 16 to 20 | 19.25 | 19.44 | 19.07 | 18.02 | MHz |
 | centre trimmed for 825 MHz (edges, own row) | at most 826.5 | 824.4 | 825.0 | 824.2 | 825.8 | MHz |
 | centre trimmed for 875 MHz (edges, own row) | at least 873.5 | 874.0 | 875.6 | 875.9 | 875.5 | MHz |
-| blocker margin kept by the design (blocker, own row) | at least 18.5 | 20.00 | 20.15 | 21.57 | 18.73 | dB |
+| blocker margin kept by the design (blocker, own row) | at least 18.5 | 20.00 | 20.16 | 21.78 | 18.73 | dB |
 | dynamic range kept by the design (dr, own row) | at least 66 | 68.85 | 67.62 | 69.99 | 70.82 | dB |
 | tp less tn capacitance to ground (tank_core deck, own row) | -2 to 2 | -0.09 | 0.02 | 0.00 | -0.21 | fF |
 | largest step on the tank_core configuration (tune) | at most 3 | 2.48 | 2.72 | 2.79 | 2.22 | MHz |
@@ -107,10 +107,13 @@ do not depend on a corner and stand in the tt column.
 | model's centre less the transistors' at their trimmed codes (model, own row) | -0.5 to 0.5 | -0.018 | +0.025 | -0.001 | +0.011 | MHz |
 | model's peak gain less the transistors' at their trimmed codes (model, own row) | -0.5 to 0.5 | +0.004 | +0.082 | +0.020 | +0.021 | dB |
 | filter's tail-gate net, largest move while the master's bias leg switches (bias deck, own row) | at most 5 | 0.023 | 0.022 | 0.017 | 0.023 | mV |
-| master's bias leg, settling to 1 % after `cal_en` rises (bias deck, own row) | at most 100 | 36 | 41 | 40 | 38 | ns |
+| master's bias leg, settling to 1 % after `cal_en` rises (bias deck, own row) | at most 100 | 37 | 41 | 40 | 37 | ns |
 | master's tail gate less the filter's (bias deck, own row) | -1 to 1 | 0.28 | 0.25 | 0.20 | 0.28 | mV |
 | filter's tail-gate net, largest dip during the master's start-up (master, own row) | at most 5 | 0.10 | 0.09 | 0.08 | 0.10 | mV |
-| tank amplitude before the master's first divided edge (master, own row) | at least 20 | 54.0 | 40.0 | 56.2 | 62.1 | mV |
+| tank amplitude before the master's first divided edge (master, own row) | at least 20 | 54.0 | 43.7 | 56.2 | 62.1 | mV |
+| master start-up beside `juleq` on its `vtailm`, `vbin` and `vbout` pins, `cal_en` driven through `juleq` (ip: the filter at its trim, extracted cores, other leaves schematic, own row) | at most 1000 | 67 | 237 | 66 | 42 | ns |
+| tank amplitude before that first divided edge (ip, own row) | at least 20 | 54.0 | 40.3 | 55.9 | 58.5 | mV |
+| filter's tail-gate net inside `juleq`, largest dip during that start-up (ip, own row) | at most 5 | 0.032 | 0.029 | 0.030 | 0.041 | mV |
 | master's threshold less the filter's trimmed Q code at 825 / 850 / 875 MHz (master: extracted core, AC, own rows) | 4 to 5 | 4 / 5 / 5 | 5 / 5 / 5 | 5 / 4 / 4 | 5 / 5 / 5 | codes |
 | master's Q codes to spare above its threshold at 825 MHz (master, own row) | at least 4 | 34 | 7 | 41 | 50 | codes |
 | master's threshold less the back-off at 875 MHz (master, own row) | at least 0 | 18 | 41 | 10 | 4 | codes |
@@ -134,8 +137,8 @@ both the ripple and the 20 MHz bandwidth 2 K either side (see the design
 notes), and the tuner wrote it. The prescaler divides by exactly 8 at 600 MHz
 and 1.1 GHz with 80 mV and 1.2 V differential peak at every corner, and
 draws at most 0.04 uA with `cal_en` low (prescaler deck). Over four
-fixed-seed mismatch samples each at ss_hot and ff_cold its level without an
-edge was 35.3 to 58.8 mV and the level from which it divides 39.2 to 58.8 mV
+fixed-seed mismatch samples at ss_hot its level without an edge was 35.3 to
+58.8 mV and the level from which it divides 41.5 to 58.8 mV
 (prescaler_level). The master with its load copies and prescaler draws 3.0
 to 5.1 mA one code past threshold, 4.2 mA at 850 MHz at tt, the master's
 bias leg 177 to 191 uA more, and at most 0.31 uA with `cal_en` low (master,
@@ -155,12 +158,13 @@ work) every calibration row holds but one: at ff_slowpass the tuner writes
 Q code 3 at 875 MHz and the bandwidth reaches 20.06 MHz at the calibration
 temperature and 20.19 MHz 2 K above it, because the window of good codes at
 the top of the band is a single code there (see the datasheet's open
-items).
+items). The ip bench at the same crossings (commit cbedae4) started the
+master beside `juleq` in 44 to 248 ns and held the ip rows.
 
 Over ten fixed-seed mismatch samples at tt, each trimmed, the bandwidth lies
-between 17.99 and 18.49 MHz, the ripple is at most 0.96 dB (passband), and
-the supply rejection is at least 38.5 dB against a limit of 30 dB (psr), all
-on the extracted core. Those samples are trimmed on AC alone, because their
+between 18.06 and 18.54 MHz, the ripple is at most 0.87 dB (passband), and
+the supply rejection is at least 34.7 dB against a limit of 30 dB (psr), all
+on the extracted core and in the same run. Those samples are trimmed on AC alone, because their
 rows judge AC figures, and the kick is checked at the corners. The dynamic
 range misses its 70 dB stretch at tt, ss_hot and ss_cold. The model's own
 trim finds the transistors' codes at every corner (model). From the model at
@@ -242,36 +246,32 @@ tuner through the kit's stock OpenROAD flow into `build/flow/run/`, times it
 at the slow and fast corners and counts routing and DRC markers (about 13
 minutes on one core), and `make flow-plot` draws `doc/tuner_layout.png`.
 
-The whole `.ci/run` on a clean clone at commit ace4085 took 25.6 minutes
-on eight cores and 166.0 CPU minutes (user and system), over the budget of
-150 CPU minutes. Its longest bench run was the flow (11.2 minutes on one
-core), and the longest simulation the master bench at tt (about 8
-minutes). The CPU minutes of each bench in that run, summed over its corners
-and samples, read from each run's wall time with every core busy:
+The whole `.ci/run` on a clean clone at commit cbedae4 took 10.4 minutes
+on eight cores and 68.4 CPU minutes (user and system). Its longest bench
+run was the flow (4.1 minutes on one core), and its longest simulation the
+master bench at tt (3.1 minutes). The CPU minutes of each bench in that
+run, summed over its corners and samples, read from each run's first and
+last file with every core busy:
 
 | bench | CPU min | bench | CPU min |
 |---|---|---|---|
-| master | 27.6 | model | 7.6 |
-| blocker | 25.4 | prescaler | 6.2 |
-| tuned | 20.3 | psr (10 samples) | 5.2 |
-| dr | 15.0 | prescaler_level (4 samples) | 4.9 |
-| flow | 11.2 | edges | 3.6 |
-| passband (with 10 samples) | 10.6 | tune | 3.6 |
-| function | 10.2 | bias, block decks, power, tuner | 6.8 |
+| master | 11.2 | model | 3.2 |
+| blocker | 8.8 | prescaler | 2.5 |
+| tuned | 8.4 | psr (10 samples) | 2.0 |
+| dr | 4.9 | prescaler_level (4 samples) | 1.8 |
+| ip | 4.6 | edges | 1.5 |
+| function | 4.3 | tune | 1.3 |
+| flow | 4.1 | bias, block decks, power, tuner | 2.3 |
+| passband (with 10 samples) | 3.4 | | |
 
-Two runs before it gave the same figures but for the fourth digits of the
-master's start-up: at commit 6109b92 (the tuned bench took the `cal_en`-low
-operating point at every code pair) 25.2 minutes and 166.5 CPU minutes, and
-at commit 4b4720f (the master's wider admittance sweep and its bisections,
-and the prescaler's mismatch samples at two corners) 27.9 minutes and 177.0
-CPU minutes, of which the master bench took 32.1 and the tuned bench 27.6;
-that run also shared the machine with the last two runs of `make
-quiet-window` for its first minutes. The master and tuned
-benches now do more than in the first cut (the noise run, the start-up read
-from the tank, the calibration power's operating points, a larger master),
-and the give-backs of the blocker search, the edges bench and the tuned
-bench's rows 2 K either side did not cover it, so CI's CPU budget is an open
-item.
+The machine of that run was faster than that of the runs before it: the
+flow, which this work does not touch, took 3.3 minutes there against 11.2
+minutes in the run at commit ace4085, which took 25.6 minutes on eight cores
+and 166.0 CPU minutes, over the budget of 150 CPU minutes, as did the runs at
+commits 6109b92 (166.5) and 4b4720f (177.0). The CPU budget is therefore met
+on the machine of the last run and was not on the earlier one, and it stays
+an open item until a run on a slower machine meets it. The ip bench, new
+in that commit, took 4.6 of the run's CPU minutes.
 
 `make crossings` runs the block decks, the model bench, the tune,
 passband, edges, dr and blocker benches, and the calibration's master, ip,
