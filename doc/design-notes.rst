@@ -1026,9 +1026,10 @@ fix). ``juleq`` now brings out ``cal_en``, ``vtailm``, ``vbin`` and
 ``vbout``, each with an estimated 10 fF of route to the master beside it,
 and the fixture drives ``cal_en`` low through 1 kOhm unless a bench raises
 it. The master stays a cell of its own beside ``juleq`` rather than inside
-it, because an idle master with its prescaler in every filter bench
-cost 2.4 times the CPU of a 105 ns kick transient of the filter alone at
-tt (9.7 s against 23.1 s), and the filter's benches run with ``cal_en``
+it, because an idle master with its prescaler beside the filter made a
+105 ns kick transient at tt take 23.1 s of CPU against 9.7 s for the
+filter alone (extracted core, a deck run by hand on the work of commit
+8c51f1a), and the filter's benches run with ``cal_en``
 low, where the master draws no current.
 
 In the sign-off run at commit cbedae4 the ip bench gave a start-up of 67,
