@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := qarray capbank coupler gm_in gm_out bias prescaler
+LEAVES := qarray capbank coupler gm_in gm_out bias power_down prescaler
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tank_core.spice
 CORNER ?= tt
 
@@ -99,7 +99,7 @@ drift: setup netlist extract model
 
 # block decks, filter benches and the model bench at the corner crossings, outside CI, two runs at a time
 # (CROSSING_FLAGS=--schematic keeps the schematic of the core)
-CROSSING_BENCHES := tank_core coupler gm_in gm_out bias tune passband edges dr blocker model master ip prescaler prescaler_level tuned
+CROSSING_BENCHES := tank_core coupler gm_in gm_out bias power_down tune passband edges dr blocker model master ip prescaler prescaler_level tuned
 CROSSING_FLAGS ?=
 
 crossings: netlist extract

@@ -4,7 +4,7 @@ JULEQ bench fixture
 .param fcode=26 qcode=21
 .param signal_ac=1 tone1=0 freq1=850e6 tone2=0 freq2=950e6
 .param kick=0 kick_at=5n supply_ac=0 ramp=0
-.param cal_level=0 cal_at=5n
+.param cal_level=0 cal_at=5n pd_level=0
 
 * code bits, LSB first
 .func bit(code, n) {floor(code / 2^n) - 2 * floor(code / 2^(n + 1))}
@@ -59,9 +59,13 @@ rqcode5 dqcode5 qcode5 1k
 vcal dcal 0 dc 0 pwl(0 0 {cal_at} 0 {cal_at + 100p} {cal_level})
 rcal dcal cal_en 1k
 
+* power-down as the tuner's busy drives it, low unless a bench holds it high
+vpd dpd 0 dc {pd_level}
+rpd dpd pd 1k
+
 * filter and mixer input; the master's bias pins are left to a bench that places the master beside the filter
 xdut in_p in_n out_p out_n ibias fcode0 fcode1 fcode2 fcode3 fcode4 fcode5
-+ qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 cal_en vtailm vbin vbout vdd vss juleq
++ qcode0 qcode1 qcode2 qcode3 qcode4 qcode5 cal_en pd vtailm vbin vbout vdd vss juleq
 xmix out_p out_n op on vdd vss vdd vss mixer_load
 
 .end

@@ -39,6 +39,7 @@ class Stimulus:
     ramp: float = 0.0
     cal_level: float = 0.0
     cal_at: float = 5e-9
+    pd_level: float = 0.0
 
 
 def fixture(setup, fcode, qcode, stimulus=Stimulus()):
@@ -53,7 +54,7 @@ def fixture(setup, fcode, qcode, stimulus=Stimulus()):
         raise ngspice.SimulationError(f"{FIXTURE} does not end with .end")
     values = {"fcode": int(fcode), "qcode": int(qcode), "signal_ac": stimulus.signal_ac, "kick": stimulus.kick,
               "kick_at": stimulus.kick_at, "supply_ac": stimulus.supply_ac, "ramp": stimulus.ramp,
-              "cal_level": stimulus.cal_level, "cal_at": stimulus.cal_at}
+              "cal_level": stimulus.cal_level, "cal_at": stimulus.cal_at, "pd_level": stimulus.pd_level}
     for index, (frequency, amplitude) in enumerate(stimulus.tones, start=1):
         values[f"tone{index}"] = amplitude
         values[f"freq{index}"] = frequency

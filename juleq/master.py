@@ -39,6 +39,16 @@ DETECT = 0.040
 START_AFTER = 60e-9
 START_EDGES = 4
 
+# The tuner's fine search counts this many Q codes above the threshold (its FINE_MARGIN)
+FINE_MARGIN = 4
+
+# Supply power is averaged over about five osc_div periods at the end of a run. A run below Q code 63 kicks the
+# master to near its limit cycle once its tail has settled (36 to 42 ns by the bias deck), because a code a few
+# above threshold grows too slowly from what is left of a kick at the cal_en edge.
+POWER_KICK = 60e-9
+POWER_STOP = 130e-9
+POWER_WINDOW = 50e-9
+
 # Seeded noise one code below threshold: the tank's own thermal noise as a current across it, over a span that
 # the bench can afford, and over the tuner's full window outside CI
 NOISE_SAMPLE = 2.5e-9
@@ -79,9 +89,11 @@ def deck(fcode, qcode, cal_en="dc {vdd}", probe="dc 0 ac 1"):
 def beside_juleq(setup, filter_codes, fcode, qcode, probe):
     """The master beside juleq in the filter's bench fixture, as the datasheet connects it: its tail gate and gate
     biases from juleq's vtailm, vbin and vbout pins, cal_en from the fixture's driver (rising at CAL_EDGE) on
-    juleq's pin and the master's, its codes from drivers of their own, the counter's load on osc_div and a current
-    probe across its tank. Both share the fixture's supply, so i(vdd) is the current of the whole IP."""
-    fixture = circuit.fixture(setup, *filter_codes, circuit.Stimulus(cal_level=setup.vdd, cal_at=CAL_EDGE))
+    juleq's pin and the master's, pd held high as the tuner's busy holds it through a calibration, its codes from
+    drivers of their own, the counter's load on osc_div and a current probe across its tank. Both share the
+    fixture's supply, so i(vdd) is the current of the whole IP."""
+    stimulus = circuit.Stimulus(cal_level=setup.vdd, cal_at=CAL_EDGE, pd_level=setup.vdd)
+    fixture = circuit.fixture(setup, *filter_codes, stimulus)
     return "\n".join([
         fixture,
         f'.include "{MASTER}"',
@@ -487,6 +499,37 @@ def quiet_window(setup):
     trimming.figure("peak_mv", quiet.peak * 1e3)
 
 
+def dividing_power(time, divided, current, vdd):
+    """Mean supply power over the last POWER_WINDOW of a run, which must hold at least two rising osc_div edges."""
+    time = measure.as_array("time", time, 3)
+    start = time[-1] - POWER_WINDOW
+    edges = crossings(time, divided, vdd / 2)
+    if np.count_nonzero(edges > start) < 2:
+        raise measure.MeasureError(f"osc_div rises {np.count_nonzero(edges > start)} times in the last "
+                                   f"{POWER_WINDOW * 1e9:.0f} ns, so the master is not running")
+    window = time >= start
+    current = measure.as_array("current", current, 3)
+    return float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])) * vdd
+
+
+def running_power(setup, filter_codes, fcode, qcode, capacitance, name):
+    """Supply power of the whole IP with the master beside juleq running at qcode, kicked to about its limit
+    cycle after the cal_en edge, averaged over the last POWER_WINDOW with the prescaler dividing."""
+    kick_at = CAL_EDGE + POWER_KICK
+    kick = f"dc 0 pulse(0 {kick_current(KICK_GUESS, capacitance):g} {kick_at:g} 20p 20p {KICK_WIDTH - 20e-12:g} 1)"
+    body = beside_juleq(setup, filter_codes, fcode, qcode, kick) + "\n" + "\n".join([
+        ".save v(osc_div) i(vdd)", f".tran {START_STEP:g} {POWER_STOP:g} 0 {START_STEP:g}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {name}.txt v(osc_div) i(vdd)", ".endc"])
+    ngspice.run(setup, name, body)
+    _, data = ngspice.read_table(setup.folder / f"{name}.txt", 3)
+    power = dividing_power(data[:, 0], data[:, 1], -data[:, 2], setup.vdd)
+    say = trimming.say
+    say(f"ip: whole IP at master codes {fcode}/{qcode}, filter codes {filter_codes[0]}/{filter_codes[1]}: "
+        f"{power * 1e3:.3f} mW")
+    return power
+
+
 def beside_filter(setup):
     """The master's start-up beside juleq on juleq's own bias cell, with cal_en driven through juleq's pin and the
     filter at its trimmed codes for 850 MHz. The master's capacitance and frequency at Q code 63, which size the
@@ -497,6 +540,9 @@ def beside_filter(setup):
     trimming.report_trim(trim)
     with Admittance(setup, log=say) as admittance:
         found = admittance.resonance(trim.fcode, 63)
+        threshold = admittance.threshold(trim.fcode, trim.qcode + q_back(850e6))
+        fine = min(threshold + FINE_MARGIN, 63)
+        at_fine = admittance.resonance(trim.fcode, fine)
     top = beside_juleq(setup, (trim.fcode, trim.qcode), trim.fcode, 63, startup_kick(found.capacitance))
     time, tank, divided, current, tail = startup_waveforms(setup, top, "vdd", "xdut.vtail", "startup_juleq")
     started = read_startup(time, tank, divided, current, tail, found.freq, setup.vdd, say)
@@ -504,3 +550,12 @@ def beside_filter(setup):
     trimming.figure("startup_amplitude_mv", started.amplitude * 1e3)
     trimming.figure("startup_period_error_pct", started.period_error * 100)
     trimming.figure("tail_dip_mv", started.dip * 1e3)
+
+    # whole IP with the master running at Q code 63, as in every coarse trial, from the end of the start-up run,
+    # and at the fine search's code
+    coarse = dividing_power(time, divided, current, setup.vdd)
+    say(f"ip: whole IP at master codes {trim.fcode}/63 after its first osc_div edge: {coarse * 1e3:.3f} mW")
+    fine_power = running_power(setup, (trim.fcode, trim.qcode), trim.fcode, fine, at_fine.capacitance, "power_fine")
+    trimming.figure("threshold", threshold)
+    trimming.figure("power_coarse_mw", coarse * 1e3)
+    trimming.figure("power_fine_mw", fine_power * 1e3)

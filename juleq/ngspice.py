@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "juleq.limits.toml"
 UPPER_LEVELS = [ROOT / "spice" / "juleq.spice", ROOT / "benches" / "mixer_load.spice"]
-LEAVES = ["tank_core", "coupler", "gm_in", "gm_out", "bias", "prescaler"]
+LEAVES = ["tank_core", "coupler", "gm_in", "gm_out", "bias", "power_down", "prescaler"]
 OPTIONS = "method=trap reltol=1e-4"
 
 # A singular matrix alone is not listed, because ngspice recovers from it by gmin stepping (the extracted core's

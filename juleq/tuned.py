@@ -131,6 +131,17 @@ def kick(setup, fcode, qcode, name):
     return data[:, 0] - start, data[:, 1], -data[:, 2]
 
 
+def asleep_power(setup, fcode, qcode, name):
+    """Supply power of the filter with pd high, as the tuner's busy holds it through a calibration."""
+    stop = 20e-9
+    body = circuit.fixture(setup, fcode, qcode, circuit.Stimulus(pd_level=setup.vdd)) + "\n" + "\n".join([
+        ".save i(vdd)", f".tran 50p {stop:g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {name}.txt i(vdd)", ".endc"])
+    ngspice.run(setup, name, body)
+    _, data = ngspice.read_table(setup.folder / f"{name}.txt", 2)
+    return mean_over(data[:, 0], -data[:, 1], stop / 2) * setup.vdd
+
+
 def mean_over(time, values, start):
     window = time >= start
     if np.count_nonzero(window) < 10:
@@ -303,7 +314,8 @@ def run(setup):
     trimming.figure("cal_power_peak_mw", max(peak for _, peak in power.values()) * 1e3)
 
     # The filter on transistors at the tuner's codes on AC at the corner's temperature and 2 K either side, with
-    # one kick at the corner's temperature, whose supply current is the filter's own.
+    # one kick at the corner's temperature, whose supply current is the filter's own in reception, and a short
+    # run with pd high for its share while the master side runs.
     rows, unstable, whole = [], [], []
     for delta in DRIFT:
         shifted = at_temperature(setup, delta)
@@ -316,14 +328,16 @@ def run(setup):
                     time, out, current = kick(shifted, codes.fcode, codes.qcode, f"kick_{name}")
                     band.decay = measure.envelope_decay_db(time, out, band.centre, *KICK_WINDOWS)
                     filter_power = mean_over(time, current, KICK_STOP / 2) * setup.vdd
-                    whole.append(filter_power + power[channel][0])
+                    asleep = asleep_power(shifted, codes.fcode, codes.qcode, f"asleep_{name}")
+                    whole.append(asleep + power[channel][0])
                 say(f"tuned: {label(channel)} MHz at {shifted.temp:g} C, fcode {codes.fcode} qcode {codes.qcode}: "
                     f"{'stable' if band.stable else 'unstable'}, centre {band.centre / 1e6:.2f} MHz, bandwidth "
                     f"{band.bandwidth / 1e6:.2f} MHz, ripple {band.ripple:.2f} dB"
                     + (f", kick decay {band.decay:.1f} dB" if band.decay is not None else ""))
                 if delta == 0.0:
-                    say(f"tuned: {label(channel)} MHz filter {filter_power * 1e3:.3f} mW, with the master side "
-                        f"during calibration {whole[-1] * 1e3:.3f} mW")
+                    say(f"tuned: {label(channel)} MHz filter {filter_power * 1e3:.3f} mW receiving, "
+                        f"{asleep * 1e3:.3f} mW with pd high, whole IP with the master side's mean during "
+                        f"calibration {whole[-1] * 1e3:.3f} mW")
                     trimming.figure(f"decay_{name}_db", band.decay)
                     trimming.figure(f"ip_cal_power_{label(channel)}_mw", whole[-1] * 1e3)
                 trimming.figure(f"stable_{name}", int(band.stable))

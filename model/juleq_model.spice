@@ -25,3 +25,8 @@ ngm tp tn outp outn vss gm_out_model
 .subckt bias ibias vtail vbin vbout vdd vss cal_en vtailm
 nbias ibias vtail vbin vbout vdd vss cal_en vtailm bias_model
 .ends bias
+
+* The behavioural leaves take no current from the tail net, so the power-down is its closed pass gate alone.
+.subckt power_down vtail vtailf pd vdd vss
+rpass vtail vtailf 1k
+.ends power_down

@@ -48,7 +48,7 @@ def test_fixture_refuses_a_third_tone_and_a_wide_code(tmp_path):
 
 # A stand-in juleq of plain resistors, so the fixture's own levels can be read from an operating point
 STAND_IN = """
-.subckt juleq in_p in_n out_p out_n ibias f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 cal_en vtailm vbin vbout vdd vss
+.subckt juleq in_p in_n out_p out_n ibias f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 cal_en pd vtailm vbin vbout vdd vss
 rin in_p in_n 1k
 rbp in_p vss 1g
 rbn in_n vss 1g
@@ -69,6 +69,7 @@ rq3 q3 vss 1g
 rq4 q4 vss 1g
 rq5 q5 vss 1g
 rcal cal_en vss 1g
+rpd pd vss 1g
 rtm vtailm vss 1g
 rbi vbin vss 1g
 rbo vbout vss 1g
@@ -121,6 +122,13 @@ def test_fixture_holds_cal_en_low_unless_a_level_is_set(tmp_path, monkeypatch):
                         "v(cal_en)")
     time, level = data.T
     assert level[time < 9.5e-9] == pytest.approx(0, abs=1e-6) and level[-1] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_fixture_holds_pd_low_unless_a_level_is_set(tmp_path, monkeypatch):
+    data = run_stand_in(tmp_path, monkeypatch, 0, 0, circuit.Stimulus(), "op", "v(pd)")
+    assert data[0, 1] == pytest.approx(0, abs=1e-6)
+    data = run_stand_in(tmp_path, monkeypatch, 0, 0, circuit.Stimulus(pd_level=1.2), "op", "v(pd)")
+    assert data[0, 1] == pytest.approx(1.2, abs=1e-3)
 
 
 def test_fixture_tones_reach_the_input(tmp_path, monkeypatch):

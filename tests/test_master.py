@@ -1,6 +1,7 @@
 """Master bench measurement tests"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -224,8 +225,8 @@ def test_master_beside_juleq_runs_from_juleqs_own_bias_cell(tmp_path):
     deck = master.beside_juleq(setup, (26, 21), 25, 63, "dc 0")
     filter_pins = instance(deck, "xdut")
     master_pins = instance(deck, "xm")
-    assert filter_pins[17:21] == ["cal_en", "vtailm", "vbin", "vbout"]
-    assert master_pins[2:6] == filter_pins[17:21]
+    assert filter_pins[17:22] == ["cal_en", "pd", "vtailm", "vbin", "vbout"]
+    assert master_pins[2:6] == [filter_pins[17]] + filter_pins[19:22]
     assert not [line for line in deck.split("\n") if line.split()[-1:] == ["bias"]]
 
 
@@ -236,4 +237,43 @@ def test_master_beside_juleq_takes_its_own_codes(tmp_path):
     levels = {line.split()[0]: line.split(" dc ")[1] for line in deck.split("\n") if line.startswith("vm")}
     assert [levels[f"vmfcode{bit}"] for bit in range(6)] == ["{vdd * 1}", "{vdd * 0}", "{vdd * 1}"] + ["{vdd * 0}"] * 3
     assert [levels[f"vmqcode{bit}"] for bit in range(6)] == ["{vdd * 0}"] * 3 + ["{vdd * 1}", "{vdd * 0}", "{vdd * 1}"]
-    assert ".param" in deck and "cal_level=1.2" in deck
+    assert ".param" in deck and "cal_level=1.2" in deck and "pd_level=1.2" in deck
+
+
+# Supply power with the master running
+
+def divider_run(current, edge_period=9.4e-9, stop=150e-9, step=50e-12):
+    time = np.arange(0, stop + step / 2, step)
+    divided = np.where((time % edge_period) < edge_period / 2, 1.2, 0.0)
+    return time, divided, current(time)
+
+
+def test_dividing_power_is_the_mean_over_the_last_window():
+    # 10 mA for the first 100 ns, then 5 mA with a 2 mA square ripple: the last 50 ns average 5 mA
+    time, divided, current = divider_run(lambda t: np.where(t < 100e-9, 10e-3,
+                                                            5e-3 + 2e-3 * np.sign(np.sin(2 * np.pi * t / 5e-9))))
+    assert master.dividing_power(time, divided, current, 1.2) == pytest.approx(6e-3, rel=0.01)
+
+
+def test_dividing_power_scales_with_the_supply():
+    time, divided, current = divider_run(lambda t: np.full_like(t, 8e-3))
+    assert master.dividing_power(time, divided, current, 1.08) == pytest.approx(8.64e-3, rel=1e-6)
+
+
+def test_dividing_power_refuses_a_master_that_stopped():
+    time, divided, current = divider_run(lambda t: np.full_like(t, 8e-3))
+    divided[time > 110e-9] = 0.0
+    with pytest.raises(measure.MeasureError):
+        master.dividing_power(time, divided, current, 1.2)
+
+
+def test_dividing_power_refuses_garbled_current():
+    time, divided, _ = divider_run(lambda t: np.full_like(t, 8e-3))
+    with pytest.raises(measure.MeasureError):
+        master.dividing_power(time, divided, "8 mA", 1.2)
+
+
+def test_fine_margin_is_the_tuners():
+    source = (ngspice.ROOT / "rtl" / "tuner.sv").read_text()
+    found = re.search(r"parameter\s+int\s+FINE_MARGIN\s*=\s*(\d+)", source)
+    assert found and int(found.group(1)) == master.FINE_MARGIN
