@@ -35,6 +35,14 @@ Q code switches binary-weighted copies of a cross-coupled NMOS pair into both
 tanks, on top of a base copy that is always on. Both codes are static CMOS
 levels and are shared by the two tanks.
 
+While ``pd`` is high the filter sleeps. A pass gate between the bias cell's
+tail-gate reference and the filter's tail gates opens, and a pull-down holds
+those gates at ``vss``, so every tail in the filter (both tanks' arrays and
+base copies, gm_in and gm_out) is off. The bias cell stays on with its
+reference node biased, so the master's bias leg keeps its level. The
+tuner's ``busy`` drives ``pd``, so the filter sleeps through every
+calibration and ``track`` update, while the master runs in its place.
+
 Pins
 ----
 
@@ -65,6 +73,10 @@ Pins
    * - ``cal_en``
      - input
      - 0 or ``vdd`` from the tuner; high switches on the master's bias leg
+   * - ``pd``
+     - input
+     - 0 or ``vdd`` from the tuner's ``busy``; high switches every tail of
+       the filter off
    * - ``vtailm``
      - output
      - the master's tail gate, to the master's ``vtailm`` pin alone; held at
@@ -76,10 +88,10 @@ Pins
 
 The subcircuit ``juleq`` (``spice/juleq.spice``) takes its pins in the
 order ``in_p``, ``in_n``, ``out_p``, ``out_n``, ``ibias``, ``fcode0`` to
-``fcode5``, ``qcode0`` to ``qcode5``, ``cal_en``, ``vtailm``, ``vbin``,
-``vbout``, ``vdd``, ``vss``. The code pins are driven by the tuner's
-``fcode`` and ``qcode`` outputs, or through it from ``fcode_pin`` and
-``qcode_pin`` in manual mode. The master (``spice/master.spice``, with the
+``fcode5``, ``qcode0`` to ``qcode5``, ``cal_en``, ``pd``, ``vtailm``,
+``vbin``, ``vbout``, ``vdd``, ``vss``. The code pins are driven by the
+tuner's ``fcode`` and ``qcode`` outputs, or through it from ``fcode_pin``
+and ``qcode_pin`` in manual mode, and ``pd`` by the tuner's ``busy``. The master (``spice/master.spice``, with the
 prescaler inside it) is a cell of its own, placed beside ``juleq``. It takes
 its tail gate and gate biases from ``juleq``'s ``vtailm``, ``vbin`` and
 ``vbout`` pins, so that it runs from the filter's own bias cell, and the
@@ -134,8 +146,8 @@ third copy of the drawn tank core, the master, has its own coil, the same
 tank feed, and transistor copies of the loads that the filter's tanks see.
 Its tail gate comes from a leg of its own in the filter's bias cell, which
 ``juleq`` brings out on ``vtailm`` beside the gate biases ``vbin`` and
-``vbout``, so the master follows the filter's bias and the filter's bias
-does not move while the master runs. A prescaler, whose detection level keeps
+``vbout``, so the master follows the filter's bias, and the reference that
+the filter's tails return to does not move while the master runs. A prescaler, whose detection level keeps
 it from counting anything smaller than about 34 mV at the tank, divides its
 oscillation by 8, and the tuner, synthesisable SystemVerilog clocked by a 26 MHz reference, counts the divided clock to find
 the master's frequency code for the channel and the lowest Q code at which
@@ -159,14 +171,20 @@ code and that Q code on one reference edge.
         |              cal_en is low             /8)            |
         |                    ^ vtailm, vbin, vbout              |
         v                    |                                  v
-     juleq: bias cell, with the master's leg on while cal_en is high, and the filter (both tanks)
+     juleq: bias cell, with the master's leg on while cal_en is high, and the filter (both
+            tanks), asleep while pd, driven by the tuner's busy, is high
 
 The master oscillates inside the filter's band, about 1.9 MHz below the
 channel, so a calibration must run in a receive gap. ``cal_en`` is high only
 while the tuner runs a trial, and with it low the master and the prescaler
 draw no current and no tuner register changes, so the tuner adds no
 reference harmonics (832 and 858 MHz are the 32nd and 33rd) to the supply
-during reception.
+during reception. The tuner's ``busy`` holds ``pd`` high from the accepted
+edge of ``start`` or ``track`` to ``done``, quench gaps included, so the
+filter sleeps for the whole calibration. Its tails are back within 1 % of
+their current 0.72 to 1.24 us after ``busy`` falls (power_down deck, four
+corners and four crossings, on the work of commit c2bf633), and the
+receive gap must take in that wake-up too.
 
 Master and prescaler
 ~~~~~~~~~~~~~~~~~~~~
@@ -297,7 +315,8 @@ Tuner pins
    * - ``busy``
      - output
      - 1
-     - high from the accepted edge of ``start`` or ``track`` to ``done``
+     - high from the accepted edge of ``start`` or ``track`` to ``done``, to
+       ``juleq``'s ``pd``
    * - ``done``
      - output
      - 1
@@ -307,8 +326,8 @@ Tuner pins
      - 2
      - cause of the last failure, 0 for none (table below)
 
-``cal_en`` runs from the tuner to ``juleq`` and to the master, the master's
-codes from the tuner to the master, and ``osc_div`` from the master's
+``cal_en`` runs from the tuner to ``juleq`` and to the master, ``busy`` to
+``juleq``'s ``pd``, the master's codes from the tuner to the master, and ``osc_div`` from the master's
 prescaler back to the tuner. After reset the filter's codes are
 32 and 0, ``busy``, ``done`` and ``error`` are low, and ``cal_en`` is low.
 An edge of ``start`` or ``track`` is seen only while ``busy`` is low, and
@@ -501,27 +520,45 @@ A failed calibration or update keeps the filter's previous codes, raises
 Power during calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
+The filter sleeps while the tuner is busy, so the master side takes the
+filter's place in the supply instead of adding to it. The ip bench runs the
+master beside ``juleq`` with ``cal_en`` and ``pd`` high and reads the whole
+IP's supply over 50 ns with the prescaler dividing. At tt the whole IP draws
+8.12 mW with the master at Q code 63, as in every coarse trial, and
+5.75 mW at the fine search's code, four codes above the threshold,
+against the specification's 14 mW (sign-off run at commit c2bf633). Over the
+four corners the two run from 6.28 to 9.75 mW and from 3.99 to 5.83 mW,
+and over the corner crossings from 6.35 to 9.60 mW and from 5.44 to
+6.21 mW (``make crossings`` bench ip on the work of the same commit).
+Before ``cal_en`` rises, the IP with ``pd`` high draws 0.28 mW at tt, its
+bias cell and the 100 uA reference, and the filter's tails draw at most
+0.41 uA at the corners and 6.5 uA at the crossing ff_hot_lv (power_down
+deck).
+
 The master side (the master with its load copies, its bias leg and the
-prescaler) averages 5.85 mW over a full calibration at 825 MHz at tt, the
-worst of the three channels, against a budget of 6 mW at tt (tuned bench,
-sign-off run at commit 4b4720f). The average is the behavioural loop's time
-at each code pair times the transistor master's current there, and it is
-set by the fine search, which counts its 12 us windows four codes above the
-threshold. The coarse trials at Q code 63 set the peak, 7.6 mW at tt and 9.2
-mW at ff_cold. Over the four corners the mean runs from 4.2 mW (ss_cold) to
-6.3 mW (ff_cold), and over the corner crossings from 5.8 to 6.2 mW. The
-whole IP draws 18.0 mW at tt while it calibrates. With ``cal_en`` low the
-master and the prescaler draw at most 0.31 uA and the leg is off, so the
-filter's power row (12.00 mW at tt) holds outside calibration.
+prescaler) averages 5.85 mW over a full calibration at 825 MHz at tt,
+the worst of the three channels, against a budget of 6 mW at tt (tuned
+bench, same run). The average is the behavioural loop's time at each code
+pair times the transistor master's current there, and it is set by the fine
+search, which counts its 12 us windows four codes above the threshold. The
+coarse trials at Q code 63 set the peak, 7.6 mW at tt and 9.2 mW at
+ff_cold. Over the four corners the mean runs from 4.2 mW (ss_cold) to
+6.3 mW (ff_cold), and over the corner crossings from 5.8 to 6.2 mW (on the
+work of commit 4b4720f). With the filter asleep, the whole IP averages
+6.13 mW over a calibration at tt and 4.45 to 6.60 mW over the four
+corners (tuned). With ``cal_en`` and ``pd`` low the master and the
+prescaler draw at most 0.31 uA and the leg is off, so the filter's power
+row (12.00 mW at tt) holds outside calibration.
 
 Calibration performance
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from the sign-off run of ``.ci/run`` on a clean
 clone at commit 4b4720f (``signoff run signoff/juleq.toml``), and those of
-the ip bench from the same run at commit cbedae4. The ip bench places the
-master beside ``juleq`` in the filter's fixture, on ``juleq``'s own bias
-cell, as the pins above are to be used. The master's figures are on
+the ip bench and the whole IP's power from the same run at commit c2bf633. The
+ip bench places the master beside ``juleq`` in the filter's fixture, on
+``juleq``'s own bias cell and with ``pd`` high, as the pins above are to be
+used. The master's figures are on
 transistors with the drawn core extracted and the
 other leaves from their schematics, and the prescaler's own decks run its
 schematic alone. The tuned rows run the tuner's RTL in Icarus inside ngspice
@@ -571,29 +608,45 @@ there, with its loads, bias leg and prescaler.
      - 0.10
      - mV
    * - Master start-up beside ``juleq`` on its ``vtailm``, ``vbin`` and
-       ``vbout`` pins, ``cal_en`` through ``juleq``, the filter at its trim
-       (ip, run at cbedae4)
+       ``vbout`` pins, ``cal_en`` through ``juleq``, the filter asleep at its
+       trim (ip, run at c2bf633)
      - at most 1000
      - 67
      - 237
      - 66
      - 42
      - ns
-   * - Tank amplitude over the period before that edge (ip, run at cbedae4)
+   * - Tank amplitude over the period before that edge (ip, run at c2bf633)
      - at least 20
      - 54.0
      - 40.3
-     - 55.9
+     - 56.0
      - 58.5
      - mV
-   * - Filter's tail-gate net inside ``juleq``, largest dip during that
-       start-up (ip, run at cbedae4)
+   * - Filter's tail-gate reference inside ``juleq``, behind the power-down
+       pass gate, largest dip during that start-up (ip, run at c2bf633)
      - at most 5
-     - 0.032
-     - 0.029
-     - 0.030
-     - 0.041
+     - 0.097
+     - 0.092
+     - 0.076
+     - 0.104
      - mV
+   * - Whole IP's supply, the master at Q code 63 beside ``juleq``, ``pd``
+       high (ip, run at c2bf633)
+     - at most 14 at tt
+     - 8.12
+     - 6.28
+     - 6.42
+     - 9.75
+     - mW
+   * - The same at the fine search's code, four above the master's
+       threshold (ip, run at c2bf633)
+     - at most 14 at tt
+     - 5.75
+     - 5.83
+     - 3.99
+     - 5.79
+     - mW
    * - Filter's tail-gate net, largest move while the master's leg switches (bias)
      - at most 5
      - 0.023
@@ -825,12 +878,13 @@ there, with its loads, bias leg and prescaler.
      - 5.81
      - 9.16
      - mW
-   * - Whole IP during a calibration, worst channel (tuned)
+   * - Whole IP averaged over a calibration with the filter asleep, worst
+       channel (tuned, run at c2bf633)
      -
-     - 17.98
-     - 18.33
-     - 13.09
-     - 18.20
+     - 6.13
+     - 5.86
+     - 4.45
+     - 6.60
      - mW
 
 The tuned ripple at ss_hot is 1.999 dB, at 875 MHz and 2 K below the
@@ -859,9 +913,9 @@ of the band is a single code there, which the next change to the coupling
 law at the top of the band is to open.
 
 The ip bench at the same crossings (``signoff sim crossings/crossings.toml
-ip`` at commit cbedae4) gives a start-up of 44 to 248 ns through ``juleq``,
-35.5 to 65.1 mV at the tank before the first edge, and a dip of at most
-0.036 mV on the filter's tail-gate net.
+ip`` on the work of commit c2bf633, ``pd`` high) gives a start-up of 44 to
+248 ns through ``juleq``, 35.5 to 65.2 mV at the tank before the first
+edge, and a dip of at most 0.13 mV on the filter's tail-gate reference.
 
 The tuner's own checks do not depend on a corner:
 
@@ -919,16 +973,17 @@ Every filter bench wraps the same fixture around ``juleq``, the plain
 ngspice deck ``benches/fixture.sp``. It holds the supply and the 100 uA
 reference, a 100 ohm differential source AC-coupled through 10 pF a side,
 the code drivers (0 or ``vdd`` through 1 kOhm), the ``cal_en`` driver
-(low unless ``cal_level`` is set, rising at ``cal_at``), and the next
+(low unless ``cal_level`` is set, rising at ``cal_at``), the ``pd`` driver
+(low unless ``pd_level`` is set), and the next
 stage's mixer input (``benches/mixer_load.spice``) on ``out_p`` and
 ``out_n``. The codes and the stimulus are parameters (``fcode``, ``qcode``,
 ``tone1``, ``freq1``, ``tone2``, ``freq2``, ``kick``, ``supply_ac``,
-``ramp``, ``cal_level``, ``cal_at``), and the Python benches set them and
-add only their analyses. The filter's benches leave the master out and hold
-``cal_en`` low, so ``vtailm``, ``vbin`` and ``vbout`` carry only their
+``ramp``, ``cal_level``, ``cal_at``, ``pd_level``), and the Python benches
+set them and add only their analyses. The filter's benches leave the master
+out and hold ``cal_en`` and ``pd`` low, so ``vtailm``, ``vbin`` and ``vbout`` carry only their
 estimated wire loads there. The ip bench places the master beside ``juleq``
-in the same fixture on those pins and raises ``cal_en``, as the pins are
-meant to be used. ``make fixture
+in the same fixture on those pins, raises ``cal_en`` and holds ``pd`` high,
+as the pins are meant to be used. ``make fixture
 CORNER=tt FCODE=26 QCODE=21`` writes the fixture with the kit's corner, the
 netlists and an AC sweep into ``build/fixture/tt/``, to run by hand in
 ngspice.
@@ -1026,48 +1081,49 @@ the bench named in each row. The trimmed codes (frequency code, Q code) were 26 
      - 19.07
      - 18.02
      - MHz
-   * - Output noise in 1 MHz at the centre (dr, .noise)
+   * - Output noise in 1 MHz at the centre (dr, .noise, run at c2bf633)
      -
      - 24.4
      - 29.0
      - 23.5
      - 18.4
      - uV rms
-   * - Output 1 dB compression, differential peak (dr, transient)
+   * - Output 1 dB compression, differential peak (dr, transient, run at
+       c2bf633)
      -
      - 95.7
-     - 98.7
-     - 104.8
+     - 98.8
+     - 105.0
      - 90.7
      - mV
-   * - Dynamic range in 1 MHz (dr, run at 4b4720f)
+   * - Dynamic range in 1 MHz (dr, run at c2bf633)
      - at least 65 (70 stretch)
      - 68.85
-     - 67.62
-     - 69.99
-     - 70.82
+     - 67.63
+     - 70.01
+     - 70.83
      - dB
    * - In-band input 1 dB compression, source EMF peak (blocker, run at
-       cbedae4)
+       c2bf633)
      -
      - 41.3
      - 40.2
-     - 39.7
+     - 39.8
      - 48.1
      - mV
    * - Blocker 100 MHz above that desenses by 1 dB, source EMF peak
-       (blocker, run at cbedae4)
+       (blocker, run at c2bf633)
      -
      - 413
      - 409
-     - 488
+     - 467
      - 416
      - mV
-   * - Blocker margin (blocker, run at cbedae4)
+   * - Blocker margin (blocker, run at c2bf633)
      - at least 18
      - 20.00
-     - 20.16
-     - 21.78
+     - 20.15
+     - 21.39
      - 18.73
      - dB
    * - Centre tone over a tone 100 MHz above it, after a supply ramp (function)
@@ -1086,9 +1142,9 @@ the bench named in each row. The trimmed codes (frequency code, Q code) were 26 
      - mW
 
 Over ten fixed-seed mismatch samples at tt, each trimmed on its own, the
-bandwidth lies between 18.06 and 18.54 MHz and the ripple is at most 0.87 dB
-(passband, run at cbedae4). The supply rejection, signal gain over the gain
-from ``vdd`` to the differential output at the centre, is at least 34.7 dB
+bandwidth lies between 17.98 and 18.53 MHz and the ripple is at most 0.98 dB
+(passband, run at c2bf633). The supply rejection, signal gain over the gain
+from ``vdd`` to the differential output at the centre, is at least 38.7 dB
 (psr, same run). The tank
 core's two sides carry the same capacitance to ground within 0.21 fF at every
 corner (tank_core deck), because each fixed MIM half puts its bottom plate on
@@ -1194,6 +1250,20 @@ sign-off run (extracted core, other blocks schematic).
      - 168
      - 184
      - mV
+   * - Filter's tail current with ``pd`` high, both tanks, gm_in and gm_out
+       (power_down, run at c2bf633)
+     - 0.17
+     - 0.41
+     - 0.014
+     - 0.13
+     - uA
+   * - Wake-up, ``pd`` falling to the tails within 1 % of their current
+       (power_down, run at c2bf633)
+     - 817
+     - 947
+     - 1235
+     - 725
+     - ns
 
 The bit 0 copy of the array gives about 80 uS at tt against about 67 uS for
 the mean step, because its 0.15 um fingers sit in the narrow-width region of
@@ -1588,9 +1658,10 @@ Open items
 Every row of the specification, the master's start-up and the tuner's
 bench and flow rows are met, and ``signoff/pending`` holds no row of the
 sign-off configurations (sign-off run of ``.ci/run`` on a clean clone at
-commit cbedae4, SIGNOFF PASS on both configurations). It holds one row of
-the crossings configuration, the first item below. The dynamic range misses its 70 dB stretch at
-tt, ss_hot and ss_cold (68.85, 67.62 and 69.99 dB), which gates nothing.
+commit c2bf633, SIGNOFF PASS on both configurations). It holds one row of
+the crossings configuration, the first item below. The dynamic range misses
+its 70 dB stretch at tt and ss_hot (68.85 and 67.63 dB), which gates
+nothing.
 
 The calibration holds at the four corners, with these known limits:
 
@@ -1626,6 +1697,7 @@ Three clean-clone runs of ``.ci/run`` passed in 27.9, 25.2 and 25.6
 minutes on eight cores but took 177.0, 166.5 and 166.0 CPU minutes (commits
 4b4720f, 6109b92 and ace4085), over CI's budget of 150 CPU minutes. The run
 at commit cbedae4 took 10.4 minutes and 68.4 CPU minutes on a faster
-machine, where the unchanged flow took 3.3 minutes against 11.2, so the
+machine, where the unchanged flow took 3.3 minutes against 11.2, and the run
+at commit c2bf633 11.7 minutes and 80.4 CPU minutes on that machine, so the
 budget stays open until a run on a slower machine meets it (see the README
 and the design notes).

@@ -1046,3 +1046,53 @@ ss_hot and ff_cold. At ss_cold the margin rose from 21.57 to 21.78 dB,
 because the wanted tone under the 316 mV blocker came out 0.06 % higher,
 which moved the search's next step from 672 to 680 mV, and the margin is
 interpolated across that step.
+
+Supply power while the IP calibrates
+------------------------------------
+
+The filter kept its whole current through a calibration, and the master
+side ran on top of it. The calibration's budget of 6 mW for the master side
+had been set on top of the filter's 12 mW instead of inside the
+specification's 14 mW, and the power bench measured the filter alone with
+``cal_en`` low, so no row judged the IP's supply while it calibrates. The
+ip bench now reads the whole IP's supply with the master beside ``juleq``
+at Q code 63, as in every coarse trial, and at the fine search's code,
+four above the threshold. On the work of commit 4feb768 it gave 19.80 mW
+and 17.47 mW at tt (threshold 26, fine code 30, each from a 250 ns run
+kicked to the limit cycle, ``signoff sim`` at tt).
+
+The master cannot fit in the 2 mW that the filter leaves, because its
+base copy alone draws 1.73 mA, as each filter tank's does. The filter
+cannot receive while the master oscillates in its band, so it now sleeps
+while the tuner is busy. A leaf of its own, the power-down, sits between the
+bias cell's tail-gate reference and the filter's tail gates: a CMOS pass
+gate, which ``pd`` opens, and a pull-down that holds the tail gates at
+``vss``. ``juleq`` brings ``pd`` out and the tuner's ``busy`` drives it.
+The reference keeps its bias and its filter capacitor, so the master's
+leg and its rows are untouched. Two other levers were set aside. The tuner
+forcing the filter's Q code to 0 during a calibration saves only the
+arrays (2.16 mA at Q code 20) and left 17.07 mW at Q code 63 (the fixture
+with the master beside it at tt, a deck run by hand). ``cal_en`` as the
+sleep signal falls for the 77 ns quench of every trial, and each wake
+would pull the reference down by charge sharing just before the next
+trial's leg starts.
+
+On waking, the filter's tail gates (about 6 pF) share charge with the
+reference's 1.35 pF, which then recovers through the 21 kOhm filter
+resistor, so the tails take 0.72 to 1.24 us to come within 1 % of their
+current (power_down deck, four corners in the sign-off run at commit
+c2bf633 and four crossings on its work). In that sign-off run the whole IP
+drew 8.12 mW at tt at Q code 63 and 5.75 mW at the fine search's code.
+With ``pd`` low the pass gate carries no DC current and the power row reads
+12.00 mW as before. Against the run at commit cbedae4, with the pass gate
+now between the reference's capacitor and the filter's tail gates, the
+worst supply rejection of the ten samples at tt rose from 34.73 to
+38.71 dB, their bandwidth moved from 18.06 to 18.54 MHz to 17.98 to
+18.53 MHz, and their largest ripple from 0.87 to 0.98 dB.
+
+The first cut of the bench read each power figure from a 250 ns run of its
+own, which took the ip bench from 4.6 to 23.5 CPU minutes over the four
+corners (clean-clone CI run of that cut). The figure at Q code 63 is now
+the end of the start-up run, 8.115 mW against 8.078 mW from the separate
+run at tt, and the run at the fine code kicks 60 ns after ``cal_en`` and
+stops at 130 ns, which brought the ip bench to 8.4 CPU minutes.

@@ -300,3 +300,11 @@ eased.
      - medium
      - ``juleq`` brings out ``cal_en``, ``vtailm``, ``vbin`` and ``vbout``.
      - ``ip_master_startup``, ``ip_startup_detected``, ``ip_tail_dip``.
+   * - 29
+     - The filter kept its current while the master ran, so the whole IP
+       drew 19.8 mW at tt.
+     - high
+     - The tuner's ``busy`` drives a new ``pd`` pin, which switches every
+       filter tail off.
+     - ``ip_power_coarse``, ``ip_power_fine``, ``power_down_off``,
+       ``power_down_wake``.

@@ -18,7 +18,7 @@ IEEE Transactions on Microwave Theory and Techniques, 1998, Sections V and VI).
   +--+-------+-----+---------+------------+----------+--------+---------+--+
   |                        tuner (rtl/tuner.sv)                             |
   +--+--------------------+------------------^------------+----------------+
-     | cal_en             | master codes     | osc_div    | fcode, qcode (held)
+     | cal_en             | master codes     | osc_div    | fcode, qcode (held), busy -> pd
      |                    v                  |            |
      +----------> master (third drawn  ----> prescaler    |
      |            core, coil, copies of      (limiter     |
@@ -31,8 +31,9 @@ IEEE Transactions on Microwave Theory and Techniques, 1998, Sections V and VI).
 
             ibias   fcode[5:0]  qcode[5:0]        (codes shared by both tanks)
               |        |            |
-            bias ------+------------+--- tail gate, input and output gate bias,
-              |        |            |    and the master's tail gate (vtailm) while cal_en
+            bias ------+------------+--- tail gate (through the power-down, off while pd),
+              |        |            |    input and output gate bias, and the master's
+              |        |            |    tail gate (vtailm) while cal_en
               |        |            |
  in_p/in_n -> gm_in -> tank 1 == coupler == tank 2 -> gm_out -> out_p/out_n -> mixer input
                        coil + core   (fcode3-5)  coil + core
@@ -42,7 +43,7 @@ IEEE Transactions on Microwave Theory and Techniques, 1998, Sections V and VI).
 The tank core (one tank's Q array and capacitor bank) is drawn by a Magic
 script from the kit's device generators, and every bench simulates its
 extraction in both filter tanks and in the master. The other leaves
-(coupler, gm_in, gm_out, bias, prescaler) stay schematic.
+(coupler, gm_in, gm_out, bias, power_down, prescaler) stay schematic.
 
 The filter's Q code must follow temperature, so the IP tunes itself on the
 chip. A third copy of the tank core, the master, runs only while `cal_en`
@@ -55,9 +56,11 @@ its oscillation by 8, and the tuner, synthesisable SystemVerilog clocked by a
 frequency code for the channel and the lowest Q code at which the master
 oscillates. It then writes the filter's frequency code and a Q code
 `q_back` below that threshold on one reference edge. A `track` request
-repeats the threshold search alone as temperature moves. Outside
-calibration the master and prescaler draw no current and no tuner register
-changes.
+repeats the threshold search alone as temperature moves. While the tuner
+is busy, its `busy` output holds `juleq`'s `pd` pin high, which switches
+every tail of the filter off, so that the master runs in the filter's place
+and the IP stays within its 14 mW. Outside calibration the master and
+prescaler draw no current and no tuner register changes.
 
 ## Results
 
@@ -66,7 +69,7 @@ extracted from its layout in both filter tanks and in the master
 (capacitance only, parallel fingers merged), the other leaves from their
 xschem schematics, the levels above them in SPICE and the coil as a lumped
 model. They come from one run of `.ci/run` on a clean clone at commit
-cbedae4, which runs `signoff run` on `signoff/tank_core.toml` and on
+c2bf633, which runs `signoff run` on `signoff/tank_core.toml` and on
 `signoff/juleq.toml`, both SIGNOFF PASS with nothing pending and the four
 planted faults caught. Each figure names its bench in parentheses and its
 corner in the column heading. The model rows compare the Verilog-A model,
@@ -84,11 +87,11 @@ do not depend on a corner and stand in the tt column.
 | 3 dB bandwidth at the trimmed codes (passband) | 16 to 20 | 18.32 | 18.70 | 18.36 | 17.19 | MHz |
 | passband ripple (passband) | at most 2 | 0.50 | 0.92 | 0.85 | 0.00 | dB |
 | fall of the ringing after a kick (passband) | at least 10 | 51.4 | 47.7 | 46.0 | 64.0 | dB |
-| dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.85 | 67.62 | 69.99 | 70.82 | dB |
-| blocker margin at 100 MHz offset (blocker) | at least 18 | 20.00 | 20.16 | 21.78 | 18.73 | dB |
+| dynamic range in 1 MHz (dr) | at least 65 (70 stretch) | 68.85 | 67.63 | 70.01 | 70.83 | dB |
+| blocker margin at 100 MHz offset (blocker) | at least 18 | 20.00 | 20.15 | 21.39 | 18.73 | dB |
 | supply power at the trimmed codes (power) | at most 14 | 12.00 |  |  |  | mW |
 | selectivity after a supply ramp (function) | at least 30 | 41.9 | 42.9 | 42.5 | 40.0 | dB |
-| master start-up, `cal_en` to the first divided edge at Q code 63 (master: extracted core, prescaler schematic) | at most 1000 | 67 | 238 | 67 | 42 | ns |
+| master start-up, `cal_en` to the first divided edge at Q code 63 (master: extracted core, prescaler schematic) | at most 1000 | 67 | 237 | 67 | 42 | ns |
 | tuner testbench, failed checks (tuner: RTL in Icarus against the behavioural master's tables at all four corners) | 0 | 0 |  |  |  |  |
 | tuner reset test, unknown output bits (tuner: RTL in Icarus) | 0 | 0 |  |  |  |  |
 | tuner worst setup slack, slow / fast corner, 5 % derate (flow: routed, OpenSTA) | at least 0 | 3.51 / 5.51 |  |  |  | ns |
@@ -98,22 +101,26 @@ do not depend on a corner and stand in the tt column.
 | bandwidth trimmed for 875 MHz (edges, own row) | 16 to 20 | 19.25 | 19.44 | 19.07 | 18.02 | MHz |
 | centre trimmed for 825 MHz (edges, own row) | at most 826.5 | 824.4 | 825.0 | 824.2 | 825.8 | MHz |
 | centre trimmed for 875 MHz (edges, own row) | at least 873.5 | 874.0 | 875.6 | 875.9 | 875.5 | MHz |
-| blocker margin kept by the design (blocker, own row) | at least 18.5 | 20.00 | 20.16 | 21.78 | 18.73 | dB |
-| dynamic range kept by the design (dr, own row) | at least 66 | 68.85 | 67.62 | 69.99 | 70.82 | dB |
+| blocker margin kept by the design (blocker, own row) | at least 18.5 | 20.00 | 20.15 | 21.39 | 18.73 | dB |
+| dynamic range kept by the design (dr, own row) | at least 66 | 68.85 | 67.63 | 70.01 | 70.83 | dB |
 | tp less tn capacitance to ground (tank_core deck, own row) | -2 to 2 | -0.09 | 0.02 | 0.00 | -0.21 | fF |
 | largest step on the tank_core configuration (tune) | at most 3 | 2.48 | 2.72 | 2.79 | 2.22 | MHz |
 | model's bandwidth error at the transistors' trimmed codes (model) | at most 10 | 0.21 | 0.35 | 0.15 | 0.23 | % |
 | model's bandwidth error 8 Q codes below the trim, Q code 0 at ff_cold (model, own row) | at most 10 | 0.13 | 0.15 | 0.11 | 0.13 | % |
 | model's centre less the transistors' at their trimmed codes (model, own row) | -0.5 to 0.5 | -0.018 | +0.025 | -0.001 | +0.011 | MHz |
-| model's peak gain less the transistors' at their trimmed codes (model, own row) | -0.5 to 0.5 | +0.004 | +0.082 | +0.020 | +0.021 | dB |
+| model's peak gain less the transistors' at their trimmed codes (model, own row) | -0.5 to 0.5 | +0.005 | +0.083 | +0.023 | +0.022 | dB |
 | filter's tail-gate net, largest move while the master's bias leg switches (bias deck, own row) | at most 5 | 0.023 | 0.022 | 0.017 | 0.023 | mV |
-| master's bias leg, settling to 1 % after `cal_en` rises (bias deck, own row) | at most 100 | 37 | 41 | 40 | 37 | ns |
+| master's bias leg, settling to 1 % after `cal_en` rises (bias deck, own row) | at most 100 | 36 | 41 | 40 | 38 | ns |
 | master's tail gate less the filter's (bias deck, own row) | -1 to 1 | 0.28 | 0.25 | 0.20 | 0.28 | mV |
+| filter's tail current with `pd` high (power_down deck, own row) | at most 10 | 0.17 | 0.41 | 0.014 | 0.13 | uA |
+| filter's wake-up, `pd` falling to its tails within 1 % (power_down deck, own row) | at most 2000 | 817 | 947 | 1235 | 725 | ns |
 | filter's tail-gate net, largest dip during the master's start-up (master, own row) | at most 5 | 0.10 | 0.09 | 0.08 | 0.10 | mV |
-| tank amplitude before the master's first divided edge (master, own row) | at least 20 | 54.0 | 43.7 | 56.2 | 62.1 | mV |
-| master start-up beside `juleq` on its `vtailm`, `vbin` and `vbout` pins, `cal_en` driven through `juleq` (ip: the filter at its trim, extracted cores, other leaves schematic, own row) | at most 1000 | 67 | 237 | 66 | 42 | ns |
-| tank amplitude before that first divided edge (ip, own row) | at least 20 | 54.0 | 40.3 | 55.9 | 58.5 | mV |
-| filter's tail-gate net inside `juleq`, largest dip during that start-up (ip, own row) | at most 5 | 0.032 | 0.029 | 0.030 | 0.041 | mV |
+| tank amplitude before the master's first divided edge (master, own row) | at least 20 | 54.0 | 40.2 | 56.2 | 62.1 | mV |
+| master start-up beside `juleq` on its `vtailm`, `vbin` and `vbout` pins, `cal_en` driven through `juleq`, `pd` high (ip: the filter asleep at its trim, extracted cores, other leaves schematic, own row) | at most 1000 | 67 | 237 | 66 | 42 | ns |
+| tank amplitude before that first divided edge (ip, own row) | at least 20 | 54.0 | 40.3 | 56.0 | 58.5 | mV |
+| filter's tail-gate reference inside `juleq`, largest dip during that start-up (ip, own row) | at most 5 | 0.097 | 0.092 | 0.076 | 0.104 | mV |
+| whole IP's supply, the master beside `juleq` at Q code 63 with `pd` high (ip, own row at tt) | at most 14 at tt | 8.12 | 6.28 | 6.42 | 9.75 | mW |
+| the same at the fine search's code, four above the master's threshold (ip, own row at tt) | at most 14 at tt | 5.75 | 5.83 | 3.99 | 5.79 | mW |
 | master's threshold less the filter's trimmed Q code at 825 / 850 / 875 MHz (master: extracted core, AC, own rows) | 4 to 5 | 4 / 5 / 5 | 5 / 5 / 5 | 5 / 4 / 4 | 5 / 5 / 5 | codes |
 | master's Q codes to spare above its threshold at 825 MHz (master, own row) | at least 4 | 34 | 7 | 41 | 50 | codes |
 | master's threshold less the back-off at 875 MHz (master, own row) | at least 0 | 18 | 41 | 10 | 4 | codes |
@@ -143,8 +150,9 @@ fixed-seed mismatch samples at ss_hot its level without an edge was 35.3 to
 to 5.1 mA one code past threshold, 4.2 mA at 850 MHz at tt, the master's
 bias leg 177 to 191 uA more, and at most 0.31 uA with `cal_en` low (master,
 bias). Its frequency one code past threshold lies 1.29 to 2.70 MHz below the
-filter's centre (master), and `target` carries the mean of -1.9 MHz. The
-whole IP draws 18.0 mW at tt while it calibrates (tuned). The tuner's
+filter's centre (master), and `target` carries the mean of -1.9 MHz. With
+the filter asleep the whole IP averages 6.13 mW over a calibration at tt
+(tuned), against 12.00 mW while it receives. The tuner's
 testbench ran 1,585 checks and its reset test sampled 26,980 output bits,
 and the routed tuner has 1,741 cells of 21,698 um2 on a die of 67,265 um2
 (flow).
@@ -158,15 +166,18 @@ work) every calibration row holds but one: at ff_slowpass the tuner writes
 Q code 3 at 875 MHz and the bandwidth reaches 20.06 MHz at the calibration
 temperature and 20.19 MHz 2 K above it, because the window of good codes at
 the top of the band is a single code there (see the datasheet's open
-items). The ip bench at the same crossings (commit cbedae4) started the
-master beside `juleq` in 44 to 248 ns and held the ip rows.
+items). The ip bench at the same crossings (on the work of commit c2bf633)
+started the master beside `juleq` in 44 to 248 ns and held the ip rows,
+with the whole IP at 6.35 to 9.60 mW at Q code 63 and 5.44 to 6.21 mW at
+the fine search's code, and the filter woke in 0.73 to 0.91 us (power_down
+deck, same work).
 
 Over ten fixed-seed mismatch samples at tt, each trimmed, the bandwidth lies
-between 18.06 and 18.54 MHz, the ripple is at most 0.87 dB (passband), and
-the supply rejection is at least 34.7 dB against a limit of 30 dB (psr), all
+between 17.98 and 18.53 MHz, the ripple is at most 0.98 dB (passband), and
+the supply rejection is at least 38.7 dB against a limit of 30 dB (psr), all
 on the extracted core and in the same run. Those samples are trimmed on AC alone, because their
 rows judge AC figures, and the kick is checked at the corners. The dynamic
-range misses its 70 dB stretch at tt, ss_hot and ss_cold. The model's own
+range misses its 70 dB stretch at tt and ss_hot. The model's own
 trim finds the transistors' codes at every corner (model). From the model at
 tt, `make codemap` gives centres of 767.0 to 920.8 MHz over the stable codes,
 and `make blocker-curve` a blocker margin of 2.82 dB at its worst offset
@@ -246,32 +257,34 @@ tuner through the kit's stock OpenROAD flow into `build/flow/run/`, times it
 at the slow and fast corners and counts routing and DRC markers (about 13
 minutes on one core), and `make flow-plot` draws `doc/tuner_layout.png`.
 
-The whole `.ci/run` on a clean clone at commit cbedae4 took 10.4 minutes
-on eight cores and 68.4 CPU minutes (user and system). Its longest bench
-run was the flow (4.1 minutes on one core), and its longest simulation the
-master bench at tt (3.1 minutes). The CPU minutes of each bench in that
+The whole `.ci/run` on a clean clone at commit c2bf633 took 11.7 minutes
+on eight cores and 80.4 CPU minutes (user and system). Its longest bench
+run was the flow (4.3 minutes on one core), and its longest simulation the
+master bench at ss_cold (3.2 minutes). The CPU minutes of each bench in that
 run, summed over its corners and samples, read from each run's first and
 last file with every core busy:
 
 | bench | CPU min | bench | CPU min |
 |---|---|---|---|
-| master | 11.2 | model | 3.2 |
-| blocker | 8.8 | prescaler | 2.5 |
-| tuned | 8.4 | psr (10 samples) | 2.0 |
-| dr | 4.9 | prescaler_level (4 samples) | 1.8 |
-| ip | 4.6 | edges | 1.5 |
-| function | 4.3 | tune | 1.3 |
-| flow | 4.1 | bias, block decks, power, tuner | 2.3 |
-| passband (with 10 samples) | 3.4 | | |
+| master | 11.8 | model | 3.6 |
+| blocker | 10.8 | prescaler | 2.8 |
+| tuned | 9.3 | psr (10 samples) | 2.4 |
+| ip | 8.4 | prescaler_level (4 samples) | 2.1 |
+| dr | 5.8 | edges | 1.7 |
+| passband (with 10 samples) | 4.4 | tune | 1.4 |
+| function | 4.3 | power_down | 1.0 |
+| flow | 4.3 | bias, block decks, power, tuner | 3.0 |
 
-The machine of that run was faster than that of the runs before it: the
-flow, which this work does not touch, took 3.3 minutes there against 11.2
-minutes in the run at commit ace4085, which took 25.6 minutes on eight cores
-and 166.0 CPU minutes, over the budget of 150 CPU minutes, as did the runs at
-commits 6109b92 (166.5) and 4b4720f (177.0). The CPU budget is therefore met
-on the machine of the last run and was not on the earlier one, and it stays
-an open item until a run on a slower machine meets it. The ip bench, new
-in that commit, took 4.6 of the run's CPU minutes.
+The run at commit cbedae4, on the same machine, took 10.4 minutes and 68.4
+CPU minutes, with the ip bench at 4.6 CPU minutes before its two readings
+of the whole IP's supply. That machine was faster than that of the runs
+before it: the flow, which this work does not touch, took 3.3 minutes there
+against 11.2 minutes in the run at commit ace4085, which took 25.6 minutes
+on eight cores and 166.0 CPU minutes, over the budget of 150 CPU minutes,
+as did the runs at commits 6109b92 (166.5) and 4b4720f (177.0). The CPU
+budget is therefore met on the machine of the last runs and was not on the
+earlier one, and it stays an open item until a run on a slower machine
+meets it.
 
 `make crossings` runs the block decks, the model bench, the tune,
 passband, edges, dr and blocker benches, and the calibration's master, ip,
@@ -293,12 +306,12 @@ against `track` at each 5 K step (`build/drift_CORNER.csv` and
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: `qarray`, `capbank`, `coupler`, `gm_in`, `gm_out`, `bias`, `prescaler`, each with the reasons for its sizes beside the devices |
+| `xschem/` | leaf cells: `qarray`, `capbank`, `coupler`, `gm_in`, `gm_out`, `bias`, `power_down`, `prescaler`, each with the reasons for its sizes beside the devices |
 | `spice/` | levels above the leaves: `coil`, `tank_core`, `tank`, `juleq`, `master` |
 | `rtl/` | the tuner, synthesisable SystemVerilog |
 | `flow/` | the tuner's flow configuration, SDC, the flow's hooks and its timing script |
 | `layout/` | the Magic script of the tank core, its extraction script and the script that draws the layout pictures |
-| `benches/` | block decks (`tank_core`, `coupler`, `gm_in`, `gm_out`, `bias`, `prescaler`, `prescaler_level`), the fixture that every filter bench wraps around `juleq`, the mixer-input load in it, the tuner's wrapper for d_cosim, and the tuner's testbench, reset test and behavioural master in SystemVerilog |
+| `benches/` | block decks (`tank_core`, `coupler`, `gm_in`, `gm_out`, `bias`, `power_down`, `prescaler`, `prescaler_level`), the fixture that every filter bench wraps around `juleq`, the mixer-input load in it, the tuner's wrapper for d_cosim, and the tuner's testbench, reset test and behavioural master in SystemVerilog |
 | `model/` | the Verilog-A model, one module a block, the behavioural master, the leaf subcircuits and the typical cards (`make model-cards`) |
 | `juleq/` | trim, measurements, ngspice runner, benches (`python3 -m juleq.bench NAME`), the closed loop, the tuner's bench and flow scripts, the tables generator and the drift record |
 | `signoff/` | sign-off configurations (`juleq`, `tank_core`), the locked limits and the open items |
