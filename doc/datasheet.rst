@@ -532,8 +532,9 @@ and over the corner crossings from 6.35 to 9.60 mW and from 5.44 to
 6.21 mW (``make crossings`` bench ip on the work of the same commit).
 Before ``cal_en`` rises, the IP with ``pd`` high draws 0.28 mW at tt, its
 bias cell and the 100 uA reference, and the filter's tails draw at most
-0.41 uA at the corners and 6.5 uA at the crossing ff_hot_lv (power_down
-deck).
+0.41 uA at the corners (power_down deck, same run) and 6.5 uA at the
+crossing ff_hot_lv (power_down deck at the crossings on the work of commit
+c2bf633).
 
 The master side (the master with its load copies, its bias leg and the
 prescaler) averages 5.85 mW over a full calibration at 825 MHz at tt,

@@ -1072,7 +1072,8 @@ The reference keeps its bias and its filter capacitor, so the master's
 leg and its rows are untouched. Two other levers were set aside. The tuner
 forcing the filter's Q code to 0 during a calibration saves only the
 arrays (2.16 mA at Q code 20) and left 17.07 mW at Q code 63 (the fixture
-with the master beside it at tt, a deck run by hand). ``cal_en`` as the
+with the master beside it at tt, a deck run by hand on the work of commit
+4feb768). ``cal_en`` as the
 sleep signal falls for the 77 ns quench of every trial, and each wake
 would pull the reference down by charge sharing just before the next
 trial's leg starts.
@@ -1090,9 +1091,15 @@ worst supply rejection of the ten samples at tt rose from 34.73 to
 38.71 dB, their bandwidth moved from 18.06 to 18.54 MHz to 17.98 to
 18.53 MHz, and their largest ripple from 0.87 to 0.98 dB.
 
-The first cut of the bench read each power figure from a 250 ns run of its
-own, which took the ip bench from 4.6 to 23.5 CPU minutes over the four
-corners (clean-clone CI run of that cut). The figure at Q code 63 is now
-the end of the start-up run, 8.115 mW against 8.078 mW from the separate
-run at tt, and the run at the fine code kicks 60 ns after ``cal_en`` and
-stops at 130 ns, which brought the ip bench to 8.4 CPU minutes.
+The first cut of the bench kicked the master at the ``cal_en`` edge, while
+its tail was still off, and at the fine code (30 at tt) the kick had died
+away and the master had not grown back within 150 ns, so ``osc_div`` never
+toggled and the bench stopped (``signoff sim`` ip at tt, work of commit
+4feb768). It then kicked 100 ns after ``cal_en`` and read each power
+figure from a 250 ns run of its own, which took the ip bench from 4.6 to
+23.5 CPU minutes over the four corners (clean-clone CI run of that cut).
+The figure at Q code 63 is now the end of the start-up run, 8.115 mW at
+tt against 8.078 mW from the separate run in that CI run (``signoff sim``
+ip at tt on the work of commit c2bf633), and the run at the fine code kicks
+60 ns after ``cal_en``, once the tail has settled, and stops at 130 ns,
+which brought the ip bench to 8.4 CPU minutes (sign-off run at c2bf633).
