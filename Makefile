@@ -99,7 +99,7 @@ drift: setup netlist extract model
 
 # block decks, filter benches and the model bench at the corner crossings, outside CI, two runs at a time
 # (CROSSING_FLAGS=--schematic keeps the schematic of the core)
-CROSSING_BENCHES := tank_core coupler gm_in gm_out bias power_down tune passband edges dr blocker model master ip prescaler prescaler_level tuned
+CROSSING_BENCHES := tank_core coupler gm_in gm_out bias power_down tune passband edges dr blocker model master ip prescaler prescaler_level tuned tuned_blocker
 CROSSING_FLAGS ?=
 
 crossings: netlist extract

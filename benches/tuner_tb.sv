@@ -263,7 +263,7 @@ module tuner_tb;
         int corner, nearest, sure, maybe, written;
         real goal, miss, nearest_miss;
         corner = master.corner;
-        q_back = channel_mhz < 837.5 ? 3'd7 : channel_mhz < 862.5 ? 3'd6 : 3'd5;
+        q_back = channel_mhz < 837.5 ? 3'd6 : 3'd5;
         target = 16'(target_count(channel_mhz * 1e6));
         act(1'b1, finished);
         if (!finished) return;
@@ -346,7 +346,7 @@ module tuner_tb;
         // a calibration under manual keeps the pins, then shows its codes
         manual = 1'b1;
         #1;
-        q_back = 3'd7;
+        q_back = 3'd6;
         target = 16'(target_count(830e6));
         act(1'b1, finished);
         check(fcode == fcode_pin && qcode == qcode_pin, $sformatf("%s: manual calibration shows %0d %0d, not the pins %0d %0d",

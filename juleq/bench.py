@@ -20,6 +20,10 @@ STEP = 40e-12
 POINTS = 6
 REFINE_NEAR = 1.02
 
+# Steps a cycle of the centre in the tuned blocker runs, where the margin lies within a dB of 18. At 825 MHz
+# twice as many moved it by less than 0.1 dB, and the 40 ps of the other tone runs (29 a cycle) by up to 0.25 dB.
+TUNED_BLOCKER_STEPS = 50
+
 
 # Tone transients
 
@@ -39,27 +43,28 @@ def tones(setup, fcode, qcode, parts, name, stop, window=WINDOW, ramp=0.0, probe
                      for column in range(1, len(probes) + 1)])
 
 
-def compression_sweep(setup, fcode, qcode, centre, first_amplitude, name, passes=2):
+def compression_sweep(setup, fcode, qcode, centre, first_amplitude, name, passes=2, step=STEP):
     """Output against input at the centre, 4 dB steps, until the 1 dB point is bracketed.
 
     Returns (input, output) at the 1 dB point and the gain drop of each tank at that input."""
     probes = (circuit.OUT, circuit.TANK1, circuit.TANK2)
     inputs, levels = [], []
 
-    def step(amplitude):
-        found = tones(setup, fcode, qcode, [(centre, amplitude)], f"{name}_{len(inputs)}", DWELL, probes=probes)[:, 0]
+    def at(amplitude):
+        found = tones(setup, fcode, qcode, [(centre, amplitude)], f"{name}_{len(inputs)}", DWELL, probes=probes,
+                      step=step)[:, 0]
         say(f"{name}: input {amplitude * 1e3:.2f} mV peak gives output {found[0] * 1e3:.2f} mV, "
             f"tank 1 {found[1] * 1e3:.1f} mV, tank 2 {found[2] * 1e3:.1f} mV peak")
         inputs.append(amplitude)
         levels.append(found)
         return measure.db(found[0] / amplitude)
 
-    small = step(first_amplitude)
+    small = at(first_amplitude)
 
     # Jump 10 dB up, then towards the 1 dB point as if the gain fell with the square of the input
     amplitude = first_amplitude * 10 ** (10 / 20)
     for _ in range(passes * POINTS - 2):
-        drop = small - step(amplitude)
+        drop = small - at(amplitude)
         if drop >= 1.0:
             break
         amplitude *= min(max(math.sqrt(1.0 / max(drop, 1e-3)), 10 ** (1 / 20)), 10 ** (6 / 20))
@@ -68,7 +73,7 @@ def compression_sweep(setup, fcode, qcode, centre, first_amplitude, name, passes
     # lies within 2 % of it
     estimate, _ = measure.compression_point(inputs, [level[0] for level in levels])
     if min(abs(math.log(estimate / amplitude)) for amplitude in inputs) > math.log(REFINE_NEAR):
-        step(estimate)
+        at(estimate)
     order = np.argsort(inputs)
     inputs = list(np.array(inputs)[order])
     levels = np.array(levels)[order]
@@ -161,23 +166,21 @@ def dr(setup):
     figure("dr_db", measure.db(output / math.sqrt(2) / noise))
 
 
-def blocker(setup):
-    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
-        result, _ = trimmed_on_ac(setup, filt)
-    report_trim(result)
-    centre = result.centre
-    (input_1db, _), _ = compression_sweep(setup, result.fcode, result.qcode, centre, 8e-3, "inband")
+def blocker_margin(setup, fcode, qcode, centre, name="blocker", step=STEP):
+    """In-band input 1 dB point at the centre, and the blocker level 100 MHz above it that desenses a tone 20 dB
+    below that point by 1 dB, both as the source's differential peak EMF."""
+    (input_1db, _), _ = compression_sweep(setup, fcode, qcode, centre, 8e-3, f"{name}_inband", step=step)
     wanted = input_1db / 10
+    points = {}
 
     def wanted_out(level):
-        out = tones(setup, result.fcode, result.qcode, [(centre, wanted), (centre + BLOCKER_OFFSET, level)],
-                    f"blocker_{len(points)}", DWELL)[0, 0]
-        say(f"blocker: {level * 1e3:.1f} mV peak blocker leaves the wanted tone at {out * 1e3:.3f} mV peak")
+        out = tones(setup, fcode, qcode, [(centre, wanted), (centre + BLOCKER_OFFSET, level)],
+                    f"{name}_{len(points)}", DWELL, step=step)[0, 0]
+        say(f"{name}: {level * 1e3:.1f} mV peak blocker leaves the wanted tone at {out * 1e3:.3f} mV peak")
         points[level] = out
         return out
 
     # reference with a blocker at the in-band 1 dB point, then the specification's 18 dB margin
-    points = {}
     reference = wanted_out(input_1db)
     level = input_1db * 10 ** (18 / 20)
     wanted_out(level)
@@ -194,9 +197,38 @@ def blocker(setup):
         wanted_out(level * 10 ** (-3 / 20))
     levels = sorted(points)
     desense = measure.desense_point(levels, [points[level] for level in levels])
+    return input_1db, desense
+
+
+def blocker(setup):
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        result, _ = trimmed_on_ac(setup, filt)
+    report_trim(result)
+    input_1db, desense = blocker_margin(setup, result.fcode, result.qcode, result.centre)
     figure("inband_1db_mv", input_1db * 1e3)
     figure("blocker_1db_mv", desense * 1e3)
     figure("margin_db", measure.db(desense / input_1db))
+
+
+def tuned_blocker(setup):
+    """Blocker margin at the codes that the tuner writes for each channel, at about 50 steps a cycle of the
+    centre."""
+    found = tuned.tuner_codes(setup)
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        centres = {channel: tuned.passband(filt, codes.fcode, codes.qcode).centre for channel, codes in found.items()}
+    for channel, codes in found.items():
+        name = tuned.label(channel)
+        step = 1 / (TUNED_BLOCKER_STEPS * centres[channel])
+        input_1db, desense = blocker_margin(setup, codes.fcode, codes.qcode, centres[channel], f"blocker_{name}",
+                                            step)
+        say(f"tuned_blocker: {name} MHz fcode {codes.fcode} qcode {codes.qcode}, centre "
+            f"{centres[channel] / 1e6:.2f} MHz, {step * 1e12:.1f} ps steps: in-band 1 dB point "
+            f"{input_1db * 1e3:.2f} mV, blocker {desense * 1e3:.1f} mV")
+        figure(f"fcode_{name}", codes.fcode)
+        figure(f"qcode_{name}", codes.qcode)
+        figure(f"inband_1db_{name}_mv", input_1db * 1e3)
+        figure(f"blocker_1db_{name}_mv", desense * 1e3)
+        figure(f"margin_{name}_db", measure.db(desense / input_1db))
 
 
 def psr(setup):
@@ -257,7 +289,7 @@ def model(setup):
 
 
 BENCHES = {"master": master.run, "quiet": master.quiet_window, "ip": master.beside_filter, "tuned": tuned.run, "model": model, "tune": tune,
-           "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "psr": psr, "power": power,
+           "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "tuned_blocker": tuned_blocker, "psr": psr, "power": power,
            "function": function}
 
 

@@ -11,14 +11,14 @@ MASTER = ngspice.ROOT / "spice" / "master.spice"
 CHANNELS = (825e6, 850e6, 875e6)
 SWEEP = (680e6, 1020e6, 341)
 
-# Q codes between the master's threshold and the filter's code, as the tuner is set for each channel. Below
-# 837.5 MHz the passband is narrower at the same coupling-to-loss product, so one more code widens it. Above
-# 862.5 MHz the coupling is strongest against the tank's Q, and the codes that hold 20 MHz and 2 dB lie at the
-# trim or one below it, so one code less keeps the filter there.
+# Q codes between the master's threshold and the filter's code, as the tuner is set for each channel. The
+# threshold lies 4 or 5 codes above the filter's trim. Below the trim the in-band 1 dB point rises by about a
+# dB a code while the blocker that desenses stays, so each channel takes the smallest back-off whose codes
+# hold 16 to 20 MHz and 2 dB from 2 K below to 2 K above the calibration temperature at every corner. One code
+# less narrows 825 MHz below 16 MHz at ff_cold 2 K below it, and lifts the ripple past 2 dB there at ss_hot
+# at 850 and 875 MHz; one code more widens 875 MHz past 20 MHz at ss_hot 2 K above it.
 def q_back(channel):
-    if channel < 837.5e6:
-        return 7
-    return 6 if channel < 862.5e6 else 5
+    return 6 if channel < 837.5e6 else 5
 
 
 # The frequency run steps at 10 ps, where trapezoidal steps shorten the period by (2 pi f h)^2 / 12, about 0.03 %.

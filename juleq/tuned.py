@@ -269,6 +269,22 @@ def drift_label(delta):
     return {-2.0: "m2", 0.0: "0", 2.0: "p2"}[delta]
 
 
+def calibrate(setup, card, channel):
+    """The tuner from reset through start to done at one channel, with the behavioural master card."""
+    result = loop.run(setup.folder / f"loop_{label(channel)}", setup.vdd, setup.temp, master=card,
+                      target=target(channel), q_back=master.q_back(channel), log=say)
+    if result.error:
+        raise measure.MeasureError(f"the tuner ended with error {result.error} at {label(channel)} MHz")
+    return result
+
+
+def tuner_codes(setup):
+    """The tuner's results at each channel, with the master card fitted at the setup's corner."""
+    with master.Admittance(setup, log=say) as admittance:
+        fitted = fit_master(setup, admittance)
+    return {channel: calibrate(setup, fitted.card, channel) for channel in master.CHANNELS}
+
+
 def run(setup):
     # behavioural master fitted to the transistor master, then the loop from reset through start to done
     found, power = {}, {}
@@ -282,10 +298,7 @@ def run(setup):
             f"{fitted.oscillating_current * 1e3:.3f} mA oscillating at Q code {fitted.past} against "
             f"{op_current * 1e3:.3f} mA at its operating point; bias leg {leg * 1e6:.2f} uA")
         for channel in master.CHANNELS:
-            result = loop.run(setup.folder / f"loop_{label(channel)}", setup.vdd, setup.temp, master=card,
-                              target=target(channel), q_back=master.q_back(channel), log=say)
-            if result.error:
-                raise measure.MeasureError(f"the tuner ended with error {result.error} at {label(channel)} MHz")
+            result = calibrate(setup, card, channel)
             found[channel] = result
             trimming.figure(f"tuner_fcode_{label(channel)}", result.fcode)
             trimming.figure(f"tuner_qcode_{label(channel)}", result.qcode)

@@ -98,11 +98,11 @@ def test_division_error_of_a_divider_by_4_is_large():
         master.division_error([])
 
 
-def test_back_off_is_one_code_more_in_the_lower_band_and_one_less_in_the_upper():
-    assert master.q_back(825e6) == 7
-    assert master.q_back(837.4e6) == 7
-    assert master.q_back(850e6) == 6
-    assert master.q_back(862.4e6) == 6
+def test_back_off_is_one_code_more_below_837_5_mhz():
+    assert master.q_back(825e6) == 6
+    assert master.q_back(837.4e6) == 6
+    assert master.q_back(837.5e6) == 5
+    assert master.q_back(850e6) == 5
     assert master.q_back(875e6) == 5
 
 
