@@ -349,13 +349,19 @@ with :math:`f_{\mathrm{offset}} = -1.9` MHz and :math:`f_{\mathrm{ref}} =
 26` MHz, which is 0.667 MHz a count. The offset is the mean over the four
 corners of the master's frequency one code past threshold less the filter's
 trimmed centre at the same frequency code (master bench, sign-off run at
-commit @RUN@, @OFFSETS@ MHz). ``q_back`` is 7 for channels below
-837.5 MHz, 6 from 837.5 to 862.5 MHz and 5 above. At the same
-coupling-to-loss product the passband is narrower at the bottom of the band,
-so one more code widens it there. At the top of the band the coupling is
-strongest against the tank's Q, and the Q codes that hold both 20 MHz and
-2 dB lie at the trim or one code below it (a single code at the slow
-corners), so one code less keeps the filter there.
+commit @RUN@, @OFFSETS@ MHz). ``q_back`` is 6 for channels below
+837.5 MHz and 5 above. The master's threshold lies 4 or 5 codes above the
+filter's trim, so the filter's Q code lands one or two codes below the trim
+in the lower band and one below it or at it in the upper band. Below the
+trim the in-band 1 dB compression point rises by about a dB a code while
+the blocker level that desenses stays, so the blocker margin falls, and
+each channel takes the smallest back-off whose codes keep 16 to 20 MHz and
+2 dB of ripple from 2 K below to 2 K above the calibration temperature at
+every corner. At the same coupling-to-loss product the passband is narrower
+at the bottom of the band, so 825 MHz takes one more code: with 5 it falls
+below 16 MHz at ff_cold 2 K below the calibration temperature. With 4 in
+the upper band the ripple passes 2 dB at ss_hot 2 K below it, and with 6 the
+bandwidth at 875 MHz passes 20 MHz at ss_hot 2 K above it.
 
 .. list-table::
    :header-rows: 1
@@ -369,8 +375,8 @@ corners), so one code less keeps the filter there.
      - 1272
      - 1310
    * - ``q_back``
-     - 7
      - 6
+     - 5
      - 5
 
 Full calibration
@@ -449,8 +455,9 @@ transistors (frequency code 26, Q code 21), holds those codes from -20 to
 85 C, and at each temperature of a 5 K ladder runs ``track`` in the
 behavioural loop with the master fitted there, after a full calibration
 with the master fitted one step nearer 27 C. It writes
-``build/drift_tt.csv`` and the plot below. One run at tt (extracted core,
-22 minutes wall and 58 CPU minutes on three workers) gave these figures.
+``build/drift_tt.csv`` and the plot below. One run at tt (``make drift
+CORNER=tt JOBS=3`` on the work of commit dc670d2, extracted core, 9.2
+minutes wall and 26 CPU minutes on three workers) gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -465,8 +472,8 @@ with the master fitted one step nearer 27 C. It writes
        32.2 MHz at 85 C
    * - Tracked at each 5 K step
      - -20 to 85 C
-     - none: 17.95 to 19.03 MHz, ripple at most 0.77 dB, kick decay at
-       least 19.9 dB
+     - none: 17.57 to 18.89 MHz, ripple at most 0.96 dB, kick decay at
+       least 18.9 dB
 
 The rows are those of the tuned bench: 16 to 20 MHz, ripple at most 2 dB,
 stable by the trim's phase test and the ringing falling by at least 10 dB
@@ -474,7 +481,7 @@ from 20-40 ns to 80-100 ns after a kick. The held codes fail first on the
 cold side, because the code written lies near the top of its window, where
 one more code of net conductance raises the ripple past 2 dB. The master's
 threshold moved from 15 to 43 over the range, about 0.27 codes a kelvin, so
-the three-code track window spans about 11 K. Each update took 15.2 to
+the three-code track window spans about 11 K. Each update took at most
 15.4 us.
 
 Run ``track`` whenever the die temperature may have changed by 4 K since
@@ -555,8 +562,9 @@ Calibration performance
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from the sign-off run of ``.ci/run`` on a clean
-clone at commit 4b4720f (``signoff run signoff/juleq.toml``), and those of
-the ip bench and the whole IP's power from the same run at commit c2bf633. The
+clone at commit 4b4720f (``signoff run signoff/juleq.toml``), those of
+the ip bench from the same run at commit c2bf633, and those of the tuned
+and tuned_blocker benches from the same run at commit dc670d2. The
 ip bench places the master beside ``juleq`` in the filter's fixture, on
 ``juleq``'s own bias cell and with ``pd`` high, as the pins above are to be
 used. The master's figures are on
@@ -566,7 +574,10 @@ schematic alone. The tuned rows run the tuner's RTL in Icarus inside ngspice
 against a behavioural master fitted to the transistor master at the corner,
 then measure the filter on transistors at the codes that the tuner wrote,
 on AC at the corner's temperature and 2 K either side and with a kick at the
-corner's temperature, for 825, 850 and 875 MHz. The master side's power is
+corner's temperature, for 825, 850 and 875 MHz. The tuned_blocker bench
+runs the same loop and, at the codes that the tuner wrote, searches the
+blocker as the blocker bench does, in transients of 50 steps a cycle of the
+centre. The master side's power is
 the loop's time at each code pair times the transistor master's current
 there, with its loads, bias leg and prescaler.
 
@@ -818,39 +829,54 @@ there, with its loads, bias leg and prescaler.
      -
    * - Tuner's codes, frequency / Q, at 825 / 850 / 875 MHz (tuned)
      -
-     - 37 / 22, 26 / 20, 15 / 18
-     - 19 / 50, 9 / 45, 0 / 41
-     - 22 / 15, 12 / 13, 2 / 10
-     - 59 / 7, 46 / 5, 34 / 4
+     - 37 / 23, 26 / 21, 15 / 18
+     - 19 / 51, 9 / 46, 0 / 41
+     - 22 / 16, 12 / 14, 2 / 10
+     - 59 / 8, 46 / 6, 34 / 4
      -
    * - Tuned centre, largest distance from the channel (tuned)
      - at most 3
      - 1.45
      - 0.63
      - 1.13
-     - 0.92
+     - 1.10
      - MHz
    * - Tuned 3 dB bandwidth, narrowest and widest (tuned)
      - 16 to 20
-     - 17.90 to 18.91
-     - 17.94 to 19.80
-     - 17.97 to 19.96
-     - 16.98 to 18.28
+     - 17.65 to 18.91
+     - 17.36 to 19.80
+     - 17.62 to 19.96
+     - 16.46 to 18.28
      - MHz
    * - Tuned ripple, largest (tuned)
      - at most 2
      - 1.14
-     - 1.999
-     - 0.77
+     - 1.998
+     - 1.34
      - 0.00
      - dB
    * - Tuned kick decay at the calibration temperature, 20-40 against 80-100 ns, smallest (tuned)
      - at least 10
      - 19.8
      - 16.9
-     - 20.3
+     - 19.1
      - 23.2
      - dB
+   * - Blocker margin at the tuner's codes, 825 / 850 / 875 MHz (tuned_blocker)
+     - at least 18
+     - 18.50 / 19.90 / 20.12
+     - 20.16 / 20.16 / 20.14
+     - 20.31 / 20.69 / 20.41
+     - 18.50 / 18.66 / 18.87
+     - dB
+   * - In-band input 1 dB compression at the tuner's codes, source EMF peak,
+       825 / 850 / 875 MHz (tuned_blocker)
+     -
+     - 53.6 / 44.8 / 42.4
+     - 46.7 / 46.6 / 45.1
+     - 48.7 / 43.8 / 47.1
+     - 50.6 / 48.1 / 45.8
+     - mV
    * - Tuner's codes past the filter's stability limit, calibration temperature and 2 K either side (tuned)
      - 0
      - 0
@@ -880,7 +906,7 @@ there, with its loads, bias leg and prescaler.
      - 9.16
      - mW
    * - Whole IP averaged over a calibration with the filter asleep, worst
-       channel (tuned, run at c2bf633)
+       channel (tuned)
      -
      - 6.13
      - 5.86
@@ -888,7 +914,7 @@ there, with its loads, bias leg and prescaler.
      - 6.60
      - mW
 
-The tuned ripple at ss_hot is 1.999 dB, at 875 MHz and 2 K below the
+The tuned ripple at ss_hot is 1.998 dB, at 875 MHz and 2 K below the
 calibration temperature, where only Q code 41 keeps both the ripple and
 the bandwidth within their rows from 2 K below to 2 K above (see the design
 notes). Over four fixed-seed mismatch samples each at ss_hot and ff_cold in
@@ -901,12 +927,15 @@ toggled at any corner (``make quiet-window`` on the work of commit 4b4720f,
 129 CPU minutes).
 
 At the corner crossings (``make crossings`` benches master, prescaler,
-prescaler_level, tuned and bias on the work of commit 4b4720f) the master's
+prescaler_level and bias on the work of commit 4b4720f) the master's
 threshold less the trim is 4 or 5 at every channel, its start-up takes 44 to
 247 ns with 35 to 69 mV at the tank before the first edge, the filter's
-tail-gate net moves by at most 0.03 mV while the leg switches, the
-prescaler's level is 33.7 to 42.5 mV, and the calibration power's mean is
-5.78 to 6.17 mW. The tuned rows hold at three crossings. At ff_slowpass (fast
+tail-gate net moves by at most 0.03 mV while the leg switches, and the
+prescaler's level is 33.7 to 42.5 mV. The tuned and tuned_blocker benches
+at the same crossings (``signoff sim crossings/crossings.toml tuned
+tuned_blocker`` on the work of commit dc670d2) give a calibration power
+mean of 5.78 to 6.17 mW and a blocker margin at the tuner's codes of 18.81
+to 20.52 dB, and the tuned rows hold at three crossings. At ff_slowpass (fast
 devices, slow passives, 1.32 V, -20 C) the tuner writes Q code 3 at 875 MHz,
 one below the trim, and the bandwidth reaches 20.06 MHz at the calibration
 temperature and 20.19 MHz 2 K above it. The window of good codes at the top
@@ -1155,7 +1184,12 @@ The output tank's Q array sets the in-band compression. At the output 1 dB
 point, tank 2 has lost 0.54 to 0.63 dB of gain and tank 1 up to 0.20 dB (dr,
 every corner), which leaves the rest to the output transconductor and the
 mixer load. gm_out takes that share on purpose, because it lowers the in-band
-1 dB point without moving the blocker's desense.
+1 dB point without moving the blocker's desense. Below the trimmed Q code
+tank 1 swings more than tank 2 in band, and the in-band 1 dB point rises by
+about a dB a code while the blocker's desense stays, so the margin falls. At
+the codes that the tuner writes, one or two below the trim at 825 MHz, the
+margin is 18.50 to 20.69 dB over the corners and channels (tuned_blocker,
+under Calibration performance).
 
 The filter has no feedback amplifier and no self-biased block, because the
 bias cell mirrors the 100 uA that the bench supplies, so no loop stability
@@ -1659,7 +1693,7 @@ Open items
 Every row of the specification, the master's start-up and the tuner's
 bench and flow rows are met, and ``signoff/pending`` holds no row of the
 sign-off configurations (sign-off run of ``.ci/run`` on a clean clone at
-commit c2bf633, SIGNOFF PASS on both configurations). It holds one row of
+commit dc670d2, SIGNOFF PASS on both configurations). It holds one row of
 the crossings configuration, the first item below. The dynamic range misses
 its 70 dB stretch at tt and ss_hot (68.85 and 67.63 dB), which gates
 nothing.
@@ -1668,8 +1702,8 @@ The calibration holds at the four corners, with these known limits:
 
 * At the crossing ff_slowpass the tuner writes a Q code one below the only
   code that holds 20 MHz at 875 MHz, and the bandwidth reaches 20.19 MHz 2 K
-  above the calibration temperature (crossings run on the work of commit
-  4b4720f). The window of good codes at the top of the band is a single
+  above the calibration temperature (crossings runs on the work of commits
+  4b4720f and dc670d2). The window of good codes at the top of the band is a single
   code at the slow corners and at that crossing, so the coupling at the top
   of the band has to fall before every case holds.
 * The master's threshold less the filter's trim is 4 or 5 codes at every
@@ -1689,16 +1723,21 @@ The calibration holds at the four corners, with these known limits:
 * ``track`` does not search again over the whole Q range when the threshold
   lands on the edge of its window, and it takes 15.2 to 15.4 us against a
   budget of 10 us.
+* At 825 MHz the blocker margin at the tuner's codes has 0.5 dB to spare
+  at tt and ff_cold (18.50 dB), and at ff_cold the written Q code is the
+  highest that keeps 16 MHz 2 K below the calibration temperature, so the
+  margin cannot be raised there by the back-off.
 * The tuned rows are judged at the written code alone, not at its
   neighbours, and have not been run under mismatch between the master and
   the filter.
-* The drift record predates the master's repair.
 
 Three clean-clone runs of ``.ci/run`` passed in 27.9, 25.2 and 25.6
 minutes on eight cores but took 177.0, 166.5 and 166.0 CPU minutes (commits
 4b4720f, 6109b92 and ace4085), over CI's budget of 150 CPU minutes. The run
 at commit cbedae4 took 10.4 minutes and 68.4 CPU minutes on a faster
 machine, where the unchanged flow took 3.3 minutes against 11.2, and the run
-at commit c2bf633 11.7 minutes and 80.4 CPU minutes on that machine, so the
-budget stays open until a run on a slower machine meets it (see the README
-and the design notes).
+at commit c2bf633 11.7 minutes and 80.4 CPU minutes on that machine. The
+run at commit dc670d2, which adds the tuned_blocker bench (42.7 CPU
+minutes), took 21.4 minutes and 125.0 CPU minutes on a machine of about the
+same speed, so the budget stays open until a run on a slower machine meets
+it (see the README and the design notes).

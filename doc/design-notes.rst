@@ -1103,3 +1103,52 @@ tt against 8.078 mW from the separate run in that CI run (``signoff sim``
 ip at tt on the work of commit c2bf633), and the run at the fine code kicks
 60 ns after ``cal_en``, once the tail has settled, and stops at 130 ns,
 which brought the ip bench to 8.4 CPU minutes (sign-off run at c2bf633).
+
+Blocker margin at the tuner's codes
+-----------------------------------
+
+The blocker bench ran only at the trim's codes for 850 MHz, while the tuner
+wrote its Q code 7 below the master's threshold under 837.5 MHz and 6 up to
+862.5 MHz, one to three codes below the trim. Below the trim the pair is
+less coupled against its loss, tank 1 swings more than tank 2 in band, and
+the in-band 1 dB point rises by about a dB a code while the blocker that
+desenses stays near 430 to 460 mV. The tuned_blocker bench runs the tuner
+at each channel as the tuned bench does, finds the centre at its codes on
+AC, and searches the blocker there at 50 steps a cycle of the centre. On
+the work of commit 9286152 with the bench added (``signoff sim``
+tuned_blocker at the four corners) its margins at 825, 850 and 875 MHz were 17.20, 18.59 and
+20.12 dB at tt (codes 37/22, 26/20 and 15/18) and 17.38, 17.76 and
+18.87 dB at ff_cold (59/7, 46/5 and 34/4), and 19.49 to 20.41 dB at ss_hot
+and ss_cold. At 825 MHz at tt with codes 37/23, 29, 50 and 100 steps a
+cycle gave 18.25, 18.50 and 18.42 dB, and at ff_cold with 59/8 they gave
+18.53, 18.50 and 18.49 dB, so the bench runs at 50.
+
+The codes that keep the tuned rows (16 to 20 MHz, ripple at most 2 dB and
+stable on AC from 2 K below to 2 K above the calibration temperature) at
+the tuner's frequency codes are, at tt, ss_hot, ss_cold and ff_cold: 20 to
+25, 48 to 51, 13 to 17 and 5 to 8 at 825 MHz; 18 to 22, 43 to 46, 11 to 14
+and 3 to 6 at 850 MHz; 16 to 18, 41, 10 and 2 to 4 at 875 MHz (extracted
+core, AC decks run by hand on that work). The back-off is now the
+smallest that lands inside every window: 6 below 837.5 MHz and 5 above. With
+5 at 825 MHz the tuner writes code 9 at ff_cold, which falls below 16 MHz
+2 K below the calibration temperature, and with 4 above 837.5 MHz it writes
+47 at 850 MHz at ss_hot, where the ripple passes 2 dB 2 K below it. With
+the new back-off the tuner writes 37/23, 26/21 and 15/18 at tt, 19/51, 9/46
+and 0/41 at ss_hot, 22/16, 12/14 and 2/10 at ss_cold, and 59/8, 46/6 and
+34/4 at ff_cold, and the margins run from 18.50 dB (825 MHz at tt and at
+ff_cold) to 20.69 dB. Several written codes sit at an edge of their window:
+at 825 MHz code 8 at ff_cold is 16.46 MHz wide 2 K below the calibration
+temperature, and code 51 at ss_hot has 1.45 dB of ripple there. At the four
+crossings the margins are 18.81 to 20.52 dB and the tuned rows are as
+before, with ff_slowpass still 20.19 MHz wide at 875 MHz 2 K above the
+calibration temperature, where the back-off did not change (``signoff sim``
+tuned and tuned_blocker on the crossings configuration, work of commit
+dc670d2). The 825 MHz margin has 0.5 dB to spare at tt and ff_cold, and a
+Q code higher there would cost the bandwidth row at ff_cold. The
+clean-clone run of ``.ci/run`` at commit dc670d2 (SIGNOFF PASS on both
+configurations) gave the same codes, margins and tuned figures at the four
+corners, and took 125.0 CPU minutes, 42.7 of them in the tuned_blocker
+bench. The drift record at tt, run again with the new back-off (``make
+drift`` on the same work), tracked at 17.57 to 18.89 MHz with at most
+0.96 dB of ripple from -20 to 85 C, against 17.95 to 19.03 MHz and 0.77 dB
+in the record taken on the first-cut master.

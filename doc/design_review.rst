@@ -308,3 +308,10 @@ eased.
        filter tail off.
      - ``ip_power_coarse``, ``ip_power_fine``, ``power_down_off``,
        ``power_down_wake``.
+   * - 30
+     - The tuner wrote Q codes below the trim, where the blocker margin
+       fell to 17.2 dB at tt, 825 MHz.
+     - medium
+     - The back-off is the smallest keeping the tuned rows: 6 below
+       837.5 MHz, 5 above.
+     - ``tuned_blocker_margin_825``, ``_850``, ``_875``.

@@ -69,7 +69,8 @@ extracted from its layout in both filter tanks and in the master
 (capacitance only, parallel fingers merged), the other leaves from their
 xschem schematics, the levels above them in SPICE and the coil as a lumped
 model. They come from one run of `.ci/run` on a clean clone at commit
-c2bf633, which runs `signoff run` on `signoff/tank_core.toml` and on
+c2bf633, and the tuned and tuned_blocker rows from the same run at commit
+dc670d2, which runs `signoff run` on `signoff/tank_core.toml` and on
 `signoff/juleq.toml`, both SIGNOFF PASS with nothing pending and the four
 planted faults caught. Each figure names its bench in parentheses and its
 corner in the column heading. The model rows compare the Verilog-A model,
@@ -130,15 +131,16 @@ do not depend on a corner and stand in the tt column.
 | prescaler, largest amplitude with no edge and smallest that divides by 8 (prescaler_level deck, own rows) | at least 20, at most 80 | 41.1 | 40.0 | 38.5 | 40.9 | mV |
 | prescaler load on each master tank node at 850 MHz (prescaler deck, schematic, own row) | at most 30 | 21.1 | 20.8 | 20.9 | 21.6 | fF |
 | prescaler current, dividing (prescaler deck, schematic, own row) | at most 1 | 0.65 | 0.53 | 0.45 | 0.81 | mA |
-| tuned centre, largest distance from 825, 850 and 875 MHz (tuned: RTL and behavioural master, then the filter on transistors, own row) | at most 3 | 1.45 | 0.63 | 1.13 | 0.92 | MHz |
-| tuned bandwidth, narrowest and widest on AC at the calibration temperature and 2 K either side (tuned, as above, own rows) | 16 to 20 | 17.90 to 18.91 | 17.94 to 19.80 | 17.97 to 19.96 | 16.98 to 18.28 | MHz |
-| tuned ripple, largest (tuned, as above, own row) | at most 2 | 1.14 | 2.00 | 0.77 | 0.00 | dB |
-| tuned kick decay at the calibration temperature, 20-40 ns against 80-100 ns, smallest (tuned, as above, own row) | at least 10 | 19.8 | 16.9 | 20.3 | 23.2 | dB |
+| tuned centre, largest distance from 825, 850 and 875 MHz (tuned: RTL and behavioural master, then the filter on transistors, own row) | at most 3 | 1.45 | 0.63 | 1.13 | 1.10 | MHz |
+| tuned bandwidth, narrowest and widest on AC at the calibration temperature and 2 K either side (tuned, as above, own rows) | 16 to 20 | 17.65 to 18.91 | 17.36 to 19.80 | 17.62 to 19.96 | 16.46 to 18.28 | MHz |
+| tuned ripple, largest (tuned, as above, own row) | at most 2 | 1.14 | 2.00 | 1.34 | 0.00 | dB |
+| tuned kick decay at the calibration temperature, 20-40 ns against 80-100 ns, smallest (tuned, as above, own row) | at least 10 | 19.8 | 16.9 | 19.1 | 23.2 | dB |
+| blocker margin at the tuner's codes, lowest of 825, 850 and 875 MHz (tuned_blocker: the tuned loop, then the blocker bench's search at 50 steps a cycle, own rows) | at least 18 | 18.50 | 20.14 | 20.31 | 18.50 | dB |
 | tuner's codes past the filter's stability limit, by the trim's phase test (tuned, own row) | 0 | 0 | 0 | 0 | 0 |  |
 | full calibration time, start to done, longest of three channels (tuned: RTL and behavioural master, own row) | at most 100 | 87.2 | 73.8 | 73.4 | 73.4 | us |
 | master side's power averaged over a calibration, worst channel (tuned, own row at tt) | at most 6 at tt | 5.85 | 5.63 | 4.22 | 6.27 | mW |
 
-The tuned ripple at ss_hot is 1.999 dB, at 875 MHz and 2 K below the
+The tuned ripple at ss_hot is 1.998 dB, at 875 MHz and 2 K below the
 calibration temperature. There the filter has a single Q code that keeps
 both the ripple and the 20 MHz bandwidth 2 K either side (see the design
 notes), and the tuner wrote it. The prescaler divides by exactly 8 at 600 MHz
@@ -161,8 +163,10 @@ Held one code below its threshold with its own noise for the tuner's whole
 12 us count window, the master's tank peaked at 1.0 to 3.0 mV and `osc_div`
 never toggled at any corner (`make quiet-window` on the work of commit
 4b4720f, 129 CPU minutes). At the four corner crossings (master, prescaler,
-prescaler_level, tuned and bias benches of `make crossings` on the same
-work) every calibration row holds but one: at ff_slowpass the tuner writes
+prescaler_level and bias benches of `make crossings` on the same work, tuned
+and tuned_blocker benches on the work of commit dc670d2, with blocker
+margins of 18.81 to 20.52 dB at the tuner's codes) every calibration row
+holds but one: at ff_slowpass the tuner writes
 Q code 3 at 875 MHz and the bandwidth reaches 20.06 MHz at the calibration
 temperature and 20.19 MHz 2 K above it, because the window of good codes at
 the top of the band is a single code there (see the datasheet's open
@@ -184,10 +188,10 @@ and `make blocker-curve` a blocker margin of 2.82 dB at its worst offset
 (+20 MHz) and 19.28 dB at +100 MHz, against 19.84 dB on the transistors in
 the same run (see the datasheet).
 
-`make drift CORNER=tt`, run on the first-cut master (work of commit 634e46c) and not run again since, shows why the filter tracks: codes trimmed at 27 C
+`make drift CORNER=tt` (on the work of commit dc670d2) shows why the filter tracks: codes trimmed at 27 C
 keep every row only from 22 to 43 C, and the filter oscillates at 5 C and
-below, while `track` at each 5 K step kept it at 17.95 to 19.03 MHz with at
-most 0.77 dB of ripple from -20 to 85 C, each update taking 15.2 to 15.4 us
+below, while `track` at each 5 K step kept it at 17.57 to 18.89 MHz with at
+most 0.96 dB of ripple from -20 to 85 C, each update taking at most 15.4 us
 (behavioural loop, then the filter on transistors; see the datasheet's
 calibration chapter).
 
@@ -243,7 +247,8 @@ sweep into `build/fixture/`, to run by hand in ngspice. `make bench
 BENCH=blocker CORNER=ss_cold` runs one bench at one corner on the extracted
 core (add `--schematic` to the Python command for the core's schematic).
 `make bench BENCH=master`, `make bench BENCH=ip` (the master beside `juleq`
-on its bias pins) and `make bench BENCH=tuned` run the calibration benches
+on its bias pins), `make bench BENCH=tuned` and `make bench
+BENCH=tuned_blocker` (the blocker margin at the tuner's codes) run the calibration benches
 the same way, and `python3 -m juleq.loop --corner tt` runs the tuner
 alone against a behavioural master with plausible cards. `make signoff` runs
 the whole sign-off of both configurations.
@@ -257,25 +262,28 @@ tuner through the kit's stock OpenROAD flow into `build/flow/run/`, times it
 at the slow and fast corners and counts routing and DRC markers (about 13
 minutes on one core), and `make flow-plot` draws `doc/tuner_layout.png`.
 
-The whole `.ci/run` on a clean clone at commit c2bf633 took 11.7 minutes
-on eight cores and 80.4 CPU minutes (user and system). Its longest bench
-run was the flow (4.3 minutes on one core), and its longest simulation the
-master bench at ss_cold (3.2 minutes). The CPU minutes of each bench in that
-run, summed over its corners and samples, read from each run's first and
-last file with every core busy:
+The whole `.ci/run` on a clean clone at commit dc670d2 took 21.4 minutes
+on eight cores and 125.0 CPU minutes (user and system). Its longest bench
+run was the tuned_blocker bench at tt (11.4 minutes), which calibrates for
+three channels and then searches the blocker at each channel's codes in
+transients of 50 steps a cycle, and it took a third of the run's CPU. The
+CPU minutes of each bench in that run, summed over its corners and samples,
+read from each run's first and last file with every core busy:
 
 | bench | CPU min | bench | CPU min |
 |---|---|---|---|
-| master | 11.8 | model | 3.6 |
-| blocker | 10.8 | prescaler | 2.8 |
-| tuned | 9.3 | psr (10 samples) | 2.4 |
-| ip | 8.4 | prescaler_level (4 samples) | 2.1 |
-| dr | 5.8 | edges | 1.7 |
-| passband (with 10 samples) | 4.4 | tune | 1.4 |
-| function | 4.3 | power_down | 1.0 |
-| flow | 4.3 | bias, block decks, power, tuner | 3.0 |
+| tuned_blocker | 42.7 | function | 4.5 |
+| master | 12.7 | passband (with 10 samples) | 4.2 |
+| tuned | 10.2 | model | 3.1 |
+| ip | 9.9 | prescaler | 3.0 |
+| blocker | 9.4 | psr (10 samples) | 2.3 |
+| dr | 5.6 | prescaler_level (4 samples) | 2.3 |
+| flow | 4.6 | edges, tune | 3.0 |
+| power_down | 1.0 | bias, block decks, power, tuner | 2.9 |
 
-The run at commit cbedae4, on the same machine, took 10.4 minutes and 68.4
+The run at commit c2bf633, without the tuned_blocker bench, took 11.7
+minutes and 80.4 CPU minutes on a machine of about the same speed (its flow
+took 4.3 minutes), and the run at commit cbedae4, on that machine, took 10.4 minutes and 68.4
 CPU minutes, with the ip bench at 4.6 CPU minutes before its two readings
 of the whole IP's supply. That machine was faster than that of the runs
 before it: the flow, which this work does not touch, took 3.3 minutes there
@@ -288,7 +296,7 @@ meets it.
 
 `make crossings` runs the block decks, the model bench, the tune,
 passband, edges, dr and blocker benches, and the calibration's master, ip,
-prescaler and tuned benches at the corner crossings (outside CI). `make
+prescaler, tuned and tuned_blocker benches at the corner crossings (outside CI). `make
 quiet-window` holds the master one code below its threshold with its own
 noise for the tuner's whole 12 us count window at the four corners (about
 25 CPU minutes a corner, outside CI; CI's master bench runs the same case
@@ -300,7 +308,7 @@ too, about 16 minutes). Three targets run outside CI at one corner
 offset from 20 to 200 MHz on both sides, each as a CSV in `build/` and a PNG
 in `doc/`, and `make drift` holds the codes of a 27 C trim from -20 to 85 C
 against `track` at each 5 K step (`build/drift_CORNER.csv` and
-`doc/drift.png`, about 22 minutes on three workers, `JOBS=`).
+`doc/drift.png`, about 10 minutes on three workers, `JOBS=`).
 
 ## Layout of the repository
 
