@@ -354,14 +354,18 @@ commit @RUN@, @OFFSETS@ MHz). ``q_back`` is 6 for channels below
 filter's trim, so the filter's Q code lands one or two codes below the trim
 in the lower band and one below it or at it in the upper band. Below the
 trim the in-band 1 dB compression point rises by about a dB a code while
-the blocker level that desenses stays, so the blocker margin falls, and
-each channel takes the smallest back-off whose codes keep 16 to 20 MHz and
+the blocker level that desenses stays, so the blocker margin falls (at tt,
+825 MHz, 17.20 dB at Q code 22 and 18.50 dB at 23, tuned_blocker bench on
+the extracted core on the work of commits 9286152 and dc670d2), and each
+channel takes the smallest back-off whose codes keep 16 to 20 MHz and
 2 dB of ripple from 2 K below to 2 K above the calibration temperature at
 every corner. At the same coupling-to-loss product the passband is narrower
 at the bottom of the band, so 825 MHz takes one more code: with 5 it falls
 below 16 MHz at ff_cold 2 K below the calibration temperature. With 4 in
 the upper band the ripple passes 2 dB at ss_hot 2 K below it, and with 6 the
-bandwidth at 875 MHz passes 20 MHz at ss_hot 2 K above it.
+bandwidth at 875 MHz passes 20 MHz at ss_hot 2 K above it (AC on the
+extracted core at the tuner's frequency codes, decks run by hand on the
+work of commit 9286152; see the design notes).
 
 .. list-table::
    :header-rows: 1
@@ -1189,7 +1193,8 @@ tank 1 swings more than tank 2 in band, and the in-band 1 dB point rises by
 about a dB a code while the blocker's desense stays, so the margin falls. At
 the codes that the tuner writes, one or two below the trim at 825 MHz, the
 margin is 18.50 to 20.69 dB over the corners and channels (tuned_blocker,
-under Calibration performance).
+extracted core, sign-off run at commit dc670d2; see Calibration
+performance).
 
 The filter has no feedback amplifier and no self-biased block, because the
 bias cell mirrors the 100 uA that the bench supplies, so no loop stability
@@ -1724,7 +1729,8 @@ The calibration holds at the four corners, with these known limits:
   lands on the edge of its window, and it takes 15.2 to 15.4 us against a
   budget of 10 us.
 * At 825 MHz the blocker margin at the tuner's codes has 0.5 dB to spare
-  at tt and ff_cold (18.50 dB), and at ff_cold the written Q code is the
+  at tt and ff_cold (18.50 dB, tuned_blocker, sign-off run at commit
+  dc670d2), and at ff_cold the written Q code is the
   highest that keeps 16 MHz 2 K below the calibration temperature, so the
   margin cannot be raised there by the back-off.
 * The tuned rows are judged at the written code alone, not at its

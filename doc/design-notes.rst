@@ -1112,7 +1112,7 @@ wrote its Q code 7 below the master's threshold under 837.5 MHz and 6 up to
 862.5 MHz, one to three codes below the trim. Below the trim the pair is
 less coupled against its loss, tank 1 swings more than tank 2 in band, and
 the in-band 1 dB point rises by about a dB a code while the blocker that
-desenses stays near 430 to 460 mV. The tuned_blocker bench runs the tuner
+desenses stays near 430 to 460 mV at tt (the runs below). The tuned_blocker bench runs the tuner
 at each channel as the tuned bench does, finds the centre at its codes on
 AC, and searches the blocker there at 50 steps a cycle of the centre. On
 the work of commit 9286152 with the bench added (``signoff sim``

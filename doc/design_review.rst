@@ -310,8 +310,8 @@ eased.
        ``power_down_wake``.
    * - 30
      - The tuner wrote Q codes below the trim, where the blocker margin
-       fell to 17.2 dB at tt, 825 MHz.
+       fell to 17.2 dB (tuned_blocker, tt, 825 MHz, work of 9286152).
      - medium
-     - The back-off is the smallest keeping the tuned rows: 6 below
+     - Back-off now the smallest keeping the tuned rows: 6 below
        837.5 MHz, 5 above.
      - ``tuned_blocker_margin_825``, ``_850``, ``_875``.
