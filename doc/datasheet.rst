@@ -488,13 +488,33 @@ threshold moved from 15 to 43 over the range, about 0.27 codes a kelvin, so
 the three-code track window spans about 11 K. Each update took at most
 15.4 us.
 
-Run ``track`` whenever the die temperature may have changed by 4 K since
-the last calibration or update, in a receive gap. That keeps the filter
-within its rows on the cold side with a kelvin to spare at tt, and inside
-the track window with room for the threshold's one-code read error. The
-record was run at tt only, and the slow corner's threshold moves somewhat
-faster (about 0.3 codes a kelvin from the filter's own trims at -20 and
-85 C).
+A die temperature change of 4 K since the last calibration or update keeps
+the filter within its rows on the cold side with a kelvin to spare at tt,
+and inside the track window with room for the threshold's one-code read
+error. The record was run at tt only, and the slow corner's threshold moves
+somewhat faster (about 0.3 codes a kelvin from the filter's own trims at -20
+and 85 C).
+
+The Q code that holds the rows also moves with the supply. No bench holds
+the codes against the supply; the figures below come from AC and kick runs
+of the filter at ss_hot, with the supply moved by hand and the codes that
+the tuner writes there at 875 MHz (frequency code 0, Q code 41) held
+(extracted core, on the work of commit 7f8a6e4). The ripple is 1.24 dB at
+1.08 V, 2.05 dB at 1.10 V and 3.82 dB at 1.134 V, 5 % up, where the codes
+leave the ripple row with the passband 18.05 MHz wide. At 1.32 V the
+response is a single peak 0.80 MHz wide and the ringing after a kick falls
+by only 2.8 dB: the filter is close to oscillating. The highest Q code that
+keeps every row is 40 at 1.134 V (19.09 MHz, ripple 1.79 dB, ringing down
+15.2 dB), 38 at 1.20 V (19.70 MHz, 0.91 dB, 18.2 dB) and 37 at 1.32 V
+(19.41 MHz, 1.33 dB, 16.6 dB), against the 41 written at 1.08 V.
+
+Run ``track``, in a receive gap, whenever the supply may have changed since
+the last calibration or update, as well as after 4 K of temperature change.
+Track follows a threshold that moves by up to three codes. If the master's
+threshold moves with the supply as the filter's good code does (the master
+against the supply was not run), a step from 1.08 to 1.32 V moves it by
+four, so after a step of the supply of more than about 10 % run ``start``
+instead.
 
 .. image:: drift.png
 
@@ -1196,12 +1216,15 @@ margin is 18.50 to 20.69 dB over the corners and channels (tuned_blocker,
 extracted core, sign-off run at commit dc670d2; see Calibration
 performance).
 
-The filter has no feedback amplifier and no self-biased block, because the
-bias cell mirrors the 100 uA that the bench supplies, so no loop stability
-or start-up run applies. The bias deck ramps the supply and the reference
-together, and every output settles within 1 % in 596 to 751 ns (bias). The
-supply-ramp transient of the function bench shows the whole filter coming up
-and passing its tones at every corner.
+The bias cell mirrors the 100 uA reference and has no self-biased block. Its
+master leg holds a feedback amplifier (XA1 and XA2 with the loads XL1 and
+XL2, around XPA, compensated by XCC), which runs only while ``cal_en`` is
+high. Its settling after ``cal_en`` rises, and the step response of the
+prescaler's offset loop, are given under Calibration performance. The bias
+deck ramps the supply and the reference together, and every output settles
+within 1 % in 596 to 751 ns (bias). The supply-ramp transient of the
+function bench shows the whole filter coming up and passing its tones at
+every corner.
 
 Block figures
 -------------
