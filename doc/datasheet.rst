@@ -348,8 +348,9 @@ frequency plus its mean offset from the filter's centre:
 with :math:`f_{\mathrm{offset}} = -1.9` MHz and :math:`f_{\mathrm{ref}} =
 26` MHz, which is 0.667 MHz a count. The offset is the mean over the four
 corners of the master's frequency one code past threshold less the filter's
-trimmed centre at the same frequency code (master bench, sign-off run at
-commit @RUN@, @OFFSETS@ MHz). ``q_back`` is 6 for channels below
+trimmed centre at the same frequency code. The master bench of the
+clean-clone CI run at commit cfa151d gave offsets of -1.29 to -2.70 MHz over
+the four corners and three channels, with a mean of -1.90 MHz. ``q_back`` is 6 for channels below
 837.5 MHz and 5 above. The master's threshold lies 4 or 5 codes above the
 filter's trim, so the filter's Q code lands one or two codes below the trim
 in the lower band and one below it or at it in the upper band. Below the
@@ -971,7 +972,8 @@ ip`` on the work of commit c2bf633, ``pd`` high) gives a start-up of 44 to
 248 ns through ``juleq``, 35.5 to 65.2 mV at the tank before the first
 edge, and a dip of at most 0.13 mV on the filter's tail-gate reference.
 
-The tuner's own checks do not depend on a corner:
+The tuner's own checks do not depend on a corner (clean-clone CI run at commit
+cfa151d):
 
 .. list-table::
    :header-rows: 1
@@ -983,7 +985,7 @@ The tuner's own checks do not depend on a corner:
      - 0
      - 0
    * - Unknown output bits after reset and after a reset in mid-calibration,
-       of 28,822 sampled (tuner)
+       of 26,980 sampled (tuner)
      - 0
      - 0
    * - Worst setup slack at the slow / fast corner, 5 % derate (flow)

@@ -1152,3 +1152,26 @@ bench. The drift record at tt, run again with the new back-off (``make
 drift`` on the same work), tracked at 17.57 to 18.89 MHz with at most
 0.96 dB of ripple from -20 to 85 C, against 17.95 to 19.03 MHz and 0.77 dB
 in the record taken on the first-cut master.
+
+Held codes against the supply
+-----------------------------
+
+The codes that the tuner writes hold the rows only near the supply at which
+it ran. At ss_hot at 875 MHz, with frequency code 0 and Q code 41 held, the
+ripple was 1.24 dB at 1.08 V, 2.05 dB at 1.10 V and 3.82 dB at 1.134 V, and
+at 1.32 V the filter was close to oscillating (one peak 0.80 MHz wide, the
+ringing after a kick down only 2.8 dB). The whole filter's supply current
+at those codes rose from 10.93 mA at 1.08 V to 11.41 mA at 1.134 V and
+12.35 mA at 1.32 V (same runs). The likely cause is that the bias mirrors a fixed
+100 uA reference, but the tails that copy it have a finite output
+resistance, so their currents rise with the supply, which raises the
+Q array's negative conductance at a fixed code by about a code for every
+5 % of supply. These were hand-run AC, kick and transient decks at ss_hot
+with the supply line changed, on the extracted core and the work of commit
+7f8a6e4. No supply sweep was run at the other corners or channels, and the
+split of the extra current among the blocks was not measured. The fix is
+in the calibration, not the circuit: the highest Q code that keeps every
+row was 40 at 1.134 V, 38 at 1.20 V and 37 at 1.32 V, so the datasheet
+asks for ``track`` after any change of the supply and for ``start`` after a
+step of more than about 10 %. Tails that hold their current against the
+supply were not tried.

@@ -8,8 +8,9 @@ rows 9 and 10, and a reading of the plan revised for the drawn core and the
 model gave rows 11 to 15. The plan for the tuning loop (master tank,
 prescaler and tuner) was read the same way and gave rows 16 to 21. The
 first-cut loop's netlists and waveforms, and runs of it at crossings and
-under mismatch, gave rows 22 to 27. No limit of the specification was
-eased.
+under mismatch, gave rows 22 to 27, and joining it to the top level and
+running the filter at the codes that it writes gave rows 28 to 30. No limit
+of the specification was eased.
 
 .. list-table::
    :header-rows: 1
