@@ -7,7 +7,7 @@ LEAVES := qarray capbank coupler gm_in gm_out bias power_down prescaler
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tank_core.spice
 CORNER ?= tt
 
-.PHONY: all setup netlist test typical signoff fixture bench plots codemap blocker-curve drift crossings quiet-window clean
+.PHONY: all setup netlist test typical signoff fixture bench plots codemap blocker-curve drift crossings quiet-window channel-blocker clean
 
 all: netlist
 
@@ -146,6 +146,16 @@ flow:
 flow-plot:
 	@test -f $(FLOW_GDS) || $(MAKE) flow
 	klayout -zz -r layout/snapshot.py -rd gds=$(FLOW_GDS) -rd png=doc/tuner_layout.png -rd layers=8,10,30,50,67,126,134 -rd size=640
+
+# blocker margin at the tuner's codes for every channel 0.5 MHz apart, at the four corners, outside CI
+# (JULEQ_JOBS runs inside each bench, JOBS benches at a time)
+CHANNEL_BENCHES ?= channel_blocker_lower channel_blocker_upper
+JULEQ_JOBS ?= 4
+
+.PHONY: channel-blocker
+
+channel-blocker: netlist extract model
+	JULEQ_JOBS=$(JULEQ_JOBS) signoff sim long/channels.toml $(CHANNEL_BENCHES) -j $(JOBS) --out build/channels
 
 # the master one code below threshold with its own noise over a full count window, at the four corners, outside CI
 quiet-window: netlist extract

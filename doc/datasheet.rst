@@ -951,6 +951,52 @@ window, the master's tank peaked at 1.0 to 3.0 mV and ``osc_div`` never
 toggled at any corner (``make quiet-window`` on the work of commit 4b4720f,
 129 CPU minutes).
 
+Between the three channels of the tuned benches, ``make channel-blocker``
+runs the tuner at every channel 0.5 MHz apart from 825 to 875 MHz and
+searches the blocker as the tuned_blocker bench does at each code pair that
+it writes. Where the master's threshold lies just inside a code, the tuner
+reads it one code above the master's small-signal threshold, because a code
+counts as oscillating only once it has grown to the detection level within
+the settle time, and which of the two it reads depends on the master. The
+same benches therefore also search the blocker at the Q codes that the
+small-signal threshold less ``q_back`` gives, on the behavioural card and
+on the transistor master (``signoff sim long/channels.toml`` on the
+work of commit 2661bd3 with these benches added, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (channel_blocker_lower and _upper)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - Blocker margin at the tuner's codes, smallest over 825 to 875 MHz
+     - at least 18
+     - 18.48
+     - 19.52
+     - 19.73
+     - 18.05
+     - dB
+   * - Blocker margin at the codes from the small-signal threshold, smallest
+     - at least 18
+     - 18.01
+     - 19.52
+     - 19.50
+     - 17.39
+     - dB
+
+At ff_cold the margin at the calibration's codes falls below 18 dB for some
+channels under 837.5 MHz: to 17.59 dB from 826 to 827.5 MHz (frequency code
+58, Q code 7, where the transistor master's threshold is 13 and the tuner
+read 14), 17.82 dB from 828 to 829.5 MHz (57/7) and 17.39 dB at 837 MHz
+(52/6). At the codes that the tuner wrote in that run every channel keeps
+at least 18.05 dB. The window of codes that keeps both this margin and
+16 MHz 2 K below the calibration temperature is one or two codes wide
+there, so a threshold read a code low leaves it (see Open items).
+
 At the corner crossings (``make crossings`` benches master, prescaler,
 prescaler_level and bias on the work of commit 4b4720f) the master's
 threshold less the trim is 4 or 5 at every channel, its start-up takes 44 to
@@ -1213,10 +1259,12 @@ mixer load. gm_out takes that share on purpose, because it lowers the in-band
 1 dB point without moving the blocker's desense. Below the trimmed Q code
 tank 1 swings more than tank 2 in band, and the in-band 1 dB point rises by
 about a dB a code while the blocker's desense stays, so the margin falls. At
-the codes that the tuner writes, one or two below the trim at 825 MHz, the
-margin is 18.50 to 20.69 dB over the corners and channels (tuned_blocker,
-extracted core, sign-off run at commit dc670d2; see Calibration
-performance).
+the codes that the tuner writes for 825, 850 and 875 MHz, one or two below
+the trim at 825 MHz, the margin is 18.50 to 20.69 dB at the four corners
+(tuned_blocker, extracted core, sign-off run at commit dc670d2). Over every
+channel 0.5 MHz apart the tuner's codes keep at least 18.05 dB at every
+corner, but at ff_cold the margin falls to 17.39 dB below 837.5 MHz where the
+threshold is read one code lower (see Calibration performance).
 
 The bias cell mirrors the 100 uA reference and has no self-biased block. Its
 master leg holds a feedback amplifier (XA1 and XA2 with the loads XL1 and
@@ -1720,11 +1768,14 @@ at tt).
 Open items
 ----------
 
-Every row of the specification, the master's start-up and the tuner's
-bench and flow rows are met, and ``signoff/pending`` holds no row of the
-sign-off configurations (sign-off run of ``.ci/run`` on a clean clone at
+Every row of the sign-off configurations is met: the specification's rows
+at the trim's codes, the calibration's rows at 825, 850 and 875 MHz, the
+master's start-up and the tuner's bench and flow rows. ``signoff/pending``
+holds no row of those configurations (sign-off run of ``.ci/run`` on a clean clone at
 commit dc670d2, SIGNOFF PASS on both configurations). It holds one row of
-the crossings configuration, the first item below. The dynamic range misses
+the crossings configuration, the first item below, and one of the channel
+sweep's configuration (``long/channels.toml``), the blocker margin at the
+calibration's codes at ff_cold, the seventh. The dynamic range misses
 its 70 dB stretch at tt and ss_hot (68.85 and 67.63 dB), which gates
 nothing.
 
@@ -1753,11 +1804,15 @@ The calibration holds at the four corners, with these known limits:
 * ``track`` does not search again over the whole Q range when the threshold
   lands on the edge of its window, and it takes 15.2 to 15.4 us against a
   budget of 10 us.
-* At 825 MHz the blocker margin at the tuner's codes has 0.5 dB to spare
-  at tt and ff_cold (18.50 dB, tuned_blocker, sign-off run at commit
-  dc670d2), and at ff_cold the written Q code is the
-  highest that keeps 16 MHz 2 K below the calibration temperature, so the
-  margin cannot be raised there by the back-off.
+* At ff_cold the blocker margin at the calibration's codes falls to
+  17.39 dB at 837 MHz and to 17.59 dB near 827 MHz where the master's
+  threshold is read a code below the tuner's own read, against the
+  specification's 18 dB (channel_blocker_lower, the second item of
+  ``signoff/pending``). At the codes that the tuner wrote it keeps 18.05 dB
+  or more at every channel and corner. Three changes were tried and not kept
+  (see the design notes): a smaller gm_out tail reaches 17.87 dB at the
+  worst code before the gm_out linearity row runs out, and more coupling at
+  the bottom of the band lowers the margin.
 * The tuned rows are judged at the written code alone, not at its
   neighbours, and have not been run under mismatch between the master and
   the filter.

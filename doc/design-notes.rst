@@ -1175,3 +1175,100 @@ row was 40 at 1.134 V, 38 at 1.20 V and 37 at 1.32 V, so the datasheet
 asks for ``track`` after any change of the supply and for ``start`` after a
 step of more than about 10 %. Tails that hold their current against the
 supply were not tried.
+
+Blocker margin between the tuned channels
+-----------------------------------------
+
+The tuned_blocker bench searches the blocker at the tuner's codes for 825,
+850 and 875 MHz alone. The channel_blocker benches (``make
+channel-blocker``, outside CI) run the tuner at every channel 0.5 MHz apart
+and search the blocker at each code pair that it writes, and also at the
+Q codes that the master's small-signal threshold less ``q_back`` gives at
+the same frequency code, on the behavioural card and on the transistor
+master. The tuner counts a code as oscillating only once the master has
+grown to its detection level within the settle time, so where the
+threshold lies just inside a code it reads one code higher than the
+small-signal threshold, and which of the two it reads there depends on the
+master's fit and, on a part, on its noise.
+
+On the work of commit 2661bd3 with these benches added (``signoff sim
+long/channels.toml`` at the four corners, extracted core) the codes that
+the tuner wrote kept at least 18.48 dB at tt and 18.05 dB at ff_cold (56/7,
+830 to 831.5 MHz) over every channel, and every margin at ss_hot and
+ss_cold, at either kind of code, was at least 19.50 dB. At the codes from the small-signal
+thresholds the margin was at least 18.01 dB at tt (32/21) but fell at
+ff_cold to 17.59 dB from 826 to 827.5 MHz (58/7, threshold 13 on
+transistors, 14 on the card and read by the tuner), 17.82 dB from 828 to
+829.5 MHz (57/7, 13 on both, 14 read) and 17.39 dB at 837 MHz (52/6, 12 on
+transistors, 13 on the card and read). The fault was first seen with the
+tuner reading 13 at frequency code 57 and writing 57/7 from 827 to
+828.5 MHz. In this run it read 14 there and wrote 57/8 (18.86 dB), so the
+fault shows only at the codes from the thresholds. Above 837.5 MHz the margin at ff_cold
+was at least 18.24 dB at the written codes and 18.06 dB at those from the
+thresholds.
+
+At ff_cold the filter's window of codes that keep both the margin and
+16 MHz 2 K below the calibration temperature is one or two codes wide. The
+margin rises by about 1.2 dB a code while the bandwidth falls by about
+0.5 to 1 MHz (AC at ff_cold on the same work: at frequency code 58, Q code
+8 is 16.45 MHz wide 2 K below the calibration temperature and code 9
+15.54 MHz, and the coupling-to-loss product is 0.89 at code 7 and 1.06 at
+code 8 at the calibration temperature). A threshold read one code low
+therefore leaves the window at the bottom, whatever the back-off. Three changes to the
+circuit were tried, each searched at fixed codes at ff_cold by hand with
+the bench's own blocker search:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - 52/6
+     - 57/7
+     - 58/7
+     - 59/7
+     - gm_out input 1 dB point at ss_cold
+   * - As built
+     - 17.39
+     - 17.82
+     - 17.59
+     - 17.38
+     - 167.6 mV
+   * - gm_out tail 0.45 mA
+     -
+     - 18.01
+     - 17.79
+     - 17.55
+     - 159.7 mV
+   * - gm_out tail 0.40 mA
+     - 17.77
+     - 18.16
+     - 17.98
+     -
+     - 151.5 mV
+   * - gm_out tail 0.40 mA, bias resistors twice as long
+     - 17.87
+     -
+     - 18.06
+     -
+     - 152.0 mV
+   * - Coupler's fcode5 segment of five units
+     -
+     - 17.75
+     - 17.52
+     - 17.30
+     -
+
+A smaller gm_out tail gives gm_out a larger share of the in-band
+compression, about 0.2 dB of margin for each 10 % of tail current, but
+the gm_out linearity row (150 mV) stops it at about 0.4 dB, which is short
+of the 0.61 dB that code 6 at frequency code 52 needs. Halving the loss
+that gm_out's bias resistors put on tank 2 adds 0.1 dB, because the margin
+grows only as the square root of tank 1's loss over tank 2's at the same
+product. One more unit in the coupler's fcode5 segment, which is on only at
+ff_cold and at tt below 835 MHz, widens the passband by 0.4 MHz but lowers
+the margin at a fixed code by 0.07 to 0.08 dB. None of the changes was
+kept: none closes the row, and the best of them leaves the gm_out row
+within 1 % of its limit. The margin at the codes from the master's
+threshold stays in the open items. Closing it needs a threshold read to
+better than a code (timing the master's growth) or a finer Q step at the
+low codes, and neither was tried.

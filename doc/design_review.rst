@@ -9,7 +9,8 @@ model gave rows 11 to 15. The plan for the tuning loop (master tank,
 prescaler and tuner) was read the same way and gave rows 16 to 21. The
 first-cut loop's netlists and waveforms, and runs of it at crossings and
 under mismatch, gave rows 22 to 27, and joining it to the top level and
-running the filter at the codes that it writes gave rows 28 to 30. No limit
+running the filter at the codes that it writes gave rows 28 to 30, and the
+channels between them row 31. No limit
 of the specification was eased.
 
 .. list-table::
@@ -316,3 +317,10 @@ of the specification was eased.
      - Back-off now the smallest keeping the tuned rows: 6 below
        837.5 MHz, 5 above.
      - ``tuned_blocker_margin_825``, ``_850``, ``_875``.
+   * - 31
+     - Between the tuned channels the threshold can read a code low, and
+       the blocker margin there fell to 17.39 dB (ff_cold, 837 MHz).
+     - medium
+     - None kept: three circuit changes fell short (best 17.87 dB).
+       Listed open.
+     - ``channel_blocker_margin_lower_threshold`` (outside CI).

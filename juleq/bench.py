@@ -1,7 +1,10 @@
 """Filter benches"""
 
 import argparse
+import concurrent.futures
+import dataclasses
 import math
+import os
 import re
 import sys
 
@@ -23,6 +26,13 @@ REFINE_NEAR = 1.02
 # Steps a cycle of the centre in the tuned blocker runs, where the margin lies within a dB of 18. At 825 MHz
 # twice as many moved it by less than 0.1 dB, and the 40 ps of the other tone runs (29 a cycle) by up to 0.25 dB.
 TUNED_BLOCKER_STEPS = 50
+
+# Channels between those of the tuned benches, on either side of the back-off's change at 837.5 MHz
+CHANNEL_STEP = 0.5e6
+BANDS = {"lower": (825e6, 837e6), "upper": (837.5e6, 875e6)}
+
+# Parallel runs inside the channel sweep, one folder and one ngspice thread each
+SWEEP_JOBS = int(os.environ.get("JULEQ_JOBS", "4"))
 
 
 # Tone transients
@@ -231,6 +241,92 @@ def tuned_blocker(setup):
         figure(f"margin_{name}_db", measure.db(desense / input_1db))
 
 
+def lowest(values):
+    """The key with the smallest value, and that value. A value that is not a finite number is an error."""
+    if not values:
+        raise measure.MeasureError("no values to take the lowest of")
+    broken = [key for key, value in values.items() if not math.isfinite(value)]
+    if broken:
+        raise measure.MeasureError(f"no finite value at {', '.join(str(key) for key in broken)}")
+    key = min(values, key=values.get)
+    return key, values[key]
+
+
+def channel_codes(setup, card, channel):
+    result = tuned.calibrate(setup, card, channel)
+    return result.fcode, result.qcode
+
+
+def pair_margin(setup, fcode, qcode, centre):
+    """Blocker margin at one code pair, in a folder of its own."""
+    folder = setup.folder / f"pair_{fcode}_{qcode}"
+    folder.mkdir(parents=True, exist_ok=True)
+    step = 1 / (TUNED_BLOCKER_STEPS * centre)
+    input_1db, desense = blocker_margin(dataclasses.replace(setup, folder=folder), fcode, qcode, centre,
+                                        f"blocker_{fcode}_{qcode}", step)
+    say(f"channel_blocker: fcode {fcode} qcode {qcode}, centre {centre / 1e6:.2f} MHz: in-band 1 dB point "
+        f"{input_1db * 1e3:.2f} mV, blocker {desense * 1e3:.1f} mV")
+    return measure.db(desense / input_1db)
+
+
+def channel_blocker(setup, band):
+    """Blocker margin at the codes that the tuner writes for every channel of a band, 0.5 MHz apart, and at the
+    codes that the master's small-signal threshold gives less the back-off, on the behavioural card and on
+    transistors. The tuner reads a threshold where the master grows to its detection level within the settle
+    time, so near a code's edge it can read one code above the small-signal threshold. The margin depends on
+    the codes alone, so each code pair is searched once."""
+    low, high = BANDS[band]
+    channels = [low + step * CHANNEL_STEP for step in range(round((high - low) / CHANNEL_STEP) + 1)]
+    with master.Admittance(setup, log=say) as admittance:
+        card = tuned.fit_master(setup, admittance).card
+
+        # run the tuner at each channel
+        with concurrent.futures.ProcessPoolExecutor(SWEEP_JOBS) as pool:
+            codes = dict(zip(channels, pool.map(channel_codes, *zip(*[(setup, card, channel)
+                                                                      for channel in channels]))))
+
+        # small-signal thresholds at the tuner's frequency codes
+        fcodes = sorted({fcode for fcode, _ in codes.values()})
+        thresholds = {fcode: (tuned.card_threshold(card, fcode),
+                              admittance.threshold(fcode, tuned.card_threshold(card, fcode))) for fcode in fcodes}
+    static = {}
+    for channel, (fcode, _) in codes.items():
+        static[channel] = sorted({max(threshold - master.q_back(channel), 0) for threshold in thresholds[fcode]})
+        say(f"channel_blocker: {channel / 1e6:g} MHz fcode {fcode}: threshold {thresholds[fcode][0]} on the card, "
+            f"{thresholds[fcode][1]} on transistors, written Q code {codes[channel][1]}")
+    pairs = sorted(set(codes.values()) | {(codes[channel][0], qcode) for channel in channels
+                                          for qcode in static[channel]})
+    say(f"channel_blocker: {len(channels)} channels from {low / 1e6:g} to {high / 1e6:g} MHz give "
+        f"{len(set(codes.values()))} written code pairs, {len(pairs)} with those from the thresholds")
+
+    # centre of each pair on AC, then its blocker search
+    with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
+        centres = [tuned.passband(filt, fcode, qcode).centre for fcode, qcode in pairs]
+    with concurrent.futures.ProcessPoolExecutor(SWEEP_JOBS) as pool:
+        margins = dict(zip(pairs, pool.map(pair_margin, *zip(*[(setup, fcode, qcode, centre)
+                                                               for (fcode, qcode), centre in zip(pairs, centres)]))))
+
+    # every channel, then the worst
+    from_thresholds = {channel: min(margins[(codes[channel][0], qcode)] for qcode in static[channel])
+                       for channel in channels}
+    for channel in channels:
+        fcode, qcode = codes[channel]
+        name = f"{channel / 1e5:.0f}"
+        say(f"channel_blocker: {channel / 1e6:g} MHz fcode {fcode} qcode {qcode} margin "
+            f"{margins[codes[channel]]:.2f} dB, {from_thresholds[channel]:.2f} dB at Q code "
+            f"{' or '.join(str(code) for code in static[channel])} from the thresholds")
+        figure(f"fcode_{name}", fcode)
+        figure(f"qcode_{name}", qcode)
+        figure(f"margin_{name}_db", margins[codes[channel]])
+        figure(f"margin_threshold_{name}_db", from_thresholds[channel])
+    worst, margin = lowest({channel: margins[codes[channel]] for channel in channels})
+    figure("margin_min_db", margin)
+    figure("worst_channel_mhz", worst / 1e6)
+    worst, margin = lowest(from_thresholds)
+    figure("margin_threshold_min_db", margin)
+    figure("worst_threshold_channel_mhz", worst / 1e6)
+
+
 def psr(setup):
     with circuit.Filter(setup, span=circuit.SPAN, log=say) as filt:
         result, _ = trimmed(setup, filt, confirmation(setup, "short"))
@@ -289,7 +385,9 @@ def model(setup):
 
 
 BENCHES = {"master": master.run, "quiet": master.quiet_window, "ip": master.beside_filter, "tuned": tuned.run, "model": model, "tune": tune,
-           "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "tuned_blocker": tuned_blocker, "psr": psr, "power": power,
+           "passband": passband, "edges": edges, "dr": dr, "blocker": blocker, "tuned_blocker": tuned_blocker,
+           "channel_blocker_lower": lambda setup: channel_blocker(setup, "lower"),
+           "channel_blocker_upper": lambda setup: channel_blocker(setup, "upper"), "psr": psr, "power": power,
            "function": function}
 
 

@@ -271,7 +271,7 @@ def drift_label(delta):
 
 def calibrate(setup, card, channel):
     """The tuner from reset through start to done at one channel, with the behavioural master card."""
-    result = loop.run(setup.folder / f"loop_{label(channel)}", setup.vdd, setup.temp, master=card,
+    result = loop.run(setup.folder / f"loop_{channel / 1e6:g}", setup.vdd, setup.temp, master=card,
                       target=target(channel), q_back=master.q_back(channel), log=say)
     if result.error:
         raise measure.MeasureError(f"the tuner ended with error {result.error} at {label(channel)} MHz")

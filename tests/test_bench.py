@@ -324,3 +324,18 @@ def test_contained_needs_both_ends_10_db_down():
         out = np.where(freq == 850e6, 1.0, 0.2)
         out[0], out[-1] = low, high
         assert circuit.contained(trim.Response(freq, out, out, out)) is expected
+
+
+# Worst channel of a sweep
+
+@pytest.mark.parametrize("values", [{825e6: 18.4, 830e6: 17.9}, {830e6: 17.9, 825e6: 18.4}])
+def test_lowest_takes_the_smallest_in_either_order(values):
+    print("lowest: picks the smaller of two margins in either order")
+    assert bench.lowest(values) == (830e6, 17.9)
+
+
+@pytest.mark.parametrize("values", [{}, {825e6: 18.4, 830e6: math.nan}, {825e6: math.inf}])
+def test_lowest_refuses_no_values_and_broken_ones(values):
+    print("lowest: refuses an empty sweep and a value that is not finite")
+    with pytest.raises(measure.MeasureError):
+        bench.lowest(values)
