@@ -1264,7 +1264,10 @@ the trim at 825 MHz, the margin is 18.50 to 20.69 dB at the four corners
 (tuned_blocker, extracted core, sign-off run at commit dc670d2). Over every
 channel 0.5 MHz apart the tuner's codes keep at least 18.05 dB at every
 corner, but at ff_cold the margin falls to 17.39 dB below 837.5 MHz where the
-threshold is read one code lower (see Calibration performance).
+threshold is read one code lower (channel_blocker_lower and _upper,
+extracted core, ``signoff sim long/channels.toml`` at the four corners on
+the work of commit 2661bd3 with those benches added; see Calibration
+performance).
 
 The bias cell mirrors the 100 uA reference and has no self-biased block. Its
 master leg holds a feedback amplifier (XA1 and XA2 with the loads XL1 and
@@ -1809,10 +1812,12 @@ The calibration holds at the four corners, with these known limits:
   threshold is read a code below the tuner's own read, against the
   specification's 18 dB (channel_blocker_lower, the second item of
   ``signoff/pending``). At the codes that the tuner wrote it keeps 18.05 dB
-  or more at every channel and corner. Three changes were tried and not kept
-  (see the design notes): a smaller gm_out tail reaches 17.87 dB at the
-  worst code before the gm_out linearity row runs out, and more coupling at
-  the bottom of the band lowers the margin.
+  or more at every channel and corner (``signoff sim long/channels.toml``,
+  extracted core, work of commit 2661bd3 with the benches added). Three
+  changes were tried and not kept (blocker runs by hand at ff_cold on the
+  extracted core, same work; see the design notes): a smaller gm_out tail
+  reaches 17.87 dB at the worst code before the gm_out linearity row runs
+  out, and more coupling at the bottom of the band lowers the margin.
 * The tuned rows are judged at the written code alone, not at its
   neighbours, and have not been run under mismatch between the master and
   the filter.

@@ -1215,8 +1215,10 @@ margin rises by about 1.2 dB a code while the bandwidth falls by about
 15.54 MHz, and the coupling-to-loss product is 0.89 at code 7 and 1.06 at
 code 8 at the calibration temperature). A threshold read one code low
 therefore leaves the window at the bottom, whatever the back-off. Three changes to the
-circuit were tried, each searched at fixed codes at ff_cold by hand with
-the bench's own blocker search:
+circuit were tried, each searched at fixed codes at ff_cold on the
+extracted core by hand with the bench's own blocker search, on the same
+work. The gm_out input 1 dB points come from the gm_out deck at ss_cold
+(``signoff sim`` gm_out, schematic):
 
 .. list-table::
    :header-rows: 1

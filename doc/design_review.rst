@@ -318,9 +318,9 @@ of the specification was eased.
        837.5 MHz, 5 above.
      - ``tuned_blocker_margin_825``, ``_850``, ``_875``.
    * - 31
-     - Between the tuned channels the threshold can read a code low, and
-       the blocker margin there fell to 17.39 dB (ff_cold, 837 MHz).
+     - A threshold read a code low between the tuned channels cut the
+       blocker margin to 17.39 dB (channel_blocker_lower, ff_cold, 837 MHz,
+       work of 2661bd3).
      - medium
      - None kept: three circuit changes fell short (best 17.87 dB).
-       Listed open.
-     - ``channel_blocker_margin_lower_threshold`` (outside CI).
+     - ``channel_blocker_margin_lower_threshold``.
